@@ -1,0 +1,77 @@
+# ============================================================================
+# Makefile : build and test targets of the Maavr project
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Trim logic
+# ----------------------------------------------------------------------------
+
+LOGIC_RTL      := rtl/maavr_trim.sv rtl/maavr_trim_cosim.sv
+LOGIC_BUILD    := build/logic
+LOGIC_LIB      := $(LOGIC_BUILD)/maavr_trim_cosim.so
+LOGIC_TESTS    := $(LOGIC_BUILD)/tests
+RANDOM_BUILD   := build/logic_random
+RANDOM_LIB     := $(RANDOM_BUILD)/maavr_trim_cosim.so
+START_SEED     := 7
+
+# RST_N is low at the first evaluation after power-up, and only an initial
+# edge lets the Verilator model see that as a reset.
+VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
+
+.PHONY: build test-logic test test-python sim signoff level-sweep clean
+
+build: $(LOGIC_LIB) $(RANDOM_LIB)
+
+# vlnggen names its library after the first source ending in .v and writes a
+# bare .so for .sv sources, so the wrapper is passed through a .v link. It
+# exits 0 on a failed compile, so the library itself is checked.
+$(LOGIC_LIB): $(LOGIC_RTL)
+	rm -rf $(LOGIC_BUILD)/maavr_trim_cosim*
+	mkdir -p $(LOGIC_BUILD)
+	ln -s ../../rtl/maavr_trim_cosim.sv $(LOGIC_BUILD)/maavr_trim_cosim.v
+	cd $(LOGIC_BUILD) && ngspice vlnggen -- $(VERILATOR_ARGS) \
+	  ../../rtl/maavr_trim.sv maavr_trim_cosim.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(LOGIC_BUILD)/vlnggen.log; exit 1; }
+
+# the same logic started from a fixed-seed random flop state
+$(RANDOM_LIB): $(LOGIC_RTL)
+	rm -rf $(RANDOM_BUILD)
+	mkdir -p $(RANDOM_BUILD)
+	ln -s ../../rtl/maavr_trim_cosim.sv $(RANDOM_BUILD)/maavr_trim_cosim.v
+	cd $(RANDOM_BUILD) && ngspice vlnggen -- $(VERILATOR_ARGS) -DSTART_SEED=$(START_SEED) \
+	  ../../rtl/maavr_trim.sv maavr_trim_cosim.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(RANDOM_BUILD)/vlnggen.log; exit 1; }
+
+# The smoke deck runs outside signoff, which fills in $ROOT in the
+# d_cosim path, so the include is copied with the path written out.
+test-logic: $(LOGIC_LIB)
+	mkdir -p $(LOGIC_TESTS)
+	iverilog -g2012 -Wall -o $(LOGIC_TESTS)/maavr_trim_tb.vvp \
+	  rtl/maavr_trim.sv tests/logic/maavr_trim_tb.sv
+	vvp -n $(LOGIC_TESTS)/maavr_trim_tb.vvp
+	sed 's|\$$ROOT|$(CURDIR)|g' benches/maavr_logic.inc > $(LOGIC_TESTS)/maavr_logic.inc
+	ROOT=$(CURDIR) ngspice -b tests/logic/smoke.sp > $(LOGIC_TESTS)/smoke.log 2>&1 \
+	  || { cat $(LOGIC_TESTS)/smoke.log; exit 1; }
+	grep -E '^(code_reset|code_end|expected_code|smoke) = ' $(LOGIC_TESTS)/smoke.log
+	grep -q '^smoke = pass' $(LOGIC_TESTS)/smoke.log
+
+# ----------------------------------------------------------------------------
+# Benches and sign-off
+# ----------------------------------------------------------------------------
+
+test: build test-python test-logic signoff
+
+test-python:
+	python3 -m pytest -q tests
+
+signoff: build
+	signoff run signoff/maavr.toml
+
+sim: build
+	signoff sim signoff/maavr.toml system --corner tt
+
+level-sweep:
+	python3 benches/level_sweep.py
+
+clean:
+	rm -rf build

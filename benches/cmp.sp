@@ -1,0 +1,147 @@
+* cmp: comparator trip point, tail headroom, supply current and decision time
+* ============================================================================
+* cmp.sp : comparator offset, headroom, current and resolution
+* ============================================================================
+.include spice/maavr_top.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply and macro
+vdd   vdd     0   {vdd}
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+cl    vref    0   2p
+
+* code 20 and enable, from logic-level sources
+vhi   hi      0   {vdd}
+rc0   code0   0   1k
+rc1   code1   0   1k
+rc2   code2   hi  1k
+rc3   code3   0   1k
+rc4   code4   hi  1k
+rc5   code5   0   1k
+ven   en      0   dc {vdd} pwl(0 0 2u 0 2.005u {vdd})
+ren   en      cmp_en 1k
+
+* tester target
+* vstep carries the overdrive steps of the transient on top of the trip
+* point. Its dc value is zero, so the sweeps see vt alone.
+vt    vt      0   dc 0.45
+vstep vs      vt  dc 0 pwl(0 0)
+rvt   vs      vtrim 10k
+
+* next stage
+xload cmp_out 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_1
+
+.control
+save all @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[vdsat] @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id] @m.xtop.xcmp.xsrc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcmp.xb0.msky130_fd_pr__pfet_01v8[id]
+
+* ----------------------------------------------------------------------------
+* Trip point
+* ----------------------------------------------------------------------------
+* Measures are never reused, because a failed one keeps its old value.
+op
+let half = v(vdd)/2
+set halfv = "$&half"
+let lo = v(vref) - 20m
+let hi = v(vref) + 20m
+dc vt $&lo $&hi 100u
+meas dc coarse when v(cmp_out)=$halfv cross=1
+
+let flo = coarse - 200u
+let fhi = coarse + 200u
+let below = coarse - 190u
+let above = coarse + 190u
+set below = "$&below"
+set above = "$&above"
+dc vt $&flo $&fhi 2u
+meas dc trip when v(cmp_out)=$halfv cross=1
+meas dc vref_trip find v(vref) at=$&trip
+meas dc vtrim_trip find v(vtrim) at=$&trip
+meas dc out_below find v(cmp_out) at=$below
+meas dc out_above find v(cmp_out) at=$above
+let offset_mv = 1000*(vtrim_trip - vref_trip)
+let vref_v = vref_trip
+set vrefdc = "$&vref_trip"
+print offset_mv vref_v
+
+* polarity +1 means cmp_out is high while vtrim is above vref
+let polarity = 1
+if out_below > $halfv
+  let polarity = -1
+end
+print polarity
+
+* output levels 0.1 mV either side of the trip point
+let odn = trip - 100u
+let odp = trip + 100u
+meas dc out_odn find v(cmp_out) at=$&odn
+meas dc out_odp find v(cmp_out) at=$&odp
+let out_high_v = max(out_odn, out_odp)
+let out_low_v = min(out_odn, out_odp)
+print out_high_v out_low_v
+
+* ----------------------------------------------------------------------------
+* Tail headroom at the trip point
+* ----------------------------------------------------------------------------
+let vsd = v(vdd) - v(xtop.xcmp.cs)
+let vdsat = @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[vdsat]
+let itail = 32*@m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id]
+meas dc vsd_trip find vsd at=$&trip
+meas dc vdsat_trip find vdsat at=$&trip
+meas dc itail_trip find itail at=$&trip
+let tail_vsd_mv = 1000*vsd_trip
+let tail_vdsat_mv = 1000*vdsat_trip
+let tail_margin_mv = tail_vsd_mv - tail_vdsat_mv
+let tail_ua = 1e6*abs(itail_trip)
+print tail_vsd_mv tail_vdsat_mv tail_margin_mv tail_ua
+
+* ----------------------------------------------------------------------------
+* Enable, currents and 0.1 mV decisions
+* ----------------------------------------------------------------------------
+* The comparator starts disabled and is enabled at 2 us into an overdrive
+* that drives cmp_out high. It is then saturated by 10 mV before each 0.1 mV
+* step, at 35 us toward high and at 70 us toward low.
+alter vt dc = $&trip
+let odh = 100u*polarity
+let odl = -odh
+let sath = 10m*polarity
+let satl = -sath
+alter @vstep[pwl] = [ 0 0 0.5u 0 0.6u $&odh 25u $&odh 25.1u $&satl 35u $&satl 35.1u $&odh 60u $&odh 60.1u $&sath 70u $&sath 70.1u $&odl 90u $&odl 90.1u $&satl ]
+tran 20n 95u 0 100n
+
+* supply current, averaged over trapezoidal ringing
+meas tran ioff avg i(vdd) from=1u to=1.9u
+meas tran ion avg i(vdd) from=20u to=24.9u
+meas tran out_off find v(cmp_out) at=1.9u
+meas tran leak_tail find @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id] at=1.9u
+meas tran leak_stage2 find @m.xtop.xcmp.xsrc0.msky130_fd_pr__pfet_01v8_lvt[id] at=1.9u
+meas tran leak_bias find @m.xtop.xcmp.xb0.msky130_fd_pr__pfet_01v8[id] at=1.9u
+
+* disturbance of pgate and vref at enable
+let late = (abs(v(vref) - $vrefdc) gt 100u)*time
+meas tran vref_last max late from=2u to=24.9u
+meas tran vref_off find v(vref) at=1.9u
+meas tran vref_top max v(vref) from=2u to=24u
+meas tran vref_bottom min v(vref) from=2u to=24u
+meas tran vref_22 find v(vref) at=22u
+meas tran pgate_off find v(xtop.pgate) at=1.9u
+meas tran pgate_top max v(xtop.pgate) from=2u to=24u
+meas tran pgate_bottom min v(xtop.pgate) from=2u to=24u
+
+* decisions
+meas tran t_enable when v(cmp_out)=$halfv rise=last from=2u to=24.9u
+meas tran t_rise when v(cmp_out)=$halfv cross=last from=35u to=69.9u
+meas tran t_fall when v(cmp_out)=$halfv cross=last from=70u to=95u
+
+let cmp_on_ua = 1e6*(ioff - ion)
+let out_off_v = out_off
+let cmp_off_na = 1e9*(32*abs(leak_tail) + 2*abs(leak_stage2) + abs(leak_bias))
+let pgate_kick_mv = 1000*max(pgate_top - pgate_off, pgate_off - pgate_bottom)
+let vref_kick_mv = 1000*max(vref_top - vref_off, vref_off - vref_bottom)
+let vref_settle_us = 1e6*max(vref_last - 2u, 0)
+let vref_error_uv = 1e6*(vref_22 - $vrefdc)
+let resolve_en_us = 1e6*(t_enable - 2u)
+let resolve_us = 1e6*max(t_rise - 35.05u, t_fall - 70.05u)
+print out_off_v cmp_on_ua cmp_off_na pgate_kick_mv vref_kick_mv vref_settle_us vref_error_uv
+print resolve_en_us resolve_us
+.endc
+.end

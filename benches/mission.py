@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ============================================================================
+# mission.py : trim at 27 C and 1.6 V, then mission-mode sweeps
+# ============================================================================
+import os
+
+import trimrun
+
+TRIM_VDD = 1.6
+TRIM_TEMP = 27
+STOP_US = trimrun.edge_us(trimrun.START_EDGE + 10)
+
+
+def main():
+    env = trimrun.environment()
+    root = os.getcwd()
+    folder = env["SIGNOFF_DIR"]
+    temp = float(env["SIGNOFF_TEMP"])
+
+    # trim by the logic
+    run = trimrun.run_ngspice(folder, "trim", trimrun.trim_deck(env, root, TRIM_VDD, TRIM_TEMP, STOP_US))
+    samples = trimrun.need(run, *[f"cmp_sample{index}" for index in range(trimrun.BITS)])
+    unknown = trimrun.unknown_samples(samples, TRIM_VDD)
+    if unknown:
+        raise trimrun.BenchError(f"cmp_out unknown at sampling edges {unknown}")
+    code = trimrun.bits_to_code(trimrun.need(run, *[f"code{bit}_end" for bit in range(trimrun.BITS)]), TRIM_VDD)
+    vref_reset, = trimrun.need(run, "vref_reset")
+
+    # mission mode at that code
+    sweep = trimrun.run_ngspice(folder, "mission", trimrun.mission_deck(env, root, code, TRIM_VDD, temp))
+    centre, trimmed = trimrun.need(sweep, "vref_centre", "vref_trimmed")
+    if abs(vref_reset - centre) > 0.5e-3:
+        raise trimrun.BenchError(f"reset output {vref_reset:.5f} V differs from the sweep's {centre:.5f} V at code 20")
+    over_temp = trimrun.need(sweep, *[f"temp_out{point}" for point in range(len(trimrun.TEMPERATURES))])
+    over_supply = trimrun.need(sweep, *[f"line_out{point}" for point in range(len(trimrun.SUPPLIES))])
+    nominal = over_supply[trimrun.SUPPLIES.index(TRIM_VDD)]
+
+    print(f"code = {code}")
+    print(f"vref_trimmed_v = {trimmed:.6f}")
+    print(f"tc_ppm = {trimrun.box_tempco_ppm(trimrun.TEMPERATURES, over_temp):.3f}")
+    print(f"ls_pct_per_v = {trimrun.line_pct_per_v(trimrun.SUPPLIES, over_supply, nominal):.4f}")
+
+
+if __name__ == "__main__":
+    trimrun.main_guard(main)

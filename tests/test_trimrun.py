@@ -1,0 +1,191 @@
+# ============================================================================
+# test_trimrun.py : measurements of the system and mission benches
+# ============================================================================
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import trimrun  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def ramp(slope_mv=0.6, offset=0.43):
+    return [offset + slope_mv * 1e-3 * code for code in range(trimrun.CODES)]
+
+
+# search reference
+
+def test_search_lands_on_boundary():
+    for boundary in (0, 1, 20, 31, 32, 63):
+        assert trimrun.search(lambda trial: trial <= boundary) == boundary
+
+
+def test_reference_code_from_overdrive():
+    outputs = ramp()
+    target = outputs[37] + 0.3e-3
+    overdrive = [1000 * (target - output) for output in outputs]
+    assert trimrun.reference_codes(overdrive) == {37}
+
+
+def test_reference_code_sign():
+    # target below every output: every decision clears its bit
+    overdrive = [-5.0] * trimrun.CODES
+    assert trimrun.reference_codes(overdrive) == {0}
+    overdrive = [5.0] * trimrun.CODES
+    assert trimrun.reference_codes(overdrive) == {63}
+
+
+def test_reference_code_unsure_decision_goes_both_ways():
+    outputs = ramp()
+    target = outputs[32] + 0.05e-3
+    overdrive = [1000 * (target - output) for output in outputs]
+    assert trimrun.reference_codes(overdrive) == {31, 32}
+
+
+def test_reference_code_rejects_short_list():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.reference_codes([1.0] * 10)
+
+
+def test_code_error_takes_nearest_reference():
+    assert trimrun.code_error(33, {31, 32}) == 1
+    assert trimrun.code_error(30, {31, 32}) == 1
+    assert trimrun.code_error(32, {31, 32}) == 0
+    with pytest.raises(trimrun.BenchError):
+        trimrun.code_error(3, set())
+
+
+def test_visited_trials():
+    assert trimrun.visited(0) == [32, 16, 8, 4, 2, 1]
+    assert trimrun.visited(63) == [32, 48, 56, 60, 62, 63]
+    assert trimrun.visited(37) == [32, 48, 40, 36, 38, 37]
+
+
+# code lines and samples
+
+def test_bits_to_code_lsb_first():
+    assert trimrun.bits_to_code([1.6, 0, 1.6, 0, 0, 1.6], 1.6) == 37
+    assert trimrun.bits_to_code([0, 0, 0, 0, 0, 1.8], 1.8) == 32
+
+
+def test_bits_to_code_rejects_mid_rail_and_wrong_count():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.bits_to_code([1.6, 0.8, 0, 0, 0, 0], 1.6)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.bits_to_code([1.6] * 5, 1.6)
+
+
+def test_unknown_samples():
+    assert trimrun.unknown_samples([0.0, 1.6, 0.8, 0.05], 1.6) == [2]
+    assert trimrun.unknown_samples([0.0, 1.6], 1.6) == []
+
+
+# mission figures
+
+def test_box_tempco_known_answer():
+    temperatures = [0, 35, 70]
+    outputs = [0.450, 0.4507, 0.450]
+    # 0.7 mV over 70 C at about 0.4502 V is 22.2 ppm/C
+    assert trimrun.box_tempco_ppm(temperatures, outputs) == pytest.approx(22.2, abs=0.1)
+    assert trimrun.box_tempco_ppm(temperatures, list(reversed(outputs))) == pytest.approx(22.2, abs=0.1)
+
+
+def test_box_tempco_rejects_bad_sweeps():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.box_tempco_ppm([27], [0.45])
+    with pytest.raises(trimrun.BenchError):
+        trimrun.box_tempco_ppm([0, 70], [0.45])
+    with pytest.raises(trimrun.BenchError):
+        trimrun.box_tempco_ppm([27, 27], [0.45, 0.46])
+
+
+def test_line_known_answer_both_orders():
+    supplies = [1.4, 1.6, 1.8]
+    outputs = [0.449, 0.450, 0.452]
+    # 3 mV over 0.4 V at 0.45 V is 1.667 %/V
+    assert trimrun.line_pct_per_v(supplies, outputs, 0.450) == pytest.approx(1.6667, abs=1e-3)
+    assert trimrun.line_pct_per_v(list(reversed(supplies)), list(reversed(outputs)), 0.450) == pytest.approx(1.6667, abs=1e-3)
+
+
+def test_line_rejects_bad_sweeps():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.line_pct_per_v([1.6, 1.6], [0.45, 0.46], 0.45)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.line_pct_per_v([1.4, 1.8], [0.45, 0.46], 0)
+
+
+def test_error_pct_known_answer():
+    assert trimrun.error_pct(0.459, 0.450) == pytest.approx(2.0)
+    assert trimrun.error_pct(0.441, 0.450) == pytest.approx(2.0)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.error_pct(0.45, 0)
+
+
+# logs
+
+def test_parse_values_reads_meas_and_echo():
+    with open(os.path.join(CASES, "trim_log.txt")) as handle:
+        values = trimrun.parse_values(handle.read().splitlines())
+    assert values["cmp_sample0"] == pytest.approx(1.6)
+    assert values["vref_end"] == pytest.approx(0.44912)
+    assert values["trip_offset_mv"] == pytest.approx(-0.31)
+
+
+def test_parse_values_rejects_repeated_name():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.parse_values(["vref_end = 0.45", "vref_end = 0.46"])
+
+
+def test_need_reports_missing():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.need({"a": 1.0}, "a", "b")
+
+
+def test_garbled_log_gives_no_value():
+    with open(os.path.join(CASES, "trim_log_garbled.txt")) as handle:
+        values = trimrun.parse_values(handle.read().splitlines())
+    with pytest.raises(trimrun.BenchError):
+        trimrun.need(values, "vref_end")
+
+
+def test_environment_missing_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.environment()
+
+
+def test_read_target_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        trimrun.read_target(str(tmp_path))
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "target.inc").write_text("* no value here\n")
+    with pytest.raises(trimrun.BenchError):
+        trimrun.read_target(str(tmp_path))
+
+
+def test_logic_include_names_the_chosen_build(tmp_path):
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "maavr_logic.inc").write_text('.model logic_trim d_cosim simulation="$ROOT/build/logic/maavr_trim_cosim.so"\n')
+    for start, library in trimrun.LOGIC_LIBRARIES.items():
+        with pytest.raises(trimrun.BenchError):
+            trimrun.logic_include(str(root), str(tmp_path), start)
+        (root / library).parent.mkdir(parents=True, exist_ok=True)
+        (root / library).write_text("")
+        path = trimrun.logic_include(str(root), str(tmp_path), start)
+        assert f'simulation="{root / library}"' in open(path).read()
+    with pytest.raises(trimrun.BenchError):
+        trimrun.logic_include(str(root), str(tmp_path), "nostart")
+
+
+def test_logic_include_without_library_path_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "maavr_logic.inc").write_text("* no model here\n")
+    library = tmp_path / trimrun.LOGIC_LIBRARIES["reset"]
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    with pytest.raises(trimrun.BenchError):
+        trimrun.logic_include(str(tmp_path), str(tmp_path))
