@@ -68,7 +68,7 @@ signoff: build
 	signoff run signoff/maavr.toml
 
 sim: build
-	signoff sim signoff/maavr.toml system --corner tt
+	signoff sim signoff/maavr.toml system --corner tt --samples 0
 
 level-sweep:
 	python3 benches/level_sweep.py

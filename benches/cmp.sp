@@ -99,18 +99,20 @@ print tail_vsd_mv tail_vdsat_mv tail_margin_mv tail_ua
 * ----------------------------------------------------------------------------
 * The comparator starts disabled and is enabled at 2 us into an overdrive
 * that drives cmp_out high. It is then saturated by 10 mV before each 0.1 mV
-* step, at 35 us toward high and at 70 us toward low.
+* step, at 35 us toward high and at 70 us toward low. Each window ends in a
+* 10 mV step, so a decision that never comes reads as a long time instead of
+* a failed measure.
 alter vt dc = $&trip
 let odh = 100u*polarity
 let odl = -odh
 let sath = 10m*polarity
 let satl = -sath
-alter @vstep[pwl] = [ 0 0 0.5u 0 0.6u $&odh 25u $&odh 25.1u $&satl 35u $&satl 35.1u $&odh 60u $&odh 60.1u $&sath 70u $&sath 70.1u $&odl 90u $&odl 90.1u $&satl ]
+alter @vstep[pwl] = [ 0 0 0.5u 0 0.6u $&odh 22.5u $&odh 22.6u $&sath 25u $&sath 25.1u $&satl 35u $&satl 35.1u $&odh 60u $&odh 60.1u $&sath 70u $&sath 70.1u $&odl 90u $&odl 90.1u $&satl ]
 tran 20n 95u 0 100n
 
 * supply current, averaged over trapezoidal ringing
 meas tran ioff avg i(vdd) from=1u to=1.9u
-meas tran ion avg i(vdd) from=20u to=24.9u
+meas tran ion avg i(vdd) from=18u to=22u
 meas tran out_off find v(cmp_out) at=1.9u
 meas tran leak_tail find @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id] at=1.9u
 meas tran leak_stage2 find @m.xtop.xcmp.xsrc0.msky130_fd_pr__pfet_01v8_lvt[id] at=1.9u
@@ -118,14 +120,14 @@ meas tran leak_bias find @m.xtop.xcmp.xb0.msky130_fd_pr__pfet_01v8[id] at=1.9u
 
 * disturbance of pgate and vref at enable
 let late = (abs(v(vref) - $vrefdc) gt 100u)*time
-meas tran vref_last max late from=2u to=24.9u
+meas tran vref_last max late from=2u to=22u
 meas tran vref_off find v(vref) at=1.9u
-meas tran vref_top max v(vref) from=2u to=24u
-meas tran vref_bottom min v(vref) from=2u to=24u
+meas tran vref_top max v(vref) from=2u to=22u
+meas tran vref_bottom min v(vref) from=2u to=22u
 meas tran vref_22 find v(vref) at=22u
 meas tran pgate_off find v(xtop.pgate) at=1.9u
-meas tran pgate_top max v(xtop.pgate) from=2u to=24u
-meas tran pgate_bottom min v(xtop.pgate) from=2u to=24u
+meas tran pgate_top max v(xtop.pgate) from=2u to=22u
+meas tran pgate_bottom min v(xtop.pgate) from=2u to=22u
 
 * decisions
 meas tran t_enable when v(cmp_out)=$halfv rise=last from=2u to=24.9u

@@ -23,6 +23,7 @@ module maavr_trim (
   logic [5:0] mask;
   logic [5:0] fused;
   logic       searched;
+  logic       settling;
 
   // search state
   // Every flop here resets asynchronously, so RST_N alone clears cmp_en at
@@ -35,6 +36,7 @@ module maavr_trim (
       busy     <= 1'b0;
       done     <= 1'b0;
       searched <= 1'b0;
+      settling <= 1'b0;
     end else if (start && !busy) begin
       trial    <= 6'b100000;
       mask     <= 6'b100000;
@@ -42,6 +44,12 @@ module maavr_trim (
       busy     <= 1'b1;
       done     <= 1'b0;
       searched <= 1'b1;
+      settling <= 1'b1;
+    end else if (settling) begin
+      // No decision on the first edge after start. Enabling the comparator
+      // kicks vref by up to 48 mV through the input pair, and it needs 10 us
+      // to 14 us to settle within 0.1 mV.
+      settling <= 1'b0;
     end else if (busy) begin
       trial <= (cmp ? trial : trial & ~mask) | (mask >> 1);
       mask  <= mask >> 1;

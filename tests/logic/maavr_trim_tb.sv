@@ -69,6 +69,9 @@ module maavr_trim_tb;
     start  = 1'b0;
     check($sformatf("search %0d started", code_target),
           cmp_en && busy && !done && code == 6'b100000);
+    clock_edge();
+    check($sformatf("search %0d holds its first trial while settling", code_target),
+          cmp_en && busy && !done && code == 6'b100000);
     repeat (5) clock_edge();
     check($sformatf("search %0d busy after five decisions", code_target),
           cmp_en && busy && !done);

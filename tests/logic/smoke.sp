@@ -27,7 +27,8 @@ cdone  done  0  2f
 * Tester
 * ----------------------------------------------------------------------------
 * Rising clock edges fall at 10 us plus multiples of 20 us, so the start
-* pulse is sampled once, at 110 us, and the sixth decision lands at 230 us.
+* pulse is sampled once, at 110 us, the next edge lets the comparator settle,
+* and the sixth decision lands at 250 us.
 vclk    sclk    0  pulse(0 {vdd} 10u 50n 50n 9.95u 20u)
 vrst    srst    0  pwl(0 0 50u 0 50.1u {vdd})
 vstart  sstart  0  pwl(0 0 100u 0 100.05u {vdd} 120u {vdd} 120.05u 0)
