@@ -18,7 +18,7 @@ START_SEED     := 7
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build test-logic test test-python sim signoff level-sweep clean
+.PHONY: build test-logic logic-reset test test-python sim signoff level-sweep clean
 
 build: $(LOGIC_LIB) $(RANDOM_LIB)
 
@@ -75,3 +75,10 @@ level-sweep:
 
 clean:
 	rm -rf build
+
+# reset test printed for the logic bench
+logic-reset:
+	mkdir -p $(LOGIC_TESTS)
+	iverilog -g2012 -Wall -o $(LOGIC_TESTS)/maavr_trim_reset_tb.vvp \
+	  rtl/maavr_trim.sv tests/logic/maavr_trim_reset_tb.sv
+	vvp -n $(LOGIC_TESTS)/maavr_trim_reset_tb.vvp

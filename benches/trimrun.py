@@ -47,12 +47,15 @@ def run_ngspice(folder, name, text, timeout_s=3600):
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s)
+    # Notes on stderr can land inside a printed line, so the two streams are
+    # kept apart and only stdout is read for values.
+    log, notes = os.path.join(folder, name + ".log"), os.path.join(folder, name + ".err")
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err, timeout=timeout_s)
     with open(log) as handle:
         lines = handle.read().splitlines()
-    errors = [line for line in lines if line.lstrip().lower().startswith("error")]
+    with open(notes) as handle:
+        errors = [line for line in lines + handle.read().splitlines() if line.lstrip().lower().startswith("error")]
     if done.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice exit {done.returncode}, " + "; ".join(errors[:3]))
     return parse_values(lines)

@@ -42,3 +42,54 @@ a vector made by ``let`` after ``op`` belongs to the op plot and is lost with
 ``destroy`` (working vectors are now made before the first analysis), and
 ``let`` has no conditional expression (the cover margin uses ``vecmin`` of a
 two-element vector).
+
+5 Start-up stack turned itself off too early
+============================================
+
+The first start-up device was a stack of eleven natives from pgate to ngate
+with their gates on VSS. It stopped conducting once ngate reached about
+0.12 V, long before the PMOS mirror carried current, so the bias stayed dead
+at tt and ss_cold (0.06 nA and 0.001 nA of bias current at 2 ms). VREF still
+read 0.449 V at tt on leakage alone, which is the failing case of DR8. The
+stack was replaced by one nfet_01v8 of 2/10 um from VDD to ngate with its
+gate on pgate. It conducts while pgate sits near VDD and is in subthreshold
+once the bias runs (0.15 nA at ff_hot).
+
+6 Comparator disturbed the core's bias
+======================================
+
+With the 3 uA tail and the second stage mirrored directly from pgate, every
+enable and every decision pushed charge into pgate. VREF moved by 55 mV at
+enable and a 0.1 mV decision chattered. One PMOS copy of the core's diode
+now feeds a local NMOS and PMOS bias chain, and the tail hangs on that local
+node. A 10 um tail on the local node took 10 us to turn on, so the tail is
+2 um long. A single 128 um tail device fell in another model bin and gave
+30% less current, so the tail is 32 devices of 4 um.
+
+7 Enable kick on VREF
+=====================
+
+Even with the local bias, the common source of the input pair rises by
+about 0.5 V at enable and kicks VREF by 33 mV to 48 mV through the pair's
+gate capacitance. VREF then needs 10 us to 14 us to settle within 0.1 mV,
+which left about 6 us of one clock for the first decision and the MSB code
+change. The search now spends the first edge after TRIM_START on settling
+and makes its first decision one clock later.
+
+8 Trim logic build
+==================
+
+``ngspice vlnggen`` names its library after the first source that ends in
+.v and exits 0 when Verilator fails, so the wrapper is passed through a .v
+link and make checks that the library exists. With RST_N low from the first
+evaluation, the Verilator model never ran its reset until the build used
+``--x-initial-edge``. If d_cosim cannot load its library, ngspice prints a
+message and goes on, so the benches judge the code that the logic produced.
+
+9 Notes inside printed values
+=============================
+
+One system run out of 60 failed because an ngspice note on stderr ("Starting
+dynamic gmin stepping") landed in the middle of a printed value in the merged
+log. The bench now keeps stdout and stderr apart and reads values from
+stdout only.
