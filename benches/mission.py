@@ -8,7 +8,7 @@ import trimrun
 
 TRIM_VDD = 1.6
 TRIM_TEMP = 27
-STOP_US = trimrun.edge_us(trimrun.START_EDGE + 10)
+STOP_US = trimrun.edge_us(trimrun.START_EDGE + 14)
 
 
 def main():

@@ -7,7 +7,7 @@ import os
 
 import trimrun
 
-STOP_US = trimrun.edge_us(trimrun.START_EDGE + 12)
+STOP_US = trimrun.edge_us(trimrun.START_EDGE + 18)
 
 
 def main():

@@ -234,7 +234,7 @@ def trim_deck(env, root, vdd, temp, stop_us, start="reset"):
     period = CLOCK_PERIOD_US
     start_rise = edge_us(START_EDGE) - period / 2
     start_fall = edge_us(START_EDGE) + period / 2
-    samples = [edge_us(START_EDGE + 2 + index) for index in range(BITS)]
+    samples = [edge_us(START_EDGE + 2 + 2 * index) for index in range(BITS)]
     measures = "\n".join(f"meas tran cmp_sample{index} find v(cmp_out) at={time}u" for index, time in enumerate(samples))
     end_from = stop_us - 20
     return f"""* system: whole circuit trimmed by its logic

@@ -72,13 +72,14 @@ mission mode the chip strobes CODE_LOAD once to take the fused code from
 CODE_IN. CLK is not needed for either.
 
 The search starts on the rising CLK edge that sees TRIM_START high. That edge
-enables the comparator and sets the trial code 100000. The next edge makes no
-decision, because enabling the comparator kicks VREF by up to 48 mV through
-its input pair and VREF needs 10 us to 14 us to settle within 0.1 mV. Each
-of the following six edges samples the comparator, keeps the trial bit if
-VTRIM is above VREF and clears it otherwise, and sets the next lower bit.
-After the sixth decision the comparator is disabled and TRIM_DONE is
-asserted. The search therefore takes eight clocks from TRIM_START.
+enables the comparator and sets the trial code 100000. Every trial code is
+held for one edge and decided on the next. Switching a segment gate onto
+node a draws charge that node a needs about 20 us to recover at ss, 0 C, and
+the first trial also waits out the kick of up to 48 mV that enabling the
+comparator puts on VREF. Each decision keeps the trial bit if VTRIM is above
+VREF and clears it otherwise, and sets the next lower bit. After the sixth
+decision the comparator is disabled and TRIM_DONE is asserted, twelve clocks
+after the start edge.
 
 5 Tester procedure
 ==================
@@ -92,7 +93,7 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
 3. Run CLK at 50 kHz and wait 500 us (25 clocks) after the supply settles, so
    that a slow part has started before the first decision.
 4. Drive TRIM_START high for one clock period around a rising CLK edge.
-5. Give eight more clocks and wait for TRIM_DONE.
+5. Give thirteen more clocks and wait for TRIM_DONE.
 6. Read CODE[5:0]. A code of 0 or 63 means the target lay outside the trim
    range, and the part is rejected.
 7. Program CODE into the fuses and release VTRIM.

@@ -66,15 +66,19 @@ node. A 10 um tail on the local node took 10 us to turn on, so the tail is
 2 um long. A single 128 um tail device fell in another model bin and gave
 30% less current, so the tail is 32 devices of 4 um.
 
-7 Enable kick on VREF
-=====================
+7 Trial codes decided before VREF settled
+=========================================
 
-Even with the local bias, the common source of the input pair rises by
-about 0.5 V at enable and kicks VREF by 33 mV to 48 mV through the pair's
-gate capacitance. VREF then needs 10 us to 14 us to settle within 0.1 mV,
-which left about 6 us of one clock for the first decision and the MSB code
-change. The search now spends the first edge after TRIM_START on settling
-and makes its first decision one clock later.
+The first full run missed trim_search in 6 of 60 samples (5 at ss_cold),
+each ending one or two codes above the reference. Two effects left VREF
+short of its final value at the sampling edge. Enabling the comparator
+raises the common source of its input pair by about 0.5 V, which kicks VREF
+by 33 mV to 48 mV, and a segment gate switched onto node a pulls node a down
+by about 12 mV, which node a, driven only by the 95 nA diode M2, needs about
+20 us to recover within 0.1 mV at ss, 0 C. The search now holds every trial
+code for one clock and decides it on the next, so the search takes twelve
+clocks after the start edge instead of six. Afterwards all 60 samples landed
+on their reference code.
 
 8 Trim logic build
 ==================

@@ -23,7 +23,7 @@ module maavr_trim (
   logic [5:0] mask;
   logic [5:0] fused;
   logic       searched;
-  logic       settling;
+  logic       holding;
 
   // search state
   // Every flop here resets asynchronously, so RST_N alone clears cmp_en at
@@ -36,7 +36,7 @@ module maavr_trim (
       busy     <= 1'b0;
       done     <= 1'b0;
       searched <= 1'b0;
-      settling <= 1'b0;
+      holding  <= 1'b0;
     end else if (start && !busy) begin
       trial    <= 6'b100000;
       mask     <= 6'b100000;
@@ -44,15 +44,17 @@ module maavr_trim (
       busy     <= 1'b1;
       done     <= 1'b0;
       searched <= 1'b1;
-      settling <= 1'b1;
-    end else if (settling) begin
-      // No decision on the first edge after start. Enabling the comparator
-      // kicks vref by up to 48 mV through the input pair, and it needs 10 us
-      // to 14 us to settle within 0.1 mV.
-      settling <= 1'b0;
+      holding  <= 1'b1;
+    end else if (holding) begin
+      // Each trial code is held for one edge before it is decided. A segment
+      // gate switched onto node a draws charge that node a needs about 20 us
+      // to recover at ss, 0 C, and the first trial also waits out the kick
+      // that enabling the comparator puts on vref.
+      holding <= 1'b0;
     end else if (busy) begin
-      trial <= (cmp ? trial : trial & ~mask) | (mask >> 1);
-      mask  <= mask >> 1;
+      trial   <= (cmp ? trial : trial & ~mask) | (mask >> 1);
+      mask    <= mask >> 1;
+      holding <= !mask[0];
       if (mask[0]) begin
         cmp_en <= 1'b0;
         busy   <= 1'b0;

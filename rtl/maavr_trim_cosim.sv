@@ -66,7 +66,7 @@ module maavr_trim_cosim (
     trim.busy     = pattern[19];
     trim.done     = pattern[20];
     trim.searched = pattern[21];
-    trim.settling = pattern[22];
+    trim.holding  = pattern[22];
   end
 `else
   initial begin
@@ -77,7 +77,7 @@ module maavr_trim_cosim (
     trim.busy     = 1'b1;
     trim.done     = 1'b1;
     trim.searched = 1'b1;
-    trim.settling = 1'b1;
+    trim.holding  = 1'b1;
   end
 `endif
 

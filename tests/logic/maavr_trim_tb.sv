@@ -15,6 +15,7 @@ module maavr_trim_tb;
   logic [5:0] code_in;
   logic       code_load;
   logic [5:0] code;
+  logic [5:0] trial_before;
   logic       cmp_en;
   logic       busy;
   logic       done;
@@ -69,13 +70,13 @@ module maavr_trim_tb;
     start  = 1'b0;
     check($sformatf("search %0d started", code_target),
           cmp_en && busy && !done && code == 6'b100000);
-    clock_edge();
-    check($sformatf("search %0d holds its first trial while settling", code_target),
-          cmp_en && busy && !done && code == 6'b100000);
-    repeat (5) clock_edge();
-    check($sformatf("search %0d busy after five decisions", code_target),
-          cmp_en && busy && !done);
-    clock_edge();
+    for (integer decision = 0; decision < 6; decision++) begin
+      trial_before = code;
+      clock_edge();
+      check($sformatf("search %0d holds trial %0d", code_target, decision),
+            cmp_en && busy && !done && code == trial_before);
+      clock_edge();
+    end
     check($sformatf("search %0d done after six decisions", code_target),
           !cmp_en && !busy && done);
     check($sformatf("search %0d code", code_target), code == code_target);

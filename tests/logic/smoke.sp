@@ -27,8 +27,8 @@ cdone  done  0  2f
 * Tester
 * ----------------------------------------------------------------------------
 * Rising clock edges fall at 10 us plus multiples of 20 us, so the start
-* pulse is sampled once, at 110 us, the next edge lets the comparator settle,
-* and the sixth decision lands at 250 us.
+* pulse is sampled once, at 110 us. Each trial is held for one edge and
+* decided on the next, so the sixth decision lands at 350 us.
 vclk    sclk    0  pulse(0 {vdd} 10u 50n 50n 9.95u 20u)
 vrst    srst    0  pwl(0 0 50u 0 50.1u {vdd})
 vstart  sstart  0  pwl(0 0 100u 0 100.05u {vdd} 120u {vdd} 120.05u 0)
@@ -62,9 +62,9 @@ rcmp   scmp   cmp   10k
 
 .control
 set num_threads=1
-tran 100n 300u
+tran 100n 400u
 
-meas tran vdd_end find v(vdd) at=290u
+meas tran vdd_end find v(vdd) at=390u
 let half = vdd_end / 2
 
 meas tran r0 find v(code0) at=40u
@@ -74,15 +74,15 @@ meas tran r3 find v(code3) at=40u
 meas tran r4 find v(code4) at=40u
 meas tran r5 find v(code5) at=40u
 meas tran en_busy find v(cmp_en) at=200u
-meas tran e0 find v(code0) at=290u
-meas tran e1 find v(code1) at=290u
-meas tran e2 find v(code2) at=290u
-meas tran e3 find v(code3) at=290u
-meas tran e4 find v(code4) at=290u
-meas tran e5 find v(code5) at=290u
-meas tran en_end find v(cmp_en) at=290u
-meas tran done_end find v(done) at=290u
-meas tran busy_end find v(busy) at=290u
+meas tran e0 find v(code0) at=390u
+meas tran e1 find v(code1) at=390u
+meas tran e2 find v(code2) at=390u
+meas tran e3 find v(code3) at=390u
+meas tran e4 find v(code4) at=390u
+meas tran e5 find v(code5) at=390u
+meas tran en_end find v(cmp_en) at=390u
+meas tran done_end find v(done) at=390u
+meas tran busy_end find v(busy) at=390u
 
 let code_reset = (r0 gt half) + 2 * (r1 gt half) + 4 * (r2 gt half) + 8 * (r3 gt half) + 16 * (r4 gt half) + 32 * (r5 gt half)
 let code_end = (e0 gt half) + 2 * (e1 gt half) + 4 * (e2 gt half) + 8 * (e3 gt half) + 16 * (e4 gt half) + 32 * (e5 gt half)

@@ -1,0 +1,56 @@
+# Maavr
+
+Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of a sensor chip. It gives about 0.449 V from the difference between the thresholds of the kit's native nfet_03v3_nvt and a standard nfet_01v8, draws 0.8 uW at 1.8 V, and works from 1.4 V to 1.8 V and from 0 C to 70 C. A 6-bit trim of the native width is found by a successive-approximation search against a target that the tester forces on VTRIM, in one insertion. The datasheet is doc/datasheet.rst.
+
+```
+ VDD ──┬──────────────────────┬──────────────────┐
+       │                      │                  │
+ ┌─────┴──────────┐ pgate ┌───┴──────────────────┴─┐
+ │ maavr_bias     ├──────►│ maavr_core              │
+ │ beta multiplier│ ngate │ PMOS mirrors, M2 diode, ├──► VREF ──► 2 pF
+ │ res_high_po    │◄─────►│ native follower M1 with │      │
+ │ start-up       │       │ 6 trim segments, M3     │      ▼
+ └────────────────┘       └────────────▲────────────┘ ┌──────────┐
+                                       │ CODE[5:0]    │maavr_cmp │◄── VTRIM
+                          ┌────────────┴───────────┐  └────┬─────┘
+ CLK, RST_N, TRIM_START ─►│ maavr_trim (SAR, SV)   │◄──────┘ cmp_out
+ CODE_IN, CODE_LOAD ─────►│                        ├──► cmp_en, TRIM_DONE
+                          └────────────────────────┘
+```
+
+## Results
+
+The figures below come from one run of `.ci/run` on a clean clone of this landing. All of them are from schematic transistor netlists with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. Rows with samples use fixed-seed mismatch at each corner.
+
+| Row | Limit | Worst | Corners |
+|---|---|---|---|
+| function_tt, error after trim | at most 2 % | RESULT_function_tt | tt |
+| function, error after trim | at most 2 % | RESULT_function | tt, ss_cold, ff_hot |
+| trim_error, 20 samples at 27 C | at most 2 % | RESULT_trim_error | tt, ss_cold, ff_hot |
+| trim_search, 20 samples at 27 C | 0 codes | RESULT_trim_search | tt, ss_cold, ff_hot |
+| trim_step | at most 2 mV | RESULT_trim_step | tt, ss_cold, ff_hot |
+| trim_monotone | at least 0 mV | RESULT_trim_monotone | tt, ss_cold, ff_hot |
+| trim_range | at least 0 mV | RESULT_trim_range | tt, ss_cold, ff_hot |
+| comparator_offset, sigma of 30 samples | at most 2 mV | RESULT_comparator_offset | tt |
+| tempco, 0 C to 70 C at 1.6 V | at most 180 ppm/C | RESULT_tempco | tt, ss_cold, ff_hot |
+| tempco_stretch | at most 100 ppm/C | RESULT_tempco_stretch | tt |
+| line, 1.4 V to 1.8 V | at most 6 %/V | RESULT_line | tt, ss_cold, ff_hot |
+| line_stretch | at most 2 %/V | RESULT_line_stretch | tt, ss_cold, ff_hot |
+| power at 1.8 V, 27 C | at most 2 uW | RESULT_power | tt |
+| power_typical | at most 1 uW | RESULT_power_typical | tt |
+| startup, 10 us ramp into 2 pF | at most 500 us | RESULT_startup | tt, ss_cold, ff_hot |
+| logic_reset, Icarus | 0 bits | RESULT_logic_reset | once |
+
+The model, the logic bench around it, the logic's flow and the drawn core are not built yet, and their rows stand in signoff/pending.
+
+## Use
+
+The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means that the design is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Trims the whole circuit at tt with its logic and prints the code and VREF |
+| `make test` | Builds the logic, runs the project's tests and `signoff run signoff/maavr.toml` |
+| `make level-sweep` | Sweeps the tempco against the output level for several M2 geometries |
+
+`make test` is the test command that CI runs.
