@@ -18,7 +18,7 @@ START_SEED     := 7
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build test-logic logic-reset test test-python sim signoff level-sweep clean
+.PHONY: build test-logic logic-reset test test-python sim signoff level-sweep plots clean
 
 build: $(LOGIC_LIB) $(RANDOM_LIB)
 
@@ -72,6 +72,9 @@ sim: build
 
 level-sweep:
 	python3 benches/level_sweep.py
+
+plots:
+	python3 scripts/plot_curves.py
 
 clean:
 	rm -rf build

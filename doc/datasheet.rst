@@ -117,7 +117,16 @@ L2 um  W2 um  VREF at 25 C  Box tempco
 =====  =====  ============  ===========
 
 M2 was set to 1.5 um by 2400 um, whose zero-slope level of 0.449 V lies
-closest to 0.45 V.
+closest to 0.45 V. The output over temperature at code 20 and the output
+against the code are shown below. Both plots are written by ``make plots``
+(scripts/plot_curves.py) from the schematic at tt, 1.6 V, without mismatch.
+
+.. image:: vref_temperature.png
+
+.. image:: vref_code.png
+
+The larger step at the 31-to-32 carry comes from the extra unit in the
+33-unit segment.
 
 7 Output error before and after trim
 ====================================
@@ -139,3 +148,33 @@ ff_hot   0.4595 V to      +2.34% to
 
 After trim the error is the row trim_error of the system bench, given with
 the other results in the README.
+
+8 Crossings
+===========
+
+Each block's shortest bench was run once outside CI at crossings of the
+specification's ranges, with ``signoff sim`` on the schematic and 20
+mismatch samples where the row has them. The worst figures are given below.
+
+====================  ===============================  =========================
+Bench                 Crossing                         Worst figures
+====================  ===============================  =========================
+dac                   ff, 70 C, 1.4 V                  step 1.59 mV, smallest
+                                                       step 0.28 mV, cover 7.5 mV
+dac                   ss, 0 C, 1.4 V                   step 1.38 mV, smallest
+                                                       step 0.21 mV, cover 4.8 mV
+dac                   ss, 70 C, 1.8 V                  step 1.63 mV, smallest
+                                                       step 0.28 mV, cover 8.5 mV
+startup               ff, 70 C, 1.4 V                  settle 32.8 us, bias
+                                                       118.6 nA
+startup               ss, 70 C, 1.8 V                  settle 35.8 us, start-up
+                                                       device 0.034 nA
+cmp                   ff, 70 C, 1.4 V                  resolve 4.6 us, tail
+                                                       margin 495 mV
+cmp                   ss, 70 C, 1.4 V                  resolve 7.6 us
+cmp                   ss, 0 C, 1.4 V, code 0 and 63    tail margin 265 mV
+====================  ===============================  =========================
+
+The crossing of passives against transistors (low resistors with ss devices,
+high resistors with ff devices) has not been run yet, because no corner of
+the configuration pairs them.
