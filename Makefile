@@ -25,22 +25,21 @@ build: $(LOGIC_LIB) $(RANDOM_LIB)
 # vlnggen names its library after the first source ending in .v and writes a
 # bare .so for .sv sources, so the wrapper is passed through a .v link. It
 # exits 0 on a failed compile, so the library itself is checked.
-$(LOGIC_LIB): $(LOGIC_RTL)
-	rm -rf $(LOGIC_BUILD)/maavr_trim_cosim*
-	mkdir -p $(LOGIC_BUILD)
-	ln -s ../../rtl/maavr_trim_cosim.sv $(LOGIC_BUILD)/maavr_trim_cosim.v
-	cd $(LOGIC_BUILD) && ngspice vlnggen -- $(VERILATOR_ARGS) \
+define vlnggen
+	rm -rf $(1)/maavr_trim_cosim*
+	mkdir -p $(1)
+	ln -s ../../rtl/maavr_trim_cosim.sv $(1)/maavr_trim_cosim.v
+	cd $(1) && ngspice vlnggen -- $(VERILATOR_ARGS) $(2) \
 	  ../../rtl/maavr_trim.sv maavr_trim_cosim.v > vlnggen.log 2>&1
-	test -f $@ || { cat $(LOGIC_BUILD)/vlnggen.log; exit 1; }
+	test -f $(1)/maavr_trim_cosim.so || { cat $(1)/vlnggen.log; exit 1; }
+endef
+
+$(LOGIC_LIB): $(LOGIC_RTL)
+	$(call vlnggen,$(LOGIC_BUILD))
 
 # the same logic started from a fixed-seed random flop state
 $(RANDOM_LIB): $(LOGIC_RTL)
-	rm -rf $(RANDOM_BUILD)
-	mkdir -p $(RANDOM_BUILD)
-	ln -s ../../rtl/maavr_trim_cosim.sv $(RANDOM_BUILD)/maavr_trim_cosim.v
-	cd $(RANDOM_BUILD) && ngspice vlnggen -- $(VERILATOR_ARGS) -DSTART_SEED=$(START_SEED) \
-	  ../../rtl/maavr_trim.sv maavr_trim_cosim.v > vlnggen.log 2>&1
-	test -f $@ || { cat $(RANDOM_BUILD)/vlnggen.log; exit 1; }
+	$(call vlnggen,$(RANDOM_BUILD),-DSTART_SEED=$(START_SEED))
 
 # The smoke deck runs outside signoff, which fills in $ROOT in the
 # d_cosim path, so the include is copied with the path written out.

@@ -8,7 +8,7 @@ import trimrun
 
 TRIM_VDD = 1.6
 TRIM_TEMP = 27
-STOP_US = trimrun.edge_us(trimrun.START_EDGE + 14)
+STOP_US = trimrun.edge_us(trimrun.DONE_EDGE + 2)
 
 
 def main():
@@ -19,18 +19,12 @@ def main():
 
     # trim by the logic
     run = trimrun.run_ngspice(folder, "trim", trimrun.trim_deck(env, root, TRIM_VDD, TRIM_TEMP, STOP_US))
-    samples = trimrun.need(run, *[f"cmp_sample{index}" for index in range(trimrun.BITS)])
-    unknown = trimrun.unknown_samples(samples, TRIM_VDD)
-    if unknown:
-        raise trimrun.BenchError(f"cmp_out unknown at sampling edges {unknown}")
-    code = trimrun.bits_to_code(trimrun.need(run, *[f"code{bit}_end" for bit in range(trimrun.BITS)]), TRIM_VDD)
-    vref_reset, = trimrun.need(run, "vref_reset")
+    code, vref_reset, _ = trimrun.trim_result(run, TRIM_VDD)
 
     # mission mode at that code
     sweep = trimrun.run_ngspice(folder, "mission", trimrun.mission_deck(env, root, code, TRIM_VDD, temp))
     centre, trimmed = trimrun.need(sweep, "vref_centre", "vref_trimmed")
-    if abs(vref_reset - centre) > 0.5e-3:
-        raise trimrun.BenchError(f"reset output {vref_reset:.5f} V differs from the sweep's {centre:.5f} V at code 20")
+    trimrun.same_sample(vref_reset, centre)
     over_temp = trimrun.need(sweep, *[f"temp_out{point}" for point in range(len(trimrun.TEMPERATURES))])
     over_supply = trimrun.need(sweep, *[f"line_out{point}" for point in range(len(trimrun.SUPPLIES))])
     nominal = over_supply[trimrun.SUPPLIES.index(TRIM_VDD)]

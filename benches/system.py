@@ -7,7 +7,7 @@ import os
 
 import trimrun
 
-STOP_US = trimrun.edge_us(trimrun.START_EDGE + 18)
+STOP_US = trimrun.edge_us(trimrun.DONE_EDGE + 6)
 
 
 def main():
@@ -27,21 +27,10 @@ def main():
     overdrive_mv = [1000 * (target - output) - offset_mv for output in outputs]
     expected = trimrun.reference_codes(overdrive_mv)
 
-    # trim by the logic
+    # trim by the logic, same sample as the reference
     run = trimrun.run_ngspice(folder, "trim", trimrun.trim_deck(env, root, vdd, temp, STOP_US, start))
-    samples = trimrun.need(run, *[f"cmp_sample{index}" for index in range(trimrun.BITS)])
-    unknown = trimrun.unknown_samples(samples, vdd)
-    if unknown:
-        raise trimrun.BenchError(f"cmp_out unknown at sampling edges {unknown}")
-    done, cmp_en = trimrun.need(run, "done_end", "cmp_en_end")
-    if done < 0.7 * vdd or cmp_en > 0.3 * vdd:
-        raise trimrun.BenchError(f"search did not finish: done {done:.2f} V, cmp_en {cmp_en:.2f} V")
-    code = trimrun.bits_to_code(trimrun.need(run, *[f"code{bit}_end" for bit in range(trimrun.BITS)]), vdd)
-    vref_end, vref_reset = trimrun.need(run, "vref_end", "vref_reset")
-
-    # same sample in both decks
-    if abs(vref_reset - outputs[20]) > 0.5e-3:
-        raise trimrun.BenchError(f"reset output {vref_reset:.5f} V differs from the reference {outputs[20]:.5f} V at code 20")
+    code, vref_reset, vref_end = trimrun.trim_result(run, vdd)
+    trimrun.same_sample(vref_reset, outputs[trimrun.CENTRE_CODE])
 
     smallest = min(abs(overdrive_mv[trial]) for trial in trimrun.visited(code))
     print(f"code = {code}")

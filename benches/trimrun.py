@@ -20,8 +20,11 @@ CLOCK_PERIOD_US = 20.0
 CLOCK_FIRST_EDGE_US = 10.0
 RESET_RELEASE_US = 50.0
 START_EDGE = 26
+DECISION_EDGES = [START_EDGE + 2 + 2 * index for index in range(6)]
+DONE_EDGE = DECISION_EDGES[-1]
 RESOLUTION_MV = 0.1
-TRIP_CODE = 20
+CENTRE_CODE = 20
+SAME_SAMPLE_V = 0.5e-3
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+\w+=\s*[-+0-9.eE]+)*\s*$")
 
 
@@ -152,6 +155,26 @@ def unknown_samples(levels, vdd):
     return [index for index, level in enumerate(levels) if 0.3 * vdd < level < 0.7 * vdd]
 
 
+def trim_result(values, vdd):
+    """Code, reset output and final output of a trim run; an unfinished search or an unknown sample is an error."""
+    samples = need(values, *[f"cmp_sample{index}" for index in range(BITS)])
+    unknown = unknown_samples(samples, vdd)
+    if unknown:
+        raise BenchError(f"cmp_out unknown at sampling edges {unknown}")
+    done, cmp_en = need(values, "done_end", "cmp_en_end")
+    if done < 0.7 * vdd or cmp_en > 0.3 * vdd:
+        raise BenchError(f"search did not finish: done {done:.2f} V, cmp_en {cmp_en:.2f} V")
+    code = bits_to_code(need(values, *[f"code{bit}_end" for bit in range(BITS)]), vdd)
+    vref_reset, vref_end = need(values, "vref_reset", "vref_end")
+    return code, vref_reset, vref_end
+
+
+def same_sample(vref_reset, vref_centre):
+    """The trim run and a DC deck must see the same mismatch draw, so their outputs at the centre code agree."""
+    if abs(vref_reset - vref_centre) > SAME_SAMPLE_V:
+        raise BenchError(f"reset output {vref_reset:.5f} V differs from {vref_centre:.5f} V at code {CENTRE_CODE} in the DC deck")
+
+
 # ----------------------------------------------------------------------------
 # mission figures
 # ----------------------------------------------------------------------------
@@ -234,7 +257,7 @@ def trim_deck(env, root, vdd, temp, stop_us, start="reset"):
     period = CLOCK_PERIOD_US
     start_rise = edge_us(START_EDGE) - period / 2
     start_fall = edge_us(START_EDGE) + period / 2
-    samples = [edge_us(START_EDGE + 2 + 2 * index) for index in range(BITS)]
+    samples = [edge_us(edge) for edge in DECISION_EDGES]
     measures = "\n".join(f"meas tran cmp_sample{index} find v(cmp_out) at={time}u" for index, time in enumerate(samples))
     end_from = stop_us - 20
     return f"""* system: whole circuit trimmed by its logic
@@ -326,7 +349,7 @@ let vref_centre = 0
 let low = 0
 let high = 0
 let trip_coarse = 0
-{chr(10).join(f"alter vb{bit} dc = {vdd if TRIP_CODE >> bit & 1 else 0}" for bit in range(BITS))}
+{chr(10).join(f"alter vb{bit} dc = {vdd if CENTRE_CODE >> bit & 1 else 0}" for bit in range(BITS))}
 op
 let vref_centre = v(vref)
 let low = vref_centre - 0.02
@@ -356,7 +379,7 @@ def code_sources(code, vdd):
 
 def mission_deck(env, root, code, vdd_trim, temp):
     """The trimmed macro in mission mode: a temperature sweep at the trim supply and a supply sweep."""
-    centre = "\n".join(f"alter vb{bit} dc = {vdd_trim if TRIP_CODE >> bit & 1 else 0}" for bit in range(BITS))
+    centre = "\n".join(f"alter vb{bit} dc = {vdd_trim if CENTRE_CODE >> bit & 1 else 0}" for bit in range(BITS))
     trimmed = "\n".join(f"alter vb{bit} dc = {vdd_trim if code >> bit & 1 else 0}" for bit in range(BITS))
     return f"""* mission: trimmed output over temperature and supply
 .include {env['SIGNOFF_HEADER']}

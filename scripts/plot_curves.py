@@ -60,6 +60,20 @@ end
 """
 
 
+def save(name, x, volts, xlabel, title, marker=None, target_mv=None):
+    plt.figure(figsize=(4.5, 3))
+    plt.plot(x, [1e3 * value for value in volts], marker=marker, markersize=3)
+    if target_mv is not None:
+        plt.axhline(target_mv, color="grey", linestyle="--", linewidth=0.8)
+    plt.xlabel(xlabel)
+    plt.ylabel("VREF (mV)")
+    plt.title(title, fontsize=9)
+    plt.grid(True, alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(os.path.join(os.getcwd(), "doc", name), dpi=100)
+    plt.close()
+
+
 def main():
     root = os.getcwd()
     folder = os.path.join(root, "build", "plots")
@@ -79,25 +93,10 @@ def main():
     if done.returncode != 0 or len(temperature) != 36 or len(code) != 64:
         sys.exit("plot_curves: ngspice gave no complete sweep")
 
-    plt.figure(figsize=(4.5, 3))
-    plt.plot([2 * index for index, _ in temperature], [1e3 * value for _, value in temperature])
-    plt.xlabel("Temperature (C)")
-    plt.ylabel("VREF (mV)")
-    plt.title("tt, 1.6 V, code 20, schematic", fontsize=9)
-    plt.grid(True, alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(os.path.join(root, "doc", "vref_temperature.png"), dpi=100)
-
-    plt.figure(figsize=(4.5, 3))
-    plt.plot([index for index, _ in code], [1e3 * value for _, value in code], marker=".", markersize=3)
-    plt.axhline(449, color="grey", linestyle="--", linewidth=0.8)
-    plt.xlabel("Trim code")
-    plt.ylabel("VREF (mV)")
-    plt.title("tt, 1.6 V, 27 C, schematic; dashed: target", fontsize=9)
-    plt.grid(True, alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(os.path.join(root, "doc", "vref_code.png"), dpi=100)
-
+    save("vref_temperature.png", [2 * index for index, _ in temperature], [value for _, value in temperature],
+         "Temperature (C)", "tt, 1.6 V, code 20, schematic")
+    save("vref_code.png", [index for index, _ in code], [value for _, value in code],
+         "Trim code", "tt, 1.6 V, 27 C, schematic; dashed: target", marker=".", target_mv=449)
 
 if __name__ == "__main__":
     main()

@@ -189,3 +189,44 @@ def test_logic_include_without_library_path_fails(tmp_path):
     library.write_text("")
     with pytest.raises(trimrun.BenchError):
         trimrun.logic_include(str(tmp_path), str(tmp_path))
+
+
+# trim runs
+
+def finished_run(**changes):
+    values = {f"cmp_sample{index}": (1.6 if index % 2 else 0.0) for index in range(trimrun.BITS)}
+    values.update({"done_end": 1.6, "cmp_en_end": 0.0, "vref_reset": 0.4488, "vref_end": 0.4491})
+    values.update({f"code{bit}_end": 1.6 * (37 >> bit & 1) for bit in range(trimrun.BITS)})
+    values.update(changes)
+    return values
+
+
+def test_trim_result_reads_code_and_outputs():
+    assert trimrun.trim_result(finished_run(), 1.6) == (37, 0.4488, 0.4491)
+
+
+def test_trim_result_rejects_unfinished_or_unknown():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.trim_result(finished_run(done_end=0.0), 1.6)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.trim_result(finished_run(cmp_en_end=1.6), 1.6)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.trim_result(finished_run(cmp_sample3=0.8), 1.6)
+    values = finished_run()
+    del values["vref_end"]
+    with pytest.raises(trimrun.BenchError):
+        trimrun.trim_result(values, 1.6)
+
+
+def test_same_sample_both_orders():
+    trimrun.same_sample(0.4490, 0.4493)
+    trimrun.same_sample(0.4493, 0.4490)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.same_sample(0.4490, 0.4500)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.same_sample(0.4500, 0.4490)
+
+
+def test_decisions_follow_the_held_trials():
+    assert trimrun.DECISION_EDGES == [trimrun.START_EDGE + 2 + 2 * index for index in range(6)]
+    assert trimrun.DONE_EDGE == trimrun.START_EDGE + 12
