@@ -84,6 +84,36 @@ xm1s514   d1 g5 vref vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29.0  as=29.
 xm1s515   d1 g5 vref vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29.0  as=29.0  pd=200.58 ps=200.58
 xm1s516   d1 g5 vref vss sky130_fd_pr__nfet_03v3_nvt w=50  l=0.9 ad=14.5  as=14.5  pd=100.58 ps=100.58
 
+* dummies
+* Each row of the drawn core ends in a dummy finger whose gate is on vss and
+* whose two diffusions sit on the row's own net, so none carries current.
+* LVS keeps such a device, so the schematic lists them.
+xdn0  vdd  vss vdd  vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ cascode group, drain end
+xdn1  vref vss vref vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ centre group, source end
+xdn2  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ends of the unit groups that close on d1
+xdn3  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn4  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn5  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn6  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn7  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn8  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn9  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn10 d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn11 d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdm0  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ends of the four M2 groups
+xdm1  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdm2  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdm3  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdm4  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdm5  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdm6  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdm7  vss  vss vss  vss sky130_fd_pr__nfet_01v8     w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdp0  vdd  vdd vdd  vdd sky130_fd_pr__pfet_01v8     w=1  l=10  ad=0.29 as=0.29 pd=2.58   ps=2.58   $ ends and centre of the mirror bank
+xdp1  vdd  vdd vdd  vdd sky130_fd_pr__pfet_01v8     w=1  l=10  ad=0.29 as=0.29 pd=2.58   ps=2.58
+xdp2  vdd  vdd vdd  vdd sky130_fd_pr__pfet_01v8     w=1  l=10  ad=0.29 as=0.29 pd=2.58   ps=2.58
+xdp3  vdd  vdd vdd  vdd sky130_fd_pr__pfet_01v8     w=1  l=10  ad=0.29 as=0.29 pd=2.58   ps=2.58
+xdp4  vdd  vdd vdd  vdd sky130_fd_pr__pfet_01v8     w=1  l=10  ad=0.29 as=0.29 pd=2.58   ps=2.58
+
 * segment switches and drivers
 xi0n  codeb0 code0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ driver, long for low leakage
 xi0p  codeb0 code0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
