@@ -13,14 +13,16 @@ LOGIC_TESTS    := $(LOGIC_BUILD)/tests
 RANDOM_BUILD   := build/logic_random
 RANDOM_LIB     := $(RANDOM_BUILD)/maavr_trim_cosim.so
 START_SEED     := 7
+PYTHON_EXE     ?= python3
+CORE_GDS       := build/gds/maavr_core.gds
 
 # RST_N is low at the first evaluation after power-up, and only an initial
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build test-logic logic-reset test test-python sim signoff level-sweep plots clean
+.PHONY: build layout test-logic logic-reset test test-python sim signoff level-sweep crossings plots clean
 
-build: $(LOGIC_LIB) $(RANDOM_LIB)
+build: $(LOGIC_LIB) $(RANDOM_LIB) $(CORE_GDS)
 
 # vlnggen names its library after the first source ending in .v and writes a
 # bare .so for .sv sources, so the wrapper is passed through a .v link. It
@@ -55,6 +57,16 @@ test-logic: $(LOGIC_LIB)
 	grep -q '^smoke = pass' $(LOGIC_TESTS)/smoke.log
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+$(CORE_GDS): layout/maavr_core.py
+	$(PYTHON_EXE) layout/maavr_core.py --gds $@
+
+layout:
+	$(PYTHON_EXE) layout/maavr_core.py --gds $(CORE_GDS) --png doc/maavr_core.png
+
+# ----------------------------------------------------------------------------
 # Benches and sign-off
 # ----------------------------------------------------------------------------
 
@@ -65,12 +77,17 @@ test-python:
 
 signoff: build
 	signoff run signoff/maavr.toml
+	signoff run signoff/maavr_core.toml
 
 sim: build
 	signoff sim signoff/maavr.toml system --corner tt --samples 0
 
 level-sweep:
 	python3 benches/level_sweep.py
+
+# Cores 0 to 3 are left to other work on the machine.
+crossings: build
+	taskset -c 4-7 python3 benches/crossings.py
 
 plots:
 	python3 scripts/plot_curves.py

@@ -608,14 +608,30 @@ def build(name="maavr_core"):
     return canvas
 
 
+def picture(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(png, 1400, 560)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/gds/maavr_core.gds")
+    parser.add_argument("--png", help="also write a picture of the drawn core")
     arguments = parser.parse_args()
     canvas = build()
     canvas.write(arguments.gds)
     left, bottom, right, top = canvas.bbox()
     print(f"{arguments.gds}: {right - left:.2f} um by {top - bottom:.2f} um")
+    if arguments.png:
+        picture(arguments.gds, arguments.png)
 
 
 if __name__ == "__main__":
