@@ -331,11 +331,10 @@ M2_W, M2_L, M2_GROUP = 50, 1.5, 12            # four groups, 2400 um in all
 MAIN_LINES = ["a", "vcas", "vss", "g0", "g1", "g2", "g3", "g4", "g5"]
 BOTTOM_LINES = ["ngate", "vcas", "ncb", "vss"]
 BANK_LINES = ["pgate", "vdd", "ngate", "a", "vcas"]
-BANK_ROWS = [["dummy", "xpa", "xpb", "xpc", "xpd", "xpc", "xpb", "xpa", "dummy"],
-             ["dummy", "xpa", "xpb", "xpc", "dummy", "xpc", "xpb", "xpa", "dummy"]]
+BANK_ROW = ["dummy", "xpa", "xpb", "xpc", "xpa", "xpb", "xpc", "xpd",
+            "xpc", "xpb", "xpa", "xpc", "xpb", "xpa", "dummy"]
 BANK_DRAIN = {"xpa": "pgate", "xpb": "ngate", "xpc": "a", "xpd": "vcas", "dummy": "vdd"}
 BANK_PITCH = 11.1
-BANK_OFFSET = 2.6               # keeps the two rows' stubs apart
 SWITCH_PITCH = 8.2
 TRACKS = ["code", "codeb", "g", "a"]
 MARGIN = 2.0                    # devices to the p+ ring
@@ -380,8 +379,7 @@ def build(name="maavr_core"):
     y_nring = snap(y_pring + TAP + 0.7)                 # bottom of the n+ ring, in the well
     y_p = snap(y_nring + TAP + 0.9)                     # bottom of the PMOS diffusion
     bank_line_y = {net: snap(y_p + 2.2 + LINE_PITCH * index) for index, net in enumerate(BANK_LINES)}
-    y_bank_top = snap(bank_line_y["vcas"] + 0.9)
-    y_ntop = snap(y_bank_top + 1.0 + 0.9)
+    y_ntop = snap(bank_line_y["vcas"] + LINE / 2 + 0.6 + TAP)
 
     # ------------------------------------------------------------------
     # main row: M2 halves and the native array, tap columns between groups
@@ -564,22 +562,17 @@ def build(name="maavr_core"):
     # PMOS mirror bank
     # ------------------------------------------------------------------
     x_bank = MARGIN
-    for index, devices in enumerate(BANK_ROWS):
-        up = index == 0
-        y_device = y_p if up else y_bank_top
-        for place, device in enumerate(devices):
-            x = snap(x_bank + place * BANK_PITCH + (0 if up else BANK_OFFSET))
-            gate = "vdd" if device == "dummy" else "pgate"
-            fet = fet_row(canvas, "pfet", x, y_device, 1.0, 10, ["vdd", BANK_DRAIN[device]], [gate],
-                          head="up" if up else "down", sd=0.12, implant=False)
-            for pad in fet.pads:
-                stub(canvas, pad_x(pad), pad[1] if up else pad[3], bank_line_y[pad[4]], width=0.26)
-            for x_strip, net in fet.strips:
-                start = fet.strip_y[1] - 0.2 if up else fet.strip_y[0] + 0.2
-                stub(canvas, x_strip, start, bank_line_y[net])
-        x_first = x_bank + (0 if up else BANK_OFFSET)
-        canvas.box("psdm", x_first - 0.125, y_device - 0.125, fet.diff[2] + 0.125, y_device + 1.125)
-    x_bank_end = x_bank + 8 * BANK_PITCH + BANK_OFFSET + 10.7
+    for place, device in enumerate(BANK_ROW):
+        x = snap(x_bank + place * BANK_PITCH)
+        gate = "vdd" if device == "dummy" else "pgate"
+        fet = fet_row(canvas, "pfet", x, y_p, 1.0, 10, ["vdd", BANK_DRAIN[device]], [gate], sd=0.12, implant=False)
+        for pad in fet.pads:
+            stub(canvas, pad_x(pad), pad[1], bank_line_y[pad[4]], width=0.26)
+        for x_strip, net in fet.strips:
+            stub(canvas, x_strip, fet.strip_y[1] - 0.2, bank_line_y[net])
+    x_bank_end = fet.diff[2]
+    assert x_bank_end + 1.0 < x_switch + 5.0, "mirror bank runs into the switches"
+    canvas.box("psdm", x_bank - 0.125, y_p - 0.125, x_bank_end + 0.125, y_p + 1.125)
     for net, y in bank_line_y.items():
         line(canvas, x_bank - 1.0, x_bank_end + 0.5, y)
     canvas.label("met2", "pgate", x_bank + 1.0, bank_line_y["pgate"])
