@@ -87,9 +87,10 @@ level-sweep:
 
 # Cores 0 to 3 are left to other work on the machine.
 crossings: build
-	taskset -c 4-7 python3 benches/crossings.py
+	python3 benches/crossings.py
 
-plots:
+plots: build
+	signoff extract signoff/maavr_core.toml maavr_core
 	python3 scripts/plot_curves.py
 
 clean:

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_curves.py : datasheet curves of VREF at tt, schematic
+# plot_curves.py : datasheet curves of VREF at tt, extracted core
 # ============================================================================
-"""Runs the schematic at tt with ngspice and writes doc/vref_temperature.png
-(code 20, 1.6 V, 0 C to 70 C) and doc/vref_code.png (64 codes, 27 C, 1.6 V)."""
+"""Runs the macro at tt with ngspice, the core from its extracted layout, and
+writes doc/vref_temperature.png (code 20, 1.6 V, 0 C to 70 C) and
+doc/vref_code.png (64 codes, 27 C, 1.6 V)."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -19,7 +21,7 @@ LIBRARY = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.sp
 DECK = """* datasheet curves
 .lib {library} tt
 .include {root}/spice/maavr_bias.spice
-.include {root}/spice/maavr_core.spice
+.include {root}/build/extracted/maavr_core.spice
 .include {root}/spice/maavr_cmp.spice
 .include {root}/spice/maavr_top.spice
 xtop vdd 0 vref vtrim b0 b1 b2 b3 b4 b5 en out maavr_top
@@ -74,8 +76,18 @@ def save(name, x, volts, xlabel, title, marker=None, target_mv=None):
     plt.close()
 
 
+def target_mv(root):
+    with open(os.path.join(root, "benches", "target.inc")) as handle:
+        found = re.search(r"^\.param\s+vtarget\s*=\s*([0-9.]+)", handle.read(), re.MULTILINE)
+    if not found:
+        sys.exit("plot_curves: benches/target.inc gives no vtarget")
+    return 1000 * float(found.group(1))
+
+
 def main():
     root = os.getcwd()
+    if not os.path.isfile(os.path.join(root, "build", "extracted", "maavr_core.spice")):
+        sys.exit("plot_curves: no extracted core; run signoff extract signoff/maavr_core.toml maavr_core")
     folder = os.path.join(root, "build", "plots")
     os.makedirs(folder, exist_ok=True)
     code_lines = "\n".join(
@@ -94,9 +106,10 @@ def main():
         sys.exit("plot_curves: ngspice gave no complete sweep")
 
     save("vref_temperature.png", [2 * index for index, _ in temperature], [value for _, value in temperature],
-         "Temperature (C)", "tt, 1.6 V, code 20, schematic")
+         "Temperature (C)", "tt, 1.6 V, code 20, extracted core")
     save("vref_code.png", [index for index, _ in code], [value for _, value in code],
-         "Trim code", "tt, 1.6 V, 27 C, schematic; dashed: target", marker=".", target_mv=449)
+         "Trim code", "tt, 1.6 V, 27 C, extracted core; dashed: target", marker=".", target_mv=target_mv(root))
+
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,79 @@
+* nodecap: capacitance of node a at codes 20 and 63
+* ============================================================================
+* nodecap.sp : node a admittance from an AC test current
+* ============================================================================
+.include spice/maavr_top.spice
+
+vdd   vdd 0 {vdd}
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+cl    vref 0 2p
+
+* code lines through the logic's output impedance
+vb0   b0 0 0
+vb1   b1 0 0
+vb2   b2 0 0
+vb3   b3 0 0
+vb4   b4 0 0
+vb5   b5 0 0
+rb0   b0 code0 1k
+rb1   b1 code1 1k
+rb2   b2 code2 1k
+rb3   b3 code3 1k
+rb4   b4 code4 1k
+rb5   b5 code5 1k
+ren   cmp_en 0 1k
+rvt   vtrim  0 10k
+
+* AC test current into node a
+* The source reaches node a by its hierarchical name, because the core has no
+* port there. Its DC value is zero, so the operating point is left alone.
+iprobe 0 xtop.xcore.a dc 0 ac 1
+
+.control
+let level = 0
+op
+let level = v(vdd)
+destroy
+
+* ----------------------------------------------------------------------------
+* Code 20
+* ----------------------------------------------------------------------------
+* At 1 MHz the susceptance of node a is about twenty times its conductance,
+* and the switches' resistance has not yet cut the segment gates off.
+* Below about 100 kHz the figure reads 3% to 4% lower, because VREF follows
+* node a there.
+* A figure is printed only where node a is mainly capacitive, so that a
+* conductance is never read as a capacitance.
+alter vb2 dc = $&level
+alter vb4 dc = $&level
+ac lin 1 1meg 1meg
+let admittance = 1 / v(xtop.xcore.a)
+let cap_a_pf = 1e12 * imag(admittance) / (2 * pi * 1e6)
+let ratio_a = imag(admittance) / real(admittance)
+echo ratio_a = $&ratio_a
+if ratio_a >= 10
+  echo cap_a_pf = $&cap_a_pf
+else
+  echo no cap_a_pf: node a is not capacitive at 1 MHz, code 20
+end
+destroy
+
+* ----------------------------------------------------------------------------
+* Code 63
+* ----------------------------------------------------------------------------
+alter vb0 dc = $&level
+alter vb1 dc = $&level
+alter vb3 dc = $&level
+alter vb5 dc = $&level
+ac lin 1 1meg 1meg
+let admittance = 1 / v(xtop.xcore.a)
+let cap_a63_pf = 1e12 * imag(admittance) / (2 * pi * 1e6)
+let ratio_a63 = imag(admittance) / real(admittance)
+echo ratio_a63 = $&ratio_a63
+if ratio_a63 >= 10
+  echo cap_a63_pf = $&cap_a63_pf
+else
+  echo no cap_a63_pf: node a is not capacitive at 1 MHz, code 63
+end
+.endc
+.end
