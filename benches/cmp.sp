@@ -38,13 +38,46 @@ save all @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[vdsat] @m.xtop.xcmp.xtail0
 * Trip point
 * ----------------------------------------------------------------------------
 * Measures are never reused, because a failed one keeps its old value.
+* Working vectors are made before the first analysis, so destroy keeps them.
+let half = 0
+let lower = 0
+let upper = 0
+let mid = 0
+let out_lower = 0
+let out_mid = 0
+let side = 0
+let iteration = 0
+let coarse = 0
 op
 let half = v(vdd)/2
+let lower = v(vref) - 20m
+let upper = v(vref) + 20m
+destroy
 set halfv = "$&half"
-let lo = v(vref) - 20m
-let hi = v(vref) + 20m
-dc vt $&lo $&hi 100u
-meas dc coarse when v(cmp_out)=$halfv cross=1
+
+* The trip point is first bisected with operating points, because under the
+* kit's HSPICE compatibility mode every point of a dc sweep costs about as
+* much as a whole operating point of the macro. Sixteen halvings of 40 mV
+* leave 0.6 uV.
+alter vt dc = $&lower
+op
+let out_lower = v(cmp_out)
+destroy
+while iteration < 16
+  let mid = (lower + upper)/2
+  alter vt dc = $&mid
+  op
+  let out_mid = v(cmp_out)
+  destroy
+  let side = (out_mid - half)*(out_lower - half)
+  if side > 0
+    let lower = mid
+  else
+    let upper = mid
+  end
+  let iteration = iteration + 1
+end
+let coarse = (lower + upper)/2
 
 let flo = coarse - 200u
 let fhi = coarse + 200u
@@ -52,7 +85,7 @@ let below = coarse - 190u
 let above = coarse + 190u
 set below = "$&below"
 set above = "$&above"
-dc vt $&flo $&fhi 2u
+dc vt $&flo $&fhi 5u
 meas dc trip when v(cmp_out)=$halfv cross=1
 meas dc vref_trip find v(vref) at=$&trip
 meas dc vtrim_trip find v(vtrim) at=$&trip

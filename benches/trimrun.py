@@ -345,24 +345,53 @@ while code < {CODES}
 end
 
 * trip point at the centre code
+* Bisected with operating points, because under the kit's HSPICE
+* compatibility mode every point of a dc sweep costs about as much as a whole
+* operating point. Each halving keeps the bracket whose ends the comparator
+* decides apart, and sixteen of them leave 0.6 uV of 40 mV.
 let vref_centre = 0
-let low = 0
-let high = 0
-let trip_coarse = 0
+let lower = 0
+let upper = 0
+let middle = 0
+let decision_lower = 0
+let decision_middle = 0
+let side = 0
+let iteration = 0
 {chr(10).join(f"alter vb{bit} dc = {vdd if CENTRE_CODE >> bit & 1 else 0}" for bit in range(BITS))}
 op
 let vref_centre = v(vref)
-let low = vref_centre - 0.02
-let high = vref_centre + 0.02
+let lower = vref_centre - 0.02
+let upper = vref_centre + 0.02
 destroy
-dc vtt $&low $&high 0.5m
-meas dc trip_coarse when v(cmp_out)={vdd / 2} rise=1
-let low = trip_coarse - 1m
-let high = trip_coarse + 1m
+alter vtt dc = $&lower
+op
+let decision_lower = v(cmp_out)
 destroy
-dc vtt $&low $&high 0.01m
-meas dc trip_v when v(cmp_out)={vdd / 2} rise=1
-let offset_mv = 1000 * (trip_v - vref_centre)
+alter vtt dc = $&upper
+op
+let decision_middle = v(cmp_out)
+destroy
+if decision_lower > {vdd / 2}
+  echo error: comparator high at the low end of the trip search
+end
+if decision_middle < {vdd / 2}
+  echo error: comparator low at the high end of the trip search
+end
+while iteration < 16
+  let middle = (lower + upper) / 2
+  alter vtt dc = $&middle
+  op
+  let decision_middle = v(cmp_out)
+  destroy
+  let side = (decision_middle - {vdd / 2}) * (decision_lower - {vdd / 2})
+  if side > 0
+    let lower = middle
+  else
+    let upper = middle
+  end
+  let iteration = iteration + 1
+end
+let offset_mv = 1000 * ((lower + upper) / 2 - vref_centre)
 echo trip_offset_mv = $&offset_mv
 .endc
 .end

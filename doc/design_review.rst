@@ -8,7 +8,9 @@ Maavr design review
 The plan was broken by hand calculation from the kit's model cards before any
 block was designed. The table below keeps each finding with its failing case,
 its severity, the fix that the design carries and the bench or run that covers
-it. Cases R1 and R2 came from a second reading of the plan.
+it. Cases R1 and R2 came from a second reading of the plan, and RV1 to RV8
+from a review of the first landing and of the plan for the layout, the model
+and the flow.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +94,67 @@ it. Cases R1 and R2 came from a second reading of the plan.
      - Tempco and line rows judged on the schematic core, and no DRC or LVS
        gate for the drawn core.
      - high
-     - Not built yet. The core's layout, its configuration of kind analog
-       and the extracted mission bench stand in signoff/pending.
-     - pending
+     - maavr_core is drawn by layout/maavr_core.py and has its layout key in
+       signoff/maavr.toml, so every bench simulates its extraction.
+     - signoff/maavr_core.toml (DRC, LVS, PEX, row core_step), mission
+       bench on the extracted core.
+   * - RV1
+     - sf and fs at 1.6 V, 27 C: the output at code 20 is 0.4748 V and
+       0.4239 V, outside the trim range, and the search ends at code 0 or
+       63.
+     - medium
+     - None within the specification's trim. A step of at most 2 mV at
+       code 0 limits the span of 64 codes to about 46 mV, against about
+       51 mV to 60 mV needed. Such parts are rejected at trim.
+     - ``make crossings`` (benches/crossings.toml, corners sf and fs),
+       datasheet section 9. The trim yield under the kit's global spread
+       waits for the model and stands in signoff/pending.
+   * - RV2
+     - Node a carries M2 and every switched native gate, and its
+       capacitance had no figure.
+     - medium
+     - Measured on the extracted core: 11.3 pF at code 20 and 12.8 pF at
+       code 63 at tt, over the plan's 10 pF budget. trim_search and the
+       start-up rows hold with it.
+     - nodecap bench (stretch row node_a_budget) and the system bench's
+       overdrive_min_mv on the extracted core at every corner.
+   * - RV3
+     - The row model_agreement has no ``at``, so a comparison at 27 C only
+       passes a temperature term of the wrong sign.
+     - high
+     - The model is compared on all 64 codes at each corner's own supply
+       and temperature, with a project row at code 20 over both sweeps.
+     - Not built yet. model_agreement stands in signoff/pending.
+   * - RV4
+     - With the core extracted, a slip patched into the schematic alone
+       never reaches a simulated figure.
+     - medium
+     - The model's fault is made consistently in the schematic and the
+       layout script, or in a block that stays schematic.
+     - Not built yet. fault_model stands in signoff/pending.
+   * - RV5
+     - ``set_timing_derate -early 0.95 -late 1.05`` stops OpenSTA with
+       Error 110, so the flow stops at floorplan.
+     - high
+     - The derate is written as two commands.
+     - Not built yet. The five flow rows stand in signoff/pending.
+   * - RV6
+     - The output noise and output resistance have no bench, and a 10 nA
+       load moves VREF by about 3 mV.
+     - medium
+     - A .noise deck and a 10 nA load-step deck, each a project row at
+       every corner.
+     - Not built yet. noise_bench and load_bench stand in signoff/pending.
+   * - RV7
+     - A native dummy with its gate on VSS and one diffusion on VSS
+       conducts more than an on unit and loads VREF.
+     - medium
+     - Both diffusions of every dummy sit on the net of the strip beside
+       it (VDD, d1 or VREF), and the schematic lists each dummy.
+     - LVS in signoff/maavr_core.toml, dac bench on the extracted core.
+   * - RV8
+     - power_uw leaves out the trim logic, which d_cosim runs without
+       current.
+     - low
+     - The routed netlist's leakage at tt is given beside power_uw.
+     - Not built yet. logic_leakage stands in signoff/pending.

@@ -97,3 +97,58 @@ One system run out of 60 failed because an ngspice note on stderr ("Starting
 dynamic gmin stepping") landed in the middle of a printed value in the merged
 log. The bench now keeps stdout and stderr apart and reads values from
 stdout only.
+
+10 Dummy fingers kept by LVS
+============================
+
+The first drawn native unit ended its row in two dummies with their gates
+on VSS and both diffusions on one net. LVS reported three devices in the
+layout against one in the schematic, because the dummies are not dropped
+as shorted devices while their gates sit on another net. The schematic of
+maavr_core now lists every dummy of the drawn core (12 native, 8 nfet_01v8
+and 5 pfet_01v8 fingers), each with the nets that it has in the layout.
+
+11 Rows too tall for the substrate taps
+=======================================
+
+The first full core placed the 50 um fingers of the native array and of M2
+in single rows inside one p+ guard ring. Magic's rule LU.2 flagged 125
+places where n+ diffusion lay more than 15 um from a p+ tap, since the
+middle of a 50 um finger is 25 um from the ring. The native units now stand
+in five groups of 16, 16, 17, 16 and 16, M2 in four groups of 12 fingers,
+and a contacted p+ tap column runs between neighbouring groups. Each group
+ends in its own dummies, so every active finger still has a neighbour on
+both sides.
+
+12 Implant and contact spacing of the small devices
+===================================================
+
+The segment switches and the mirror bank were first drawn as separate
+islands, each with its own NSDM or PSDM, 0.4 um apart. KLayout flagged 34
+implant gaps under the 0.38 um spacing, and Magic flagged 807 gate contacts
+of the PMOS devices that sat 0.19 um from the p+ diffusion, where 0.235 um
+is needed. One implant now covers each group of islands, and the gate
+contacts of every pfet_01v8 sit 0.235 um from its diffusion.
+
+13 Tap stub beside a switch stub
+================================
+
+A tap column inside the right M2 half was first tied by met1 to the vss
+line of the gate channel. Its stub ran 0.1 um from the vss stub of a
+segment switch above it, which broke the met1 spacing although both carry
+VSS. The tap columns inside the M2 halves now reach VSS through the M2
+source bus, and only the columns beside the native groups use the channel.
+
+14 Output level moved on extraction
+===================================
+
+On the extracted core the output at code 20 and tt came to 0.4467 V,
+2.0 mV below the schematic's 0.4488 V, because the drawn M2 and native
+fingers are 50 um wide where the schematic has 800 um and 100 um devices,
+which fall in other model bins. With the target still at 0.449 V the cover
+at ss_cold fell from 5.6 mV to 3.0 mV over 20 samples and the search at tt
+ended on code 23 with 25.2 ppm/C. The target was taken again by its own
+rule, the tt output at code 20 on the extracted core, and is now 0.447 V.
+The cover at ss_cold is then 5.0 mV and the search at tt ends on code 20
+with 17.7 ppm/C (``signoff sim`` of the dac and mission benches, extracted
+core).
