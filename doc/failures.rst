@@ -152,3 +152,17 @@ rule, the tt output at code 20 on the extracted core, and is now 0.447 V.
 The cover at ss_cold is then 5.0 mV and the search at tt ends on code 20
 with 17.7 ppm/C (``signoff sim`` of the dac and mission benches, extracted
 core).
+
+15 Start-up device leakage on the extracted core
+================================================
+
+On the extracted core the start-up device xs drew 0.90 nA at ff_hot once
+the bias ran, against 0.15 nA on the schematic and the 1 nA of the row
+startup_device. The drawn mirror bank is built from 1 um fingers, which sit
+at another threshold than the schematic's 4 um devices and lift pgate
+against ngate. At the crossing of ff devices with high resistors (1.8 V,
+70 C) it drew 2.16 nA and missed the row (``make crossings``). xs was
+narrowed from 2 um to 0.42 um at the same 10 um length. It now draws
+0.25 nA at ff_hot and 0.61 nA at that crossing, while the start-up at
+ss_cold settles in 78 us instead of 71 us (``signoff sim`` of the startup
+bench, extracted core). The crossing stays in benches/crossings.toml.

@@ -20,7 +20,9 @@ xr8  nr7   vss   vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * start-up
 * At zero current pgate sits near vdd and ngate at vss, so xs lifts ngate and
-* xn2 pulls pgate down. Once running, pgate sits 0.33 V above ngate at ff,
-* 70 C, 1.8 V and below it at ss, 0 C, 1.4 V, which leaves xs in subthreshold.
-xs   vdd   pgate ngate  vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard threshold, 0.15 nA at ff, 70 C once running
+* xn2 pulls pgate down. Once running, pgate sits about 0.4 V above ngate at
+* ff, 70 C, 1.8 V and below it at ss, 0 C, 1.4 V, which leaves xs in
+* subthreshold. The width is the kit's least, because 2 um drew 2.2 nA at ff
+* with high resistors on the extracted core.
+xs   vdd   pgate ngate  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard threshold, least width for low leakage once running
 .ends maavr_bias

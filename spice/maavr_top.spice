@@ -12,8 +12,9 @@ xcore vdd vss pgate ngate code0 code1 code2 code3 code4 code5 vref maavr_core
 xcmp  vdd vss pgate cmp_en vtrim vref cmp_out maavr_cmp
 
 * estimated wire loads
-* Plain capacitors stand for routing between the blocks until the core is
-* drawn and extracted.
+* Plain capacitors stand for the routing between the blocks, which no layout
+* holds yet. Every net inside maavr_core comes from its extraction, so none
+* of these stands for a wire of the drawn core.
 cw_vref   vref    vss 60f  $ core to comparator and pin, about 300 um
 cw_pgate  pgate   vss 40f  $ mirror bank to comparator tail
 cw_ngate  ngate   vss 20f
