@@ -5,7 +5,7 @@ Maavr trimmed voltage reference
 1 Design
 ========
 
-Maavr gives a reference near 0.449 V from the difference between the
+Maavr gives a reference near 0.447 V from the difference between the
 gate-source voltages of a standard nfet_01v8 diode (M2) and the kit's native
 nfet_03v3_nvt (M1), both in weak inversion and carrying the same current. The
 native device works as a source follower whose gate sits on node a, the gate
@@ -23,7 +23,12 @@ The native width is trimmed by a 6-bit code. A fixed base of 17 units of
 50 um by 0.9 um is always on, and segments of 1, 2, 4, 8, 16 and 33 units are
 switched in. Each segment's gate is connected to node a through a
 transmission gate, or held at VSS, so no segment current passes through a
-switch. VREF rises with the code, by 1.5 mV at code 0 and 0.3 mV at code 62.
+switch. VREF rises with the code, by 1.4 mV at code 0 and 0.3 mV at code 62.
+
+Every figure in this datasheet names the run that made it and whether it
+comes from the schematic or from the extracted layout of maavr_core (section
+10). Since the core is drawn, every bench of signoff/maavr.toml simulates its
+extraction, while maavr_bias and maavr_cmp stay schematic.
 
 2 Pins
 ======
@@ -54,7 +59,7 @@ The macro contains the blocks in the following table.
 Block       Contents
 ==========  =================================================================
 maavr_bias  Beta-multiplier NMOS pair (K = 8), eight res_high_po legs of
-            0.35 um by 90 um, start-up device nfet_01v8 2/10 um
+            0.35 um by 90 um, start-up device nfet_01v8 0.42/10 um
 maavr_core  PMOS mirror bank, M2 (3 x 800/1.5 um), M3, native follower
             array, native cascode and its bias, segment switches
 maavr_cmp   Two-stage comparator, pfet_01v8_lvt pair of 40/4.5 um, local
@@ -88,14 +93,15 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
 
 1. Power VDD at 1.6 V with a ramp of 10 us or longer. The chip's power-on
    reset holds RST_N low during the ramp.
-2. Force VTRIM at 0.449 V through the tester's own source (the benches use
+2. Force VTRIM at 0.447 V through the tester's own source (the benches use
    10 kOhm).
 3. Run CLK at 50 kHz and wait 500 us (25 clocks) after the supply settles, so
    that a slow part has started before the first decision.
 4. Drive TRIM_START high for one clock period around a rising CLK edge.
 5. Give thirteen more clocks and wait for TRIM_DONE.
-6. Read CODE[5:0]. A code of 0 or 63 means the target lay outside the trim
-   range, and the part is rejected.
+6. Read CODE[5:0]. A code of 0 or 63 means that the target lay outside the
+   trim range. Such a part is a trim failure and is rejected, even where its
+   output after trim happens to lie within 2 % of the target (section 9).
 7. Program CODE into the fuses and release VTRIM.
 
 6 Output level and temperature coefficient
@@ -117,9 +123,15 @@ L2 um  W2 um  VREF at 25 C  Box tempco
 =====  =====  ============  ===========
 
 M2 was set to 1.5 um by 2400 um, whose zero-slope level of 0.449 V lies
-closest to 0.45 V. The output over temperature at code 20 and the output
+closest to 0.45 V. The drawn core builds M2 and the native units from 50 um
+fingers, which fall in other model bins than the schematic's 800 um and
+100 um devices, and its output at code 20 and tt is 0.4467 V, 2.0 mV lower
+(dac bench, extracted core). The target VTRIM was taken again from that
+figure and is 0.447 V. The output over temperature at code 20 and the output
 against the code are shown below. Both plots are written by ``make plots``
-(scripts/plot_curves.py) from the schematic at tt, 1.6 V, without mismatch.
+(scripts/plot_curves.py) from the extracted core at tt, 1.6 V, without
+mismatch. At code 20 the output changes by 0.56 mV from 0 C to 70 C, a box
+tempco of 17.7 ppm/C.
 
 .. image:: vref_temperature.png
 
@@ -147,7 +159,8 @@ ff_hot   0.4595 V to      +2.34% to
 =======  ===============  ===============
 
 After trim the error is the row trim_error of the system bench, given with
-the other results in the README.
+the other results in the README. The untrimmed output at the kit's skew
+corners lies outside this spread and is given in section 9.
 
 8 Crossings
 ===========
@@ -175,6 +188,121 @@ cmp                   ss, 70 C, 1.4 V                  resolve 7.6 us
 cmp                   ss, 0 C, 1.4 V, code 0 and 63    tail margin 265 mV
 ====================  ===============================  =========================
 
-The crossing of passives against transistors (low resistors with ss devices,
-high resistors with ff devices) has not been run yet, because no corner of
-the configuration pairs them.
+Those runs used the earlier target of 0.449 V.
+
+The crossings of passives against transistors and the kit's skew corners are
+held by benches/crossings.toml, which includes signoff/maavr.toml and adds the
+corners in the following table.
+
+=======  =======  =====================  ======  ===========
+Corner   Process  Resistors, capacitors  Supply  Temperature
+=======  =======  =====================  ======  ===========
+ss_low   ss       low                    1.4 V   0 C
+ff_high  ff       high                   1.8 V   70 C
+sf       sf       typical                1.6 V   27 C
+fs       fs       typical                1.6 V   27 C
+=======  =======  =====================  ======  ===========
+
+``make crossings`` runs benches/crossings.py, which calls ``signoff sim`` for
+each bench and corner on cores 4 to 7, and writes build/crossings/summary.txt.
+At ss_low and ff_high the dac bench runs once without mismatch at the
+corner's own temperature, and again with 20 mismatch samples at 27 C, where
+the trim rows are judged. The startup and cmp benches run without mismatch.
+The figures below come from one run of that script with ``--schematic``, on
+the schematic of every block and with the target at 0.447 V.
+
+===================================  ==========  ==========
+Figure                               ss_low      ff_high
+===================================  ==========  ==========
+VREF at code 20, own temperature     0.4404 V    0.4592 V
+Largest step, own temperature        1.25 mV     1.46 mV
+Smallest step, own temperature       0.27 mV     0.33 mV
+Cover, own temperature               10.4 mV     7.9 mV
+Largest step, 20 samples, 27 C       1.49 mV     1.47 mV
+Smallest step, 20 samples, 27 C      0.238 mV    0.234 mV
+Cover, 20 samples, 27 C              10.06 mV    6.11 mV
+Settling after the 10 us ramp        59.1 us     29.8 us
+Settling from zero current           42.1 us     20.3 us
+Bias current at 2 ms                 107.4 nA    89.9 nA
+Start-up device current              0.0014 nA   0.39 nA
+Comparator tail margin               257 mV      917 mV
+Comparator decision at 0.1 mV        6.7 us      5.8 us
+VREF kick at comparator enable       33.9 mV     44.7 mV
+===================================  ==========  ==========
+
+Every row that these benches hold was met at both crossings: trim_step,
+trim_monotone and trim_range over 20 samples, and startup, startup_zero,
+startup_bias and startup_device. The system and mission benches and the
+comparator's offset over 30 samples were not run at these two crossings.
+
+9 Skew process corners
+======================
+
+The kit's skew corners sf and fs move the thresholds of nfet_01v8 and the
+native apart by about twice what ss and ff do (vth0 shifts of 27 mV and
+58 mV, against 15 mV and 27 mV), so the output at a fixed code moves by
+about 25 mV either way. They are not corners of the specification. The
+figures below come from the same run of benches/crossings.py with
+``--schematic`` at 1.6 V and 27 C, with typical passives, without mismatch
+and with the target at 0.447 V.
+
+=====================================  ===========  ===========
+Figure                                 sf           fs
+=====================================  ===========  ===========
+VREF at code 20, untrimmed             0.4748 V     0.4239 V
+VREF at code 0                         0.4563 V     0.4053 V
+VREF at code 63                        0.4933 V     0.4425 V
+Trim cover (dac.cover_mv)              -9.3 mV      -4.5 mV
+Code after trim (system)               0            63
+Error after trim (system)              2.08 %       1.02 %
+Tempco after trim (mission)            63.9 ppm/C   83.9 ppm/C
+Line sensitivity after trim (mission)  0.32 %/V     0.33 %/V
+=====================================  ===========  ===========
+
+At sf the target lies below the output at code 0, so every decision clears
+its bit and the search ends at code 0. At fs it lies above the output at
+code 63, and the search ends at code 63. With 20 mismatch samples the cover
+lies between -10.27 mV and -8.11 mV at sf and between -5.88 mV and -3.61 mV
+at fs, so every sample misses the row trim_range. At sf the error after trim
+also misses the 2 % of the row function. The tempco and line sensitivity
+after trim meet their rows at both corners. The tester procedure (section 5)
+rejects every such part as a trim failure, because its search ends at code 0
+or 63.
+
+9.1 Width of the trim range
+---------------------------
+
+The trim switches native width in units, so for a base of b units the
+output at code k lies UT ln((b + k)/b) above the output at code 0. The
+largest step is the one from code 0 to code 1, UT ln(1 + 1/b), and the span
+of the 64 codes is UT ln((b + 63)/b). A step of at most 2 mV at code 0 needs b of at least
+12.4 units at 27 C (UT = 25.9 mV) and 14.3 units at 70 C (UT = 29.6 mV,
+ff_hot). The spans at 27 C, where the trim is run, are given below for those
+bases and for the present design.
+
+=================================  =======  =============  =============  ============
+Trim                               Base     Step at code   Step at code   Span at 27 C
+                                            0, 27 C        0, 70 C
+=================================  =======  =============  =============  ============
+Present design, 63 segment units   17       1.48 mV        1.69 mV        40.1 mV
+Smallest base for 2 mV at 27 C     12.4     2.00 mV        2.29 mV        46.6 mV
+Smallest base for 2 mV at 70 C     14.3     1.75 mV        2.00 mV        43.7 mV
+=================================  =======  =============  =============  ============
+
+The present design's span measured at sf and fs is 37.0 mV and 37.2 mV,
+about 7 % under its ideal figure. At a fixed code the output at sf lies
+50.9 mV above the output at fs, so a trim that covers both corners needs a
+span of at least 51 mV without mismatch and 53 mV at the worst of the 20
+samples. Three
+sigma of the comparator offset (1.06 mV) at each end of the range brings
+this to about 60 mV.
+
+The widest span that 64 monotone codes with a step of at most 2 mV allow
+under this law is 46.6 mV, or 43.7 mV if the step must also hold at 70 C.
+Segment weights above binary, with every carry step at the 2 mV limit,
+raise it only to about 50 mV at 27 C. Every one of these falls short of the
+51 mV that the skew corners need before mismatch, and well short of 60 mV,
+so the cover cannot be widened to take in sf and fs within the
+specification's trim. The design keeps its base of 17 units, whose
+largest step over 20 samples stays 0.5 mV under the limit at 27 C, and parts
+at those process points are rejected at trim.
