@@ -396,6 +396,8 @@ def build(name="maavr_core"):
               ("gap", 0.95 - 0.45), ("native", ["vss", "vcas", "vss"])]
     for gates in groups:
         pieces += [("tap", 0.45), ("native", ["vss"] + gates + ["vss"])]
+    # three dummies mirror the cascode group, so the units and M2 share a centre
+    pieces += [("tap", 0.45), ("native", ["vss", "vss", "vss"])]
     pieces += [("gap", 0.95 - 0.45), ("tap", 0.45), ("m2", m2_group), ("tap", 0.45), ("m2", m2_group)]
 
     x = MARGIN
@@ -405,11 +407,13 @@ def build(name="maavr_core"):
             x += value
         elif kind == "tap":
             # taps inside an M2 half reach vss through its bus, the others through the channel
-            taps.append((snap(x + value), len(m2s) in (1, 3) and len(natives) in (0, len(groups) + 1)))
+            taps.append((snap(x + value), len(m2s) in (1, 3) and len(natives) in (0, len(groups) + 2)))
             x += value + TAP + value
         elif kind == "native":
             if value[1] == "vcas":
                 strips = ["vdd", "vdd", "d1", "d1"]
+            elif value == ["vss"] * 3:
+                strips = ["vref"] * 4
             else:
                 inner = ["d1" if index % 2 == 0 else "vref" for index in range(len(value) - 1)]
                 strips = [inner[0]] + inner + [inner[-1]]

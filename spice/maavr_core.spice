@@ -85,11 +85,14 @@ xm1s515   d1 g5 vref vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29.0  as=29.
 xm1s516   d1 g5 vref vss sky130_fd_pr__nfet_03v3_nvt w=50  l=0.9 ad=14.5  as=14.5  pd=100.58 ps=100.58
 
 * dummies
-* Each row of the drawn core ends in a dummy finger whose gate is on vss and
-* whose two diffusions sit on the row's own net, so none carries current.
-* LVS keeps such a device, so the schematic lists them.
+* Each group of fingers in the drawn core ends in a dummy whose gate is on
+* vss and whose two diffusions sit on the group's own net, so none carries
+* current. LVS keeps such a device, so the schematic lists them.
 xdn0  vdd  vss vdd  vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ cascode group, drain end
 xdn1  vref vss vref vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ centre group, source end
+xdn12 vref vss vref vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ group of three at the far end, mirroring the cascode group
+xdn13 vref vss vref vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdn14 vref vss vref vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xdn2  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ends of the unit groups that close on d1
 xdn3  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xdn4  d1   vss d1   vss sky130_fd_pr__nfet_03v3_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
