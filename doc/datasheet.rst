@@ -306,3 +306,60 @@ so the cover cannot be widened to take in sf and fs within the
 specification's trim. The design keeps its base of 17 units, whose
 largest step over 20 samples stays 0.5 mV under the limit at 27 C, and parts
 at those process points are rejected at trim.
+
+10 Drawn core
+=============
+
+maavr_core is drawn by layout/maavr_core.py, a klayout.db script that
+``make layout`` runs. It draws every device from the kit's layers and
+places it by coordinates that it computes itself, and it writes
+build/gds/maavr_core.gds and the picture below. The core measures
+236.8 um by 88.5 um inside its boundary, and its layout area in
+signoff/maavr_core.toml is 20946 um2.
+
+.. image:: maavr_core.png
+
+The floor plan is given in the following table, from the bottom of the core
+to its top.
+
+==================  ==========================================================
+Band                Contents
+==================  ==========================================================
+Bottom channel      met2 lines for ngate, vcas, ncb and vss, M3 (10/10 um),
+                    the cascode bias stack (native 4/0.9 um and nfet_01v8
+                    1/10 um) under the native array
+Main row            M2 in four groups of 12 fingers of 50/1.5 um, two on
+                    each side of the native array, and the native array in
+                    seven groups: the cascode group, five unit groups of 16,
+                    16, 17, 16 and 16 units, and a group of three dummies
+Gate channel        nine met2 lines (node a, vcas, vss, g0 to g5) that every
+                    gate head reaches by its own met1 stub
+Switches            six segment switches and drivers at the top right edge,
+                    over the right half of M2
+Well                the PMOS mirror bank and the switches' PMOS devices in
+                    one n-well with its n+ ring
+==================  ==========================================================
+
+The 81 native units take their places in a mirrored order about the centre
+unit, which belongs to the 1-unit segment. Every unit of segments 1 to 4
+has its mirror image in the same segment, so their centroids lie on the
+centre. The odd units of the base and of segment 5 sit on either side of the
+centre unit, which moves the base's centroid by 0.07 um and segment 5's by
+0.04 um. The cascode group at the left end of the array is mirrored by a
+group of three dummies at the right end, so the units and the four groups
+of M2 share one centroid. Each group of fingers ends in a dummy whose gate
+is on VSS and whose two diffusions sit on the net of the strip beside it
+(VDD, d1 or VREF), so no dummy carries current. A contacted p+ tap column
+stands between neighbouring groups, because no n+ diffusion may lie more
+than 15 um from a tap and the fingers are 50 um tall. One p+ guard ring
+surrounds the NMOS and native devices, and one n+ ring surrounds the n-well.
+The mirror bank is one common-centroid row of 1/10 um fingers in the order
+A B C A B C D C B A C B A, with a dummy at each end, where A is xpa, B xpb,
+C xpc and D xpd. Every port is labelled on metal in the top cell, and node
+a is labelled on its met2 line.
+
+signoff/maavr_core.toml signs the core off on its own with the kit's
+KLayout deck and Magic's full rules (zero errors), LVS against
+spice/maavr_core.spice, extraction of capacitance and the row core_step.
+A planted fault wires one unit of segment 3 to the gate line of segment 5,
+which LVS catches.

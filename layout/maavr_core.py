@@ -20,24 +20,24 @@ LAYERS = {
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
-GRID_NM = 5
-LICON = 0.17
-LICON_PITCH = 0.34
-MCON = 0.17
-MCON_PITCH = 0.36
-VIA1 = 0.15
-VIA1_PAD = 0.32
-VIA2 = 0.20
+GRID_NM       = 5
+LICON         = 0.17
+LICON_PITCH   = 0.34
+MCON          = 0.17
+MCON_PITCH    = 0.36
+VIA1          = 0.15
+VIA1_PAD      = 0.32
+VIA2          = 0.20
 VIA2_PAD_MET2 = 0.37
 VIA2_PAD_MET3 = 0.40
-STRIP = 0.32                    # met1 over source and drain, wide enough for via1
-STUB = 0.32                     # met1 gate stub
-LINE = 0.40                     # met2 line
-LINE_PITCH = 0.70
-TRUNK = 0.40                    # met3 trunk
-HEAD = 0.44                     # poly beyond diffusion at the contacted end
-ENDCAP = 0.13                   # poly beyond diffusion at the open end
-TAP = 0.29
+STRIP         = 0.32            # met1 over source and drain, wide enough for via1
+STUB          = 0.32            # met1 gate stub
+LINE          = 0.40            # met2 line
+LINE_PITCH    = 0.70
+TRUNK         = 0.40            # met3 trunk
+HEAD          = 0.44            # poly beyond an n+ diffusion at its gate contact
+ENDCAP        = 0.13            # poly beyond diffusion at the open end
+TAP           = 0.29
 
 
 def nm(value):
@@ -104,10 +104,6 @@ class Canvas:
         self.centred("via2", x, y, VIA2, VIA2)
         self.centred("met2", x, y, VIA2_PAD_MET2, VIA2_PAD_MET2)
         self.centred("met3", x, y, VIA2_PAD_MET3, VIA2_PAD_MET3)
-
-    def via_stack(self, x, y):
-        self.via1(x, y)
-        self.via2(x, y)
 
     def li_to_met1(self, x0, y0, x1, y1):
         """mcons along an li1 shape, with met1 over them."""
@@ -245,10 +241,8 @@ def stub(canvas, x, y_from, y_to, width=STUB):
     canvas.via1(x, y_to)
 
 
-def line(canvas, x0, x1, y, label=None):
+def line(canvas, x0, x1, y):
     canvas.box("met2", x0, y - LINE / 2, x1, y + LINE / 2)
-    if label:
-        canvas.label("met2", label, (x0 + x1) / 2, y)
 
 
 def trunk(canvas, x, y0, y1):
@@ -265,28 +259,8 @@ def strip_vias(canvas, x, y0, y1):
         canvas.via1(x, y + VIA1 / 2)
 
 
-def gate_x(gate):
-    return snap((gate[0] + gate[1]) / 2)
-
-
 def pad_x(pad):
     return snap((pad[0] + pad[2]) / 2)
-
-
-def route_row(canvas, row, lines, up=True, skip=()):
-    """Stubs from every gate head and every strip of a row to the lines of their nets.
-
-    lines maps a net to the y of its met2 line. Nets in skip are left to the caller."""
-    for pad in row.pads:
-        net = pad[4]
-        if net in skip:
-            continue
-        stub(canvas, pad_x(pad), pad[1] if up else pad[3], lines[net], width=0.26)
-    for x, net in row.strips:
-        if net in skip:
-            continue
-        start = row.strip_y[1] if up else row.strip_y[0]
-        stub(canvas, x, start - (0.2 if up else -0.2), lines[net])
 
 
 # ----------------------------------------------------------------------------
