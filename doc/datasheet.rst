@@ -166,33 +166,9 @@ corners lies outside this spread and is given in section 9.
 ===========
 
 Each block's shortest bench was run once outside CI at crossings of the
-specification's ranges, with ``signoff sim`` on the schematic and 20
-mismatch samples where the row has them. The worst figures are given below.
-
-====================  ===============================  =========================
-Bench                 Crossing                         Worst figures
-====================  ===============================  =========================
-dac                   ff, 70 C, 1.4 V                  step 1.59 mV, smallest
-                                                       step 0.28 mV, cover 7.5 mV
-dac                   ss, 0 C, 1.4 V                   step 1.38 mV, smallest
-                                                       step 0.21 mV, cover 4.8 mV
-dac                   ss, 70 C, 1.8 V                  step 1.63 mV, smallest
-                                                       step 0.28 mV, cover 8.5 mV
-startup               ff, 70 C, 1.4 V                  settle 32.8 us, bias
-                                                       118.6 nA
-startup               ss, 70 C, 1.8 V                  settle 35.8 us, start-up
-                                                       device 0.034 nA
-cmp                   ff, 70 C, 1.4 V                  resolve 4.6 us, tail
-                                                       margin 495 mV
-cmp                   ss, 70 C, 1.4 V                  resolve 7.6 us
-cmp                   ss, 0 C, 1.4 V, code 0 and 63    tail margin 265 mV
-====================  ===============================  =========================
-
-Those runs used the earlier target of 0.449 V.
-
-The crossings of passives against transistors and the kit's skew corners are
-held by benches/crossings.toml, which includes signoff/maavr.toml and adds the
-corners in the following table.
+specification's ranges. The crossings of passives against transistors and
+the kit's skew corners are held by benches/crossings.toml, which includes
+signoff/maavr.toml and adds the corners in the following table.
 
 =======  =======  =====================  ======  ===========
 Corner   Process  Resistors, capacitors  Supply  Temperature
@@ -203,37 +179,40 @@ sf       sf       typical                1.6 V   27 C
 fs       fs       typical                1.6 V   27 C
 =======  =======  =====================  ======  ===========
 
-``make crossings`` runs benches/crossings.py, which calls ``signoff sim`` for
-each bench and corner on cores 4 to 7, and writes build/crossings/summary.txt.
-At ss_low and ff_high the dac bench runs once without mismatch at the
-corner's own temperature, and again with 20 mismatch samples at 27 C, where
-the trim rows are judged. The startup and cmp benches run without mismatch.
-The figures below come from one run of that script with ``--schematic``, on
-the schematic of every block and with the target at 0.447 V.
+``make crossings`` runs benches/crossings.py, which calls ``signoff sim``
+for each bench and corner and writes build/crossings/summary.txt. At ss_low
+and ff_high the dac bench runs once without mismatch at the corner's own
+temperature, and again with 20 mismatch samples at 27 C, where the trim rows
+are judged. The startup and cmp benches run without mismatch. The figures
+below come from one run of ``make crossings`` on the extracted core, with
+maavr_bias and maavr_cmp from their schematics and the target at 0.447 V.
 
 ===================================  ==========  ==========
 Figure                               ss_low      ff_high
 ===================================  ==========  ==========
-VREF at code 20, own temperature     0.4404 V    0.4592 V
-Largest step, own temperature        1.25 mV     1.46 mV
+VREF at code 20, own temperature     0.4382 V    0.4572 V
+Largest step, own temperature        1.25 mV     1.45 mV
 Smallest step, own temperature       0.27 mV     0.33 mV
-Cover, own temperature               10.4 mV     7.9 mV
-Largest step, 20 samples, 27 C       1.49 mV     1.47 mV
-Smallest step, 20 samples, 27 C      0.238 mV    0.234 mV
-Cover, 20 samples, 27 C              10.06 mV    6.11 mV
-Settling after the 10 us ramp        59.1 us     29.8 us
-Settling from zero current           42.1 us     20.3 us
-Bias current at 2 ms                 107.4 nA    89.9 nA
-Start-up device current              0.0014 nA   0.39 nA
-Comparator tail margin               257 mV      917 mV
-Comparator decision at 0.1 mV        6.7 us      5.8 us
-VREF kick at comparator enable       33.9 mV     44.7 mV
+Cover, own temperature               8.1 mV      9.8 mV
+Largest step, 20 samples, 27 C       1.46 mV     1.45 mV
+Smallest step, 20 samples, 27 C      0.221 mV    0.219 mV
+Cover, 20 samples, 27 C              7.50 mV     7.71 mV
+Settling after the 10 us ramp        66.8 us     29.3 us
+Settling from zero current           44.3 us     20.3 us
+Bias current at 2 ms                 107.8 nA    90.4 nA
+Start-up device current              0.0014 nA   0.61 nA
+Comparator tail margin               326 mV      1003 mV
+Comparator decision at 0.1 mV        11.9 us     9.1 us
+VREF kick at comparator enable       23.0 mV     28.6 mV
 ===================================  ==========  ==========
 
 Every row that these benches hold was met at both crossings: trim_step,
 trim_monotone and trim_range over 20 samples, and startup, startup_zero,
-startup_bias and startup_device. The system and mission benches and the
-comparator's offset over 30 samples were not run at these two crossings.
+startup_bias and startup_device. An earlier run, with a start-up device
+of 2 um width, drew 2.16 nA at ff_high and missed startup_device, so the
+device was narrowed to 0.42 um (failure note 15). The system and mission
+benches and the comparator's offset over 30 samples were not run at these
+two crossings.
 
 9 Skew process corners
 ======================
@@ -241,33 +220,32 @@ comparator's offset over 30 samples were not run at these two crossings.
 The kit's skew corners sf and fs move the thresholds of nfet_01v8 and the
 native apart by about twice what ss and ff do (vth0 shifts of 27 mV and
 58 mV, against 15 mV and 27 mV), so the output at a fixed code moves by
-about 25 mV either way. They are not corners of the specification. The
-figures below come from the same run of benches/crossings.py with
-``--schematic`` at 1.6 V and 27 C, with typical passives, without mismatch
-and with the target at 0.447 V.
+about 26 mV either way. They are not corners of the specification. The
+figures below come from the same run of ``make crossings`` on the extracted
+core at 1.6 V and 27 C, with typical passives, without mismatch and with
+the target at 0.447 V.
 
 =====================================  ===========  ===========
 Figure                                 sf           fs
 =====================================  ===========  ===========
-VREF at code 20, untrimmed             0.4748 V     0.4239 V
-VREF at code 0                         0.4563 V     0.4053 V
-VREF at code 63                        0.4933 V     0.4425 V
-Trim cover (dac.cover_mv)              -9.3 mV      -4.5 mV
+VREF at code 20, untrimmed             0.4732 V     0.4212 V
+VREF at code 0                         0.4548 V     0.4027 V
+VREF at code 63                        0.4916 V     0.4397 V
+Trim cover (dac.cover_mv)              -7.8 mV      -7.3 mV
 Code after trim (system)               0            63
-Error after trim (system)              2.08 %       1.02 %
-Tempco after trim (mission)            63.9 ppm/C   83.9 ppm/C
-Line sensitivity after trim (mission)  0.32 %/V     0.33 %/V
+Error after trim (system)              1.73 %       1.63 %
+Tempco after trim (mission)            69.0 ppm/C   85.2 ppm/C
+Line sensitivity after trim (mission)  0.34 %/V     0.36 %/V
 =====================================  ===========  ===========
 
 At sf the target lies below the output at code 0, so every decision clears
 its bit and the search ends at code 0. At fs it lies above the output at
 code 63, and the search ends at code 63. With 20 mismatch samples the cover
-lies between -10.27 mV and -8.11 mV at sf and between -5.88 mV and -3.61 mV
-at fs, so every sample misses the row trim_range. At sf the error after trim
-also misses the 2 % of the row function. The tempco and line sensitivity
-after trim meet their rows at both corners. The tester procedure (section 5)
-rejects every such part as a trim failure, because its search ends at code 0
-or 63.
+lies between -8.96 mV and -5.92 mV at sf and between -8.93 mV and -5.89 mV
+at fs, so every sample misses the row trim_range. The error, tempco and
+line sensitivity after trim meet their rows at both corners, but the tester
+procedure (section 5) rejects every such part as a trim failure, because
+its search ends at code 0 or 63.
 
 9.1 Width of the trim range
 ---------------------------
@@ -275,10 +253,10 @@ or 63.
 The trim switches native width in units, so for a base of b units the
 output at code k lies UT ln((b + k)/b) above the output at code 0. The
 largest step is the one from code 0 to code 1, UT ln(1 + 1/b), and the span
-of the 64 codes is UT ln((b + 63)/b). A step of at most 2 mV at code 0 needs b of at least
-12.4 units at 27 C (UT = 25.9 mV) and 14.3 units at 70 C (UT = 29.6 mV,
-ff_hot). The spans at 27 C, where the trim is run, are given below for those
-bases and for the present design.
+of the 64 codes is UT ln((b + 63)/b). A step of at most 2 mV at code 0
+needs b of at least 12.4 units at 27 C (UT = 25.9 mV) and 14.3 units at
+70 C (UT = 29.6 mV, ff_hot). The spans at 27 C, where the trim is run, are
+given below for those bases and for the present design.
 
 =================================  =======  =============  =============  ============
 Trim                               Base     Step at code   Step at code   Span at 27 C
@@ -289,23 +267,21 @@ Smallest base for 2 mV at 27 C     12.4     2.00 mV        2.29 mV        46.6 m
 Smallest base for 2 mV at 70 C     14.3     1.75 mV        2.00 mV        43.7 mV
 =================================  =======  =============  =============  ============
 
-The present design's span measured at sf and fs is 37.0 mV and 37.2 mV,
-about 7 % under its ideal figure. At a fixed code the output at sf lies
-50.9 mV above the output at fs, so a trim that covers both corners needs a
-span of at least 51 mV without mismatch and 53 mV at the worst of the 20
-samples. Three
-sigma of the comparator offset (1.06 mV) at each end of the range brings
-this to about 60 mV.
+The present design's span measured at sf and fs on the extracted core is
+36.9 mV and 37.1 mV, about 8 % under its ideal figure. At a fixed code the
+output at sf lies 52.0 mV above the output at fs, so a trim that covers
+both corners needs a span of at least 52 mV without mismatch and about
+55 mV at the worst of the 20 samples. Three sigma of the comparator offset
+(1.06 mV) at each end of the range brings this to about 61 mV.
 
 The widest span that 64 monotone codes with a step of at most 2 mV allow
 under this law is 46.6 mV, or 43.7 mV if the step must also hold at 70 C.
 Segment weights above binary, with every carry step at the 2 mV limit,
 raise it only to about 50 mV at 27 C. Every one of these falls short of the
-51 mV that the skew corners need before mismatch, and well short of 60 mV,
-so the cover cannot be widened to take in sf and fs within the
-specification's trim. The design keeps its base of 17 units, whose
-largest step over 20 samples stays 0.5 mV under the limit at 27 C, and parts
-at those process points are rejected at trim.
+52 mV that the skew corners need before mismatch, so the cover cannot be
+widened to take in sf and fs within the specification's trim. The design
+keeps its base of 17 units, and parts at those process points are rejected
+at trim.
 
 10 Drawn core
 =============
