@@ -144,18 +144,18 @@ The larger step at the 31-to-32 carry comes from the extra unit in the
 ====================================
 
 Before trim the code is 20. The untrimmed output at 27 C in the dac bench
-(schematic, 20 mismatch samples at each corner) is given below, against the
-target of 0.449 V.
+(extracted core, 20 mismatch samples at each corner, from the clean-clone CI
+run of this landing) is given below, against the target of 0.447 V.
 
 =======  ===============  ===============
 Corner   VREF at code 20  Error
 =======  ===============  ===============
-tt       0.4476 V to      -0.31% to
-         0.4498 V         +0.18%
-ss_cold  0.4362 V to      -2.85% to
-         0.4385 V         -2.34%
-ff_hot   0.4595 V to      +2.34% to
-         0.4616 V         +2.81%
+tt       0.4450 V to      -0.46% to
+         0.4480 V         +0.23%
+ss_cold  0.4334 V to      -3.04% to
+         0.4365 V         -2.34%
+ff_hot   0.4569 V to      +2.22% to
+         0.4599 V         +2.90%
 =======  ===============  ===============
 
 After trim the error is the row trim_error of the system bench, given with
@@ -272,7 +272,8 @@ The present design's span measured at sf and fs on the extracted core is
 output at sf lies 52.0 mV above the output at fs, so a trim that covers
 both corners needs a span of at least 52 mV without mismatch and about
 55 mV at the worst of the 20 samples. Three sigma of the comparator offset
-(1.06 mV) at each end of the range brings this to about 61 mV.
+(1.38 mV in the clean-clone CI run) at each end of the range brings this to
+about 63 mV.
 
 The widest span that 64 monotone codes with a step of at most 2 mV allow
 under this law is 46.6 mV, or 43.7 mV if the step must also hold at 70 C.
@@ -339,3 +340,28 @@ KLayout deck and Magic's full rules (zero errors), LVS against
 spice/maavr_core.spice, extraction of capacitance and the row core_step.
 A planted fault wires one unit of segment 3 to the gate line of segment 5,
 which LVS catches.
+
+Node a carries the gates of M2 and of every switched native unit, and only
+the current I charges it after each trial code. The nodecap bench measures
+it on the extracted core from the admittance at 1 MHz, where it is about 24
+times as large in its imaginary part as in its real part. The figures from
+the clean-clone CI run are given below, with the system bench's smallest DC
+comparator overdrive over the 21 runs at each corner.
+
+=======  ============  ============  ==================
+Corner   Node a,       Node a,       Smallest overdrive
+         code 20       code 63       at a decision
+=======  ============  ============  ==================
+tt       11.32 pF      12.83 pF      0.010 mV
+ss_cold  11.32 pF      12.86 pF      0.007 mV
+ff_hot   11.34 pF      12.82 pF      0.028 mV
+=======  ============  ============  ==================
+
+Node a exceeds the plan's budget of 10 pF, which the stretch row
+node_a_budget prints. M2 alone, 3600 um2 of gate in weak inversion, gives
+about 10 pF, and each switched native unit adds 0.034 pF. The start-up rows
+and trim_search hold with it at every corner. An overdrive under the
+comparator's 0.1 mV resolution may be decided either way, so the reference
+code of each system run admits both outcomes of such a decision, and every
+search of that run landed on an admitted code.
+

@@ -105,7 +105,7 @@ and the flow.
      - medium
      - None within the specification's trim. A step of at most 2 mV at
        code 0 limits the span of 64 codes to about 46 mV, against about
-       52 mV to 61 mV needed. Such parts are rejected at trim.
+       52 mV to 63 mV needed. Such parts are rejected at trim.
      - ``make crossings`` (benches/crossings.toml, corners sf and fs),
        datasheet section 9. The trim yield under the kit's global spread
        waits for the model and stands in signoff/pending.

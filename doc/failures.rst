@@ -149,9 +149,9 @@ which fall in other model bins. With the target still at 0.449 V the cover
 at ss_cold fell from 5.6 mV to 3.0 mV over 20 samples and the search at tt
 ended on code 23 with 25.2 ppm/C. The target was taken again by its own
 rule, the tt output at code 20 on the extracted core, and is now 0.447 V.
-The cover at ss_cold is then 5.0 mV and the search at tt ends on code 20
-with 17.7 ppm/C (``signoff sim`` of the dac and mission benches, extracted
-core).
+With the new target the search at tt ends on code 20 with 17.7 ppm/C
+(``signoff sim`` of the mission bench), and the worst cover over 20 samples
+is 5.06 mV at ss_cold (clean-clone CI run, extracted core).
 
 15 Start-up device leakage on the extracted core
 ================================================
