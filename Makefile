@@ -85,7 +85,7 @@ sim: build
 level-sweep:
 	python3 benches/level_sweep.py
 
-# Cores 0 to 3 are left to other work on the machine.
+# benches/crossings.py runs four simulations at a time.
 crossings: build
 	python3 benches/crossings.py
 

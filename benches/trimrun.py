@@ -354,6 +354,7 @@ let lower = 0
 let upper = 0
 let middle = 0
 let decision_lower = 0
+let decision_upper = 0
 let decision_middle = 0
 let side = 0
 let iteration = 0
@@ -369,12 +370,12 @@ let decision_lower = v(cmp_out)
 destroy
 alter vtt dc = $&upper
 op
-let decision_middle = v(cmp_out)
+let decision_upper = v(cmp_out)
 destroy
 if decision_lower > {vdd / 2}
   echo error: comparator high at the low end of the trip search
 end
-if decision_middle < {vdd / 2}
+if decision_upper < {vdd / 2}
   echo error: comparator low at the high end of the trip search
 end
 while iteration < 16
