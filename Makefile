@@ -15,12 +15,15 @@ RANDOM_LIB     := $(RANDOM_BUILD)/maavr_trim_cosim.so
 START_SEED     := 7
 PYTHON_EXE     ?= python3
 CORE_GDS       := build/gds/maavr_core.gds
+MODEL_RUNS     := build/model_params
+MODEL_PARAMS   := model/maavr_corners.svh
+YIELD_RUNS     := build/yield
 
 # RST_N is low at the first evaluation after power-up, and only an initial
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build layout test-logic logic-reset test test-python sim signoff level-sweep crossings plots clean
+.PHONY: build layout test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
 
 build: $(LOGIC_LIB) $(RANDOM_LIB) $(CORE_GDS)
 
@@ -82,6 +85,9 @@ signoff: build
 sim: build
 	signoff sim signoff/maavr.toml system --corner tt --samples 0
 
+flow:
+	bash flow/run.sh
+
 level-sweep:
 	python3 benches/level_sweep.py
 
@@ -89,12 +95,34 @@ level-sweep:
 crossings: build
 	python3 benches/crossings.py
 
+# signoff sim exits 1 when a row is unmet, which leaves the curves good, so
+# only a worse exit stops here. The script reads every run to its last
+# figure and stops on anything missing.
 plots: build
-	signoff extract signoff/maavr_core.toml maavr_core
-	python3 scripts/plot_curves.py
+	signoff sim signoff/maavr.toml mission startup --corner tt,ss_cold,ff_hot --out build/plots/corners -j 3 \
+	  || test $$? -eq 1
+	signoff sim signoff/maavr.toml model --corner tt,ss_cold,ff_hot --at vdd=1.6 --at temp=27 --out build/plots/codes -j 3 \
+	  || test $$? -eq 1
+	python3 scripts/plot_curves.py build/plots
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Model and the logic bench around it
+# ----------------------------------------------------------------------------
+
+# $(MODEL_PARAMS) is committed; this target writes it again from the model
+# bench's fit at each corner.
+model-params: build
+	signoff sim signoff/maavr.toml model --corner tt,ss_cold,ff_hot --out $(MODEL_RUNS) -j 3
+	$(PYTHON_EXE) scripts/model_params.py $(MODEL_RUNS) $(MODEL_PARAMS)
+
+# Long record on the model: 10,000 seeded draws at each corner, with the
+# spreads of 20 system samples, about 10 minutes on 6 cores.
+trim-yield: build
+	signoff sim signoff/maavr.toml system --corner tt,ss_cold,ff_hot --samples 20 --out $(YIELD_RUNS)/system -j 6
+	python3 benches/trim_yield.py $(YIELD_RUNS)/system $(YIELD_RUNS)
 
 # reset test printed for the logic bench
 logic-reset:
@@ -102,3 +130,8 @@ logic-reset:
 	iverilog -g2012 -Wall -o $(LOGIC_TESTS)/maavr_trim_reset_tb.vvp \
 	  rtl/maavr_trim.sv tests/logic/maavr_trim_reset_tb.sv
 	vvp -n $(LOGIC_TESTS)/maavr_trim_reset_tb.vvp
+
+logic-bench: logic-reset
+	iverilog -g2012 -Wall -I model -o $(LOGIC_TESTS)/maavr_logic_tb.vvp \
+	  rtl/maavr_trim.sv model/maavr_model.sv benches/maavr_corner_models.sv benches/maavr_logic_tb.sv
+	vvp -n $(LOGIC_TESTS)/maavr_logic_tb.vvp

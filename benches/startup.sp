@@ -1,6 +1,6 @@
 * startup: supply ramp into 2 pF, and a start from the zero-current state
 * ============================================================================
-* startup.sp : start-up settling, bias and start-up device currents
+* startup.sp : start-up settling, overshoot, bias and start-up currents
 * ============================================================================
 .include spice/maavr_top.spice
 
@@ -95,11 +95,25 @@ echo vref_zero_v = $&vref_zero_v
 echo bias_na = $&bias_na
 echo bias_zero_na = $&bias_zero_na
 
-* A settling figure is printed only while the bias branch carries at least
+* overshoot above the final value after the ramp
+* The mask zeroes the samples of the ramp, which cannot raise the maximum of
+* a positive output. The figure is taken from vectors, not from a meas that
+* could fail and keep an older value.
+let after_ramp     = time ge 10e-6
+let overshoot_mv   = 1000 * (vecmax(v(vref) * after_ramp) - vref_v)
+
+* waveforms for the datasheet plot
+let bias_branch_na = 1e9 * v(xtop.xbias.nsrc) / string_ohm
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vref) bias_branch_na
+
+* Settling figures are printed only while the bias branch carries at least
 * half its 90 nA design current, so a dead bias leaves the row without a
 * figure instead of passing on the native's leakage.
 if bias_na >= 45
   echo settle_us = $&settle_us
+  echo overshoot_mv = $&overshoot_mv
 else
   echo no settling figure: ramp run ends with the bias branch below 45 nA
 end

@@ -38,6 +38,7 @@ def main():
     print(f"code_error = {trimrun.code_error(code, expected)}")
     print(f"overdrive_min_mv = {smallest:.4f}")
     print(f"offset_mv = {offset_mv:.4f}")
+    print(f"vref_untrimmed_v = {outputs[trimrun.CENTRE_CODE]:.6f}")
     print(f"vref_end_v = {vref_end:.6f}")
     print(f"error_pct = {trimrun.error_pct(vref_end, target):.4f}")
 

@@ -467,6 +467,6 @@ end
 def main_guard(function):
     try:
         function()
-    except (BenchError, subprocess.TimeoutExpired, OSError) as problem:
+    except (BenchError, subprocess.TimeoutExpired, subprocess.CalledProcessError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -107,8 +107,8 @@ and the flow.
        code 0 limits the span of 64 codes to about 46 mV, against about
        52 mV to 63 mV needed. Such parts are rejected at trim.
      - ``make crossings`` (benches/crossings.toml, corners sf and fs),
-       datasheet section 9. The trim yield under the kit's global spread
-       waits for the model and stands in signoff/pending.
+       and the trim yield under the kit's global threshold spread from the
+       model's long record (``make trim-yield``), both in the datasheet.
    * - RV2
      - Node a carries M2 and every switched native gate, and its
        capacitance had no figure.
@@ -124,27 +124,34 @@ and the flow.
      - high
      - The model is compared on all 64 codes at each corner's own supply
        and temperature, with a project row at code 20 over both sweeps.
-     - Not built yet. model_agreement stands in signoff/pending.
+     - model bench at every corner: row model_agreement on all 64 codes
+       at the corner's own supply and temperature, project row
+       model_sweep at code 20 over 0 C to 70 C and 1.4 V to 1.8 V.
    * - RV4
      - With the core extracted, a slip patched into the schematic alone
        never reaches a simulated figure.
      - medium
      - The model's fault is made consistently in the schematic and the
        layout script, or in a block that stays schematic.
-     - Not built yet. fault_model stands in signoff/pending.
+     - Fault tests/faults/model_segments_swapped.patch (code bits 4 and 5
+       drive each other's gate lines in the schematic and the layout
+       script), which fails model_agreement. Smaller slips are listed in
+       section 2 as known misses.
    * - RV5
      - ``set_timing_derate -early 0.95 -late 1.05`` stops OpenSTA with
        Error 110, so the flow stops at floorplan.
      - high
      - The derate is written as two commands.
-     - Not built yet. The five flow rows stand in signoff/pending.
+     - flow bench (flow/run.sh, flow/constraint.sdc), rows logic_route
+       and the four slack rows.
    * - RV6
      - The output noise and output resistance have no bench, and a 10 nA
        load moves VREF by about 3 mV.
      - medium
      - A .noise deck and a 10 nA load-step deck, each a project row at
        every corner.
-     - Not built yet. noise_bench and load_bench stand in signoff/pending.
+     - noise bench (row output_noise) and load bench (row
+       output_resistance) at every corner.
    * - RV7
      - A native dummy with its gate on VSS and one diffusion on VSS
        conducts more than an on unit and loads VREF.
@@ -157,4 +164,5 @@ and the flow.
        current.
      - low
      - The routed netlist's leakage at tt is given beside power_uw.
-     - Not built yet. logic_leakage stands in signoff/pending.
+     - flow bench's leakage_nw at tt, quoted beside power_uw in the
+       datasheet.

@@ -166,3 +166,30 @@ narrowed from 2 um to 0.42 um at the same 10 um length. It now draws
 0.25 nA at ff_hot and 0.61 nA at that crossing, while the start-up at
 ss_cold settles in 78 us instead of 71 us (``signoff sim`` of the startup
 bench, extracted core). The crossing stays in benches/crossings.toml.
+
+16 Trim start held high restarted the search
+============================================
+
+The logic bench around the model holds TRIM_START high through a search.
+maavr_trim started a search on any clock edge with start high and no search
+running, so a held start began a new search on the edge after TRIM_DONE:
+the comparator came on again, TRIM_DONE lasted one clock and CODE moved
+back to 32. The bench counted 62 failures. A search now starts only on a
+rising edge of start seen by CLK, through a flop start_seen that resets
+high, so a start pin held or stuck high at power-up never enables the
+comparator in mission mode. The testbenches clock once with start low after
+reset, as the tester does during its wait. The bench then had 0 failures in
+2052 checks (``signoff sim`` of the logic bench).
+
+17 Noise deck traps
+===================
+
+Four traps of ngspice met while writing the .noise deck. ``.options noklu``
+is ignored silently and leaves KLU in place, so the deck sets
+``.options klu=0``, and the last option line wins over any in the header.
+A noise input source without an AC value gives an empty-netlist error, so
+the supply carries ``ac 1``. A sweep of one point makes no integrated-noise
+plot, and ``setplot previous`` then lands on an older plot, so the spot
+figure comes from the first point of a decade sweep from 1 kHz. A vector
+made by ``let`` is lost when the next analysis starts, so every decision
+on it is taken before then.

@@ -59,25 +59,27 @@ module maavr_trim_cosim (
   /* verilator lint_on UNUSEDSIGNAL */
 
   initial begin
-    trim.trial    = pattern[5:0];
-    trim.mask     = pattern[11:6];
-    trim.fused    = pattern[17:12];
-    trim.cmp_en   = pattern[18];
-    trim.busy     = pattern[19];
-    trim.done     = pattern[20];
-    trim.searched = pattern[21];
-    trim.holding  = pattern[22];
+    trim.trial      = pattern[5:0];
+    trim.mask       = pattern[11:6];
+    trim.fused      = pattern[17:12];
+    trim.cmp_en     = pattern[18];
+    trim.busy       = pattern[19];
+    trim.done       = pattern[20];
+    trim.searched   = pattern[21];
+    trim.holding    = pattern[22];
+    trim.start_seen = pattern[23];
   end
 `else
   initial begin
-    trim.trial    = '1;
-    trim.mask     = '1;
-    trim.fused    = '1;
-    trim.cmp_en   = 1'b1;
-    trim.busy     = 1'b1;
-    trim.done     = 1'b1;
-    trim.searched = 1'b1;
-    trim.holding  = 1'b1;
+    trim.trial      = '1;
+    trim.mask       = '1;
+    trim.fused      = '1;
+    trim.cmp_en     = 1'b1;
+    trim.busy       = 1'b1;
+    trim.done       = 1'b1;
+    trim.searched   = 1'b1;
+    trim.holding    = 1'b1;
+    trim.start_seen = 1'b1;
   end
 `endif
 

@@ -1,114 +1,335 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_curves.py : datasheet curves of VREF at tt, extracted core
+# plot_curves.py : datasheet curves from the signoff bench runs
 # ============================================================================
-"""Runs the macro at tt with ngspice, the core from its extracted layout, and
-writes doc/vref_temperature.png (code 20, 1.6 V, 0 C to 70 C) and
-doc/vref_code.png (64 codes, 27 C, 1.6 V)."""
+"""Draws the datasheet's main curves from the runs that `make plots` leaves
+in build/plots: the mission bench (temperature and supply), the model bench
+at 27 C and 1.6 V (output against code) and the startup bench."""
 
+import argparse
+import math
 import os
 import re
-import subprocess
 import sys
 
-import matplotlib
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import trimrun  # noqa: E402
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-LIBRARY = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
-
-DECK = """* datasheet curves
-.lib {library} tt
-.include {root}/spice/maavr_bias.spice
-.include {root}/build/extracted/maavr_core.spice
-.include {root}/spice/maavr_cmp.spice
-.include {root}/spice/maavr_top.spice
-xtop vdd 0 vref vtrim b0 b1 b2 b3 b4 b5 en out maavr_top
-vdd vdd 0 1.6
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 1.6
-vb3 b3 0 0
-vb4 b4 0 1.6
-vb5 b5 0 0
-ren en 0 1k
-rvt vtrim 0 10meg
-.control
-set num_threads=1
-dc temp 0 70 2
-let index = 0
-while index < length(v(vref))
-  let value = v(vref)[index]
-  echo temperature $&index $&value
-  let index = index + 1
-end
-destroy
-option temp=27
-let code = 0
-let bit = 0
-let level = 0
-while code < 64
-  let bit = code
-{code_lines}
-  op
-  let value = v(vref)
-  echo code $&code $&value
-  destroy
-  let code = code + 1
-end
-.endc
-.end
-"""
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CODES = 64
+CODE_VDD = 1.6
+CODE_TEMP = 27.0
+RAMP_US = 10.0
+WAVE_FILE = "startup_wave.txt"
+WAVE_COLUMNS = ("time", "v(vref)", "bias_branch_na")
+FIGURE_INCHES = (4.5, 3.0)
+DPI = 100
+RUN_NOTE = "extracted core, no mismatch"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def save(name, x, volts, xlabel, title, marker=None, target_mv=None):
-    plt.figure(figsize=(4.5, 3))
-    plt.plot(x, [1e3 * value for value in volts], marker=marker, markersize=3)
-    if target_mv is not None:
-        plt.axhline(target_mv, color="grey", linestyle="--", linewidth=0.8)
-    plt.xlabel(xlabel)
-    plt.ylabel("VREF (mV)")
-    plt.title(title, fontsize=9)
-    plt.grid(True, alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(os.path.join(os.getcwd(), "doc", name), dpi=100)
-    plt.close()
+class PlotError(Exception):
+    """A run that cannot give a complete curve."""
 
 
-def target_mv(root):
-    with open(os.path.join(root, "benches", "target.inc")) as handle:
-        found = re.search(r"^\.param\s+vtarget\s*=\s*([0-9.]+)", handle.read(), re.MULTILINE)
-    if not found:
-        sys.exit("plot_curves: benches/target.inc gives no vtarget")
-    return 1000 * float(found.group(1))
+# ----------------------------------------------------------------------------
+# Run folders and logs
+# ----------------------------------------------------------------------------
+
+def run_folder(runs, bench, corner):
+    """The one run folder of a corner; signoff appends the row's conditions to the corner's name."""
+    parent = os.path.join(runs, "spec", bench)
+    if not os.path.isdir(parent):
+        raise PlotError(f"no runs of bench {bench} in {runs}")
+    found = [name for name in sorted(os.listdir(parent)) if name == corner or name.startswith(corner + "_")]
+    if len(found) != 1:
+        raise PlotError(f"{len(found)} run folders of bench {bench} at {corner} in {parent}, not one")
+    return os.path.join(parent, found[0])
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"missing {path}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def read_values(path):
+    """The name = number pairs that a log holds."""
+    try:
+        return trimrun.parse_values(read_text(path).splitlines())
+    except trimrun.BenchError as problem:
+        raise PlotError(f"{path}: {problem}")
+
+
+def series(values, prefix, count):
+    """prefix0 to prefix<count - 1>, with no further point."""
+    missing = [index for index in range(count) if f"{prefix}{index}" not in values]
+    if missing:
+        raise PlotError(f"no {prefix}{missing[0]} ({len(missing)} of {count} points missing)")
+    if f"{prefix}{count}" in values:
+        raise PlotError(f"{prefix}{count} printed beyond the {count} points of the sweep")
+    return [values[f"{prefix}{index}"] for index in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise PlotError(f"unreadable number {text!r}")
+    try:
+        number = float(match.group(1))
+    except ValueError:
+        raise PlotError(f"unreadable number {text!r}")
+    return number * SUFFIXES.get(match.group(2), 1.0)
+
+
+def dc_sweep(deck, variable):
+    """The points of the deck's one dc sweep of variable."""
+    found = re.findall(rf"^\s*dc\s+{re.escape(variable)}\s+(\S+)\s+(\S+)\s+(\S+)\s*$", deck, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise PlotError(f"{len(found)} dc sweeps of {variable} in the deck, not one")
+    start, stop, step = (spice_number(text) for text in found[0])
+    if step <= 0 or stop <= start:
+        raise PlotError(f"dc sweep of {variable} runs nowhere")
+    count = round((stop - start) / step) + 1
+    return [round(start + index * step, 9) for index in range(count)]
+
+
+def sweep_temperature(deck, variable):
+    """The temperature last set before the deck's dc sweep of variable."""
+    sweep = re.search(rf"^\s*dc\s+{re.escape(variable)}\s", deck, re.MULTILINE | re.IGNORECASE)
+    if not sweep:
+        raise PlotError(f"no dc sweep of {variable} in the deck")
+    settings = re.findall(r"^\s*option\s+temp\s*=\s*(\S+)\s*$", deck[:sweep.start()], re.MULTILINE | re.IGNORECASE)
+    if not settings:
+        raise PlotError(f"no temperature set before the dc sweep of {variable}")
+    return spice_number(settings[-1])
+
+
+def model_points(deck):
+    """(code, vdd, temp) of each vref_point that the model bench's deck echoes."""
+    vdd, temp, levels, points = None, None, {}, {}
+    for line in deck.splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:2] == ["alter", "vdd"] and words[2:4] == ["dc", "="]:
+            vdd = spice_number(words[4])
+        elif len(words) == 5 and words[0] == "alter" and re.fullmatch(r"vb[0-5]", words[1]) and words[2:4] == ["dc", "="]:
+            levels[int(words[1][2])] = spice_number(words[4])
+        elif words[:3] == ["option", "temp", "="]:
+            temp = spice_number(words[3])
+        elif len(words) >= 2 and words[0] == "echo" and words[1].startswith("vref_point"):
+            if vdd is None or temp is None or len(levels) != trimrun.BITS:
+                raise PlotError(f"{words[1]} is echoed before its supply, temperature and six code lines are set")
+            code = sum(1 << bit for bit, level in levels.items() if level > vdd / 2)
+            points[int(words[1][len("vref_point"):])] = (code, vdd, temp)
+    if sorted(points) != list(range(len(points))):
+        raise PlotError("the model deck's points are not numbered from 0 without a gap")
+    return [points[index] for index in range(len(points))]
+
+
+def deck_conditions(deck):
+    """Supply and temperature that signoff wrote into a plain deck."""
+    supplies = set(re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)", deck, re.MULTILINE | re.IGNORECASE))
+    temperatures = set(re.findall(r"^\s*\.temp\s+(\S+)", deck, re.MULTILINE | re.IGNORECASE))
+    if len(supplies) != 1 or len(temperatures) != 1:
+        raise PlotError("the deck sets no single supply and temperature")
+    return spice_number(supplies.pop()), spice_number(temperatures.pop())
+
+
+def transient_stop(deck):
+    found = re.findall(r"^\s*\.tran\s+(\S+)\s+(\S+)", deck, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise PlotError(f"{len(found)} .tran lines in the deck, not one")
+    return spice_number(found[0][1])
+
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+def code_curve(points, values, vdd, temp):
+    """Output at each code, at the given supply and temperature."""
+    outputs = {}
+    for index, (code, point_vdd, point_temp) in enumerate(points):
+        if math.isclose(point_vdd, vdd) and math.isclose(point_temp, temp):
+            name = f"vref_point{index}"
+            if name not in values:
+                raise PlotError(f"no {name}")
+            if code in outputs:
+                raise PlotError(f"code {code} simulated twice at {vdd} V and {temp} C")
+            outputs[code] = values[name]
+    missing = [code for code in range(CODES) if code not in outputs]
+    if missing:
+        raise PlotError(f"{len(missing)} codes not simulated at {vdd} V and {temp} C, the first {missing[0]}")
+    return [outputs[code] for code in range(CODES)]
+
+
+def read_wave(path, stop_s):
+    """Time in us, VREF and bias branch current of the startup run, which must reach stop_s."""
+    lines = read_text(path).splitlines()
+    if not lines or tuple(lines[0].split()) != WAVE_COLUMNS:
+        raise PlotError(f"{path}: header is not {' '.join(WAVE_COLUMNS)}")
+    columns = [[] for _ in WAVE_COLUMNS]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            row = []
+        if len(row) != len(WAVE_COLUMNS) or not all(math.isfinite(value) for value in row):
+            raise PlotError(f"{path}: unreadable line {number}")
+        for column, value in zip(columns, row):
+            column.append(value)
+    time = columns[0]
+    if len(time) < 2 or time[0] != 0 or any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise PlotError(f"{path}: time does not rise from 0")
+    if not math.isclose(time[-1], stop_s, rel_tol=1e-6):
+        raise PlotError(f"{path}: run ends at {time[-1]:g} s, not {stop_s:g} s")
+    return [1e6 * value for value in time], columns[1], columns[2]
+
+
+def need_figures(path, *names):
+    """The bench's printed figures, which also show that it ran to its end."""
+    try:
+        return trimrun.need(read_values(path), *names)
+    except trimrun.BenchError as problem:
+        raise PlotError(f"{path}: {problem}")
+
+
+def mission_curves(runs, corner):
+    folder = run_folder(runs, "mission", corner)
+    code, _ = need_figures(os.path.join(folder, "command.log"), "code", "tc_ppm")
+    deck = read_text(os.path.join(folder, "mission.sp"))
+    values = read_values(os.path.join(folder, "mission.log"))
+    temperatures = dc_sweep(deck, "temp")
+    supplies = dc_sweep(deck, "vdd")
+    return {
+        "code": int(code),
+        "temperatures": temperatures,
+        "over_temperature": series(values, "temp_out", len(temperatures)),
+        "supplies": supplies,
+        "supply_temperature": sweep_temperature(deck, "vdd"),
+        "over_supply": series(values, "line_out", len(supplies)),
+    }
+
+
+def code_outputs(runs, corner):
+    folder = run_folder(runs, "model", corner)
+    need_figures(os.path.join(folder, "command.log"), "error_mv")
+    points = model_points(read_text(os.path.join(folder, "model.sp")))
+    return code_curve(points, read_values(os.path.join(folder, "model.log")), CODE_VDD, CODE_TEMP)
+
+
+def startup_curves(runs, corner):
+    folder = run_folder(runs, "startup", corner)
+    need_figures(os.path.join(folder, "run.log"), "vref_v", "bias_na", "startup_na")
+    deck = read_text(os.path.join(folder, "run.sp"))
+    vdd, temp = deck_conditions(deck)
+    time_us, vref, bias_na = read_wave(os.path.join(folder, WAVE_FILE), transient_stop(deck))
+    return {"vdd": vdd, "temp": temp, "time_us": time_us, "vref": vref, "bias_na": bias_na}
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def millivolts(volts):
+    return [1e3 * value for value in volts]
+
+
+def finish(plt, figure, axes, title, path):
+    axes.set_title(title, fontsize=8)
+    for each in figure.axes:
+        each.grid(True, alpha=0.3)
+        each.tick_params(labelsize=7)
+        each.xaxis.label.set_size(8)
+        each.yaxis.label.set_size(8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def draw(doc, mission, codes, startup, target_v):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # output over temperature
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    for corner in CORNERS:
+        run = mission[corner]
+        axes.plot(run["temperatures"], millivolts(run["over_temperature"]), marker=".", markersize=4,
+                  label=f"{corner}, code {run['code']}")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.legend(fontsize=7)
+    finish(plt, figure, axes, f"mission bench, trimmed at 27 C and 1.6 V, swept at 1.6 V\n{RUN_NOTE}",
+           os.path.join(doc, "vref_temperature.png"))
+
+    # output against code
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    for corner in CORNERS:
+        axes.plot(range(CODES), millivolts(codes[corner]), marker=".", markersize=3, label=corner)
+    axes.axhline(1e3 * target_v, color="grey", linestyle="--", linewidth=0.8, label="target")
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("VREF (mV)")
+    axes.legend(fontsize=7)
+    finish(plt, figure, axes, f"model bench, every code at 27 C and 1.6 V\n{RUN_NOTE}",
+           os.path.join(doc, "vref_code.png"))
+
+    # output against supply
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    for corner in CORNERS:
+        run = mission[corner]
+        axes.plot(run["supplies"], millivolts(run["over_supply"]), marker=".", markersize=4,
+                  label=f"{corner}, {run['supply_temperature']:g} C, code {run['code']}")
+    axes.set_xlabel("Supply (V)")
+    axes.set_ylabel("VREF (mV)")
+    axes.legend(fontsize=7)
+    finish(plt, figure, axes, f"mission bench, trimmed at 27 C and 1.6 V\n{RUN_NOTE}",
+           os.path.join(doc, "vref_supply.png"))
+
+    # start-up
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_INCHES)
+    for corner in CORNERS:
+        run = startup[corner]
+        label = f"{corner}, {run['vdd']:g} V, {run['temp']:g} C"
+        upper.plot(run["time_us"][1:], millivolts(run["vref"][1:]), linewidth=1, label=label)
+        lower.plot(run["time_us"][1:], run["bias_na"][1:], linewidth=1)
+    for axes in (upper, lower):
+        axes.axvline(RAMP_US, color="grey", linestyle=":", linewidth=0.8)
+    lower.set_xscale("log")
+    lower.set_xlim(1, max(startup[corner]["time_us"][-1] for corner in CORNERS))
+    lower.set_xlabel("Time from the start of the supply ramp (us)")
+    upper.set_ylabel("VREF (mV)")
+    lower.set_ylabel("Bias (nA)")
+    upper.legend(fontsize=6)
+    finish(plt, figure, upper, f"startup bench, 10 us ramp (dotted end) into 2 pF\n{RUN_NOTE}",
+           os.path.join(doc, "startup.png"))
 
 
 def main():
-    root = os.getcwd()
-    if not os.path.isfile(os.path.join(root, "build", "extracted", "maavr_core.spice")):
-        sys.exit("plot_curves: no extracted core; run signoff extract signoff/maavr_core.toml maavr_core")
-    folder = os.path.join(root, "build", "plots")
-    os.makedirs(folder, exist_ok=True)
-    code_lines = "\n".join(
-        f"  let level = 1.6 * (bit - 2 * floor(bit / 2))\n  alter vb{bit} dc = $&level\n  let bit = floor(bit / 2)"
-        for bit in range(6))
-    deck = os.path.join(folder, "curves.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(library=LIBRARY, root=root, code_lines=code_lines))
-    done = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
-    temperature, code = [], []
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] in ("temperature", "code"):
-            (temperature if words[0] == "temperature" else code).append((int(words[1]), float(words[2])))
-    if done.returncode != 0 or len(temperature) != 36 or len(code) != 64:
-        sys.exit("plot_curves: ngspice gave no complete sweep")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", help="folder that `make plots` ran signoff sim into")
+    parser.add_argument("--doc", default="doc")
+    options = parser.parse_args()
 
-    save("vref_temperature.png", [2 * index for index, _ in temperature], [value for _, value in temperature],
-         "Temperature (C)", "tt, 1.6 V, code 20, extracted core")
-    save("vref_code.png", [index for index, _ in code], [value for _, value in code],
-         "Trim code", "tt, 1.6 V, 27 C, extracted core; dashed: target", marker=".", target_mv=target_mv(root))
+    # every curve read before any figure is drawn
+    try:
+        mission = {corner: mission_curves(os.path.join(options.runs, "corners"), corner) for corner in CORNERS}
+        startup = {corner: startup_curves(os.path.join(options.runs, "corners"), corner) for corner in CORNERS}
+        codes = {corner: code_outputs(os.path.join(options.runs, "codes"), corner) for corner in CORNERS}
+        target_v = trimrun.read_target()
+    except (PlotError, trimrun.BenchError, OSError) as problem:
+        print(f"plot_curves: {problem}", file=sys.stderr)
+        sys.exit(1)
+
+    draw(options.doc, mission, codes, startup, target_v)
 
 
 if __name__ == "__main__":

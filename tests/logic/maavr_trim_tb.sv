@@ -115,6 +115,9 @@ module maavr_trim_tb;
     check("load 12", code == 6'd12 && !cmp_en);
 
     // every target code
+    // A search starts on a rising edge of start, so one edge with start low
+    // comes first, as in the tester's wait after power-up.
+    clock_edge();
     for (integer code_target = 0; code_target < 64; code_target++)
       search(code_target);
 

@@ -1,0 +1,71 @@
+* noise: output noise of the reference at code 20
+* ============================================================================
+* noise.sp : output noise, low-frequency band and resistor share
+* ============================================================================
+.include spice/maavr_top.spice
+
+vdd   vdd 0 dc {vdd} ac 1
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+cl    vref 0 2p
+
+* code 20 through the logic's output impedance
+vlow  low  0 0
+vhigh high 0 {vdd}
+rb0   low  code0 1k
+rb1   low  code1 1k
+rb2   high code2 1k
+rb3   low  code3 1k
+rb4   high code4 1k
+rb5   low  code5 1k
+ren   cmp_en 0 1k
+rvt   vtrim  0 10meg       $ VTRIM left open in mission mode
+
+* ngspice refuses .noise under KLU. The last option line wins, so this one
+* overrides any klu that the configuration adds to the header.
+.options klu=0
+
+.control
+* ngspice devices make no noise in transient, so every figure here is an
+* estimate from the small-signal .noise analysis around the operating point.
+
+op
+let vref_v = v(vref)
+echo vref_v = $&vref_v
+destroy
+
+* ----------------------------------------------------------------------------
+* Spot noise at 1 kHz
+* ----------------------------------------------------------------------------
+noise v(vref) vdd dec 10 1k 10k
+setplot previous
+let spot_hz = frequency[0]
+let noise_1khz_nv = 1e9 * onoise_spectrum[0]
+echo spot_hz = $&spot_hz
+echo noise_1khz_nv = $&noise_1khz_nv
+
+* ----------------------------------------------------------------------------
+* Band of the slow ADC, 0.1 Hz to 10 Hz
+* ----------------------------------------------------------------------------
+noise v(vref) vdd dec 20 0.1 10 1
+let band_uv = 1e6 * onoise_total
+
+* poly resistor share
+let res_power = 0
+foreach leg 1 2 3 4 5 6 7 8
+  let res_power = res_power + onoise_total_r.xtop.xbias.xr{$leg}.rbody^2
+  let res_power = res_power + onoise_total_r.xtop.xbias.xr{$leg}.rhead^2
+end
+let noise_res_uv = 1e6 * sqrt(res_power)
+let noise_res_pct = 100 * res_power / onoise_total^2
+echo noise_res_uv = $&noise_res_uv
+echo noise_res_pct = $&noise_res_pct
+
+* The band figure is withheld when the poly resistors are silent, because a
+* resistor model that drops its noise would make the figure read low.
+if res_power > 0
+  echo noise_int_uv = $&band_uv
+else
+  echo no noise_int_uv: the poly resistors make no noise
+end
+.endc
+.end

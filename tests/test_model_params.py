@@ -1,0 +1,58 @@
+# ============================================================================
+# test_model_params.py : corner parameters taken from model bench logs
+# ============================================================================
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import model_params  # noqa: E402
+import trimrun  # noqa: E402
+
+LOG = """model_v0_v = 0.435503
+model_m = 0.91726
+model_e = 2.500000e-03
+model_a1_uv_per_c = -15.4713
+model_a2_nv_per_c2 = 380.3495
+model_s_mv_per_v = 1.5500
+error_mv = 0.1248
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    return str(path)
+
+
+def test_units_and_signs(tmp_path):
+    found = model_params.corner_parameters(write(tmp_path, LOG))
+    assert found["V0"] == pytest.approx(0.435503)
+    assert found["M"] == pytest.approx(0.91726)
+    assert found["E"] == pytest.approx(2.5e-3)
+    assert found["A1"] == pytest.approx(-15.4713e-6)
+    assert found["A2"] == pytest.approx(380.3495e-9)
+    assert found["S"] == pytest.approx(1.55e-3)
+
+
+def test_header_holds_each_corner(tmp_path):
+    found = model_params.corner_parameters(write(tmp_path, LOG))
+    text = model_params.header({corner: found for corner in model_params.CORNERS})
+    assert "`define MAAVR_MODEL_SS_COLD  .V0(0.435503), .M(0.91726), .E(0.0025), .A1(-1.54713e-05)" in text
+    assert text.count("`define MAAVR_MODEL_") == 3
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(trimrun.BenchError):
+        model_params.corner_parameters(str(tmp_path / "absent.log"))
+
+
+def test_missing_or_garbled_figure_fails(tmp_path):
+    with pytest.raises(trimrun.BenchError):
+        model_params.corner_parameters(write(tmp_path, LOG.replace("model_s_mv_per_v = 1.5500\n", "")))
+    with pytest.raises(trimrun.BenchError):
+        model_params.corner_parameters(write(tmp_path, LOG + "model_m = 0.9\n"))
