@@ -12,7 +12,21 @@ native device works as a source follower whose gate sits on node a, the gate
 of M2, and whose body is at VSS. The difference of the two thresholds falls
 with temperature, and the logarithmic bias term, set by the current and the
 width ratio of M1 and M2, rises with it. The length and width of M2 were
-chosen so that the two slopes cancel at the centre trim code (section 6).
+chosen so that the two slopes cancel at the centre trim code (section 9).
+
+The reference paper, "Design of an implantable sub-1 V voltage reference
+with 15 ppm/°C accuracy using native transistors" (Amiri, Hedayatipour and
+Aslanzadeh, in Persian), runs both devices in strong inversion, where its
+equation (2) in section 3 gives the bias term as the square root of 2I
+times the difference of 1/sqrt(k) of the two devices. Maavr runs at 95 nA
+in each branch, so that the macro stays under 1 uW, and the native length
+cannot exceed 0.908 um in the kit. M1 is then wide and M2 is 2400 um wide,
+and both sit at an inversion coefficient far below 1. In weak inversion the
+bias term becomes UT ln of the ratio of the two devices' specific currents,
+which is nearly proportional to absolute temperature. The follower's
+source moves by UT for every e-fold of native width, whatever the slope
+factor, so the trim steps are logarithmic in the width and the output level
+at zero slope is fixed by the two thresholds' slopes.
 
 A beta multiplier with a res_high_po degeneration resistor sets the current
 near 95 nA at tt. Long-channel PMOS mirrors feed M2 and the cascode bias, and
@@ -24,11 +38,15 @@ The native width is trimmed by a 6-bit code. A fixed base of 17 units of
 switched in. Each segment's gate is connected to node a through a
 transmission gate, or held at VSS, so no segment current passes through a
 switch. VREF rises with the code, by 1.4 mV at code 0 and 0.3 mV at code 62.
+The code is found once on the tester by a successive-approximation search of
+maavr_trim against a target that the tester forces on VTRIM, and the chip
+loads it from fuses at every power-up.
 
 Every figure in this datasheet names the run that made it and whether it
-comes from the schematic or from the extracted layout of maavr_core (section
-10). Since the core is drawn, every bench of signoff/maavr.toml simulates its
-extraction, while maavr_bias and maavr_cmp stay schematic.
+comes from the schematic, the extracted layout of maavr_core (section 16) or
+the real-number model (section 13). Since the core is drawn, every bench of
+signoff/maavr.toml simulates its extraction, while maavr_bias and maavr_cmp
+stay schematic with estimated wire loads between the blocks.
 
 2 Pins
 ======
@@ -39,11 +57,13 @@ The macro's pins are listed in the following table.
 Pin           Direction  Function
 ============  =========  ====================================================
 VDD, VSS      supply     Always-on rail, 1.4 V to 1.8 V
-VREF          output     Reference, into at most 2 pF
+VREF          output     Reference, into at most 2 pF and 0.45 nA of mean
+                         load (section 11)
 VTRIM         input      Trim target, forced by the tester during trim only
 CLK           input      Trim clock, 50 kHz
 RST_N         input      Power-on reset, active low, asynchronous
-TRIM_START    input      Starts one search, sampled on a rising CLK edge
+TRIM_START    input      Starts one search on its rising edge, sampled by a
+                         rising CLK edge
 TRIM_DONE     output     Search finished
 CODE[5:0]     output     Code to program into fuses
 CODE_IN[5:0]  input      Fused code
@@ -65,28 +85,210 @@ maavr_core  PMOS mirror bank, M2 (3 x 800/1.5 um), M3, native follower
 maavr_cmp   Two-stage comparator, pfet_01v8_lvt pair of 40/4.5 um, local
             bias chain from one copy of the core's PMOS diode
 maavr_trim  Successive-approximation search and fused-code register
-            (SystemVerilog)
+            (SystemVerilog, sky130_fd_sc_hd through the stock OpenROAD flow)
 ==========  =================================================================
 
-4 Operation
+4 Electrical characteristics
+============================
+
+The table below gives the worst figure of every row over its corners and
+mismatch samples, from the clean-clone CI run of this landing (``.ci/run``,
+951 s on 8 cores). "Extracted" means the extracted core of maavr_core with
+maavr_bias and maavr_cmp as schematics, "model" the real-number model
+against that netlist, and "Icarus" and "flow" the trim logic alone. Rows
+with samples use 20 fixed-seed mismatch samples at 27 C at each corner
+(30 at tt for the comparator). Rows marked (project) are the project's own,
+and stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 20 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Run
+   * - function_tt, error after trim
+     - at most 2 %
+     - 0.069 %
+     - tt
+     - extracted, logic in d_cosim
+   * - function, error after trim
+     - at most 2 %
+     - 0.238 %
+     - ff_hot
+     - extracted, logic in d_cosim
+   * - trim_error, 27 C
+     - at most 2 %
+     - 0.819 %
+     - ff_hot, sample 19
+     - extracted, logic in d_cosim
+   * - trim_search
+     - 0 codes
+     - 0 codes
+     - every sample
+     - extracted, logic in d_cosim
+   * - trim_step
+     - at most 2 mV
+     - 1.454 mV
+     - ss_cold, sample 4
+     - extracted
+   * - trim_monotone
+     - at least 0 mV
+     - 0.219 mV
+     - ff_hot, sample 20
+     - extracted
+   * - trim_range (cover)
+     - at least 0 mV
+     - 5.06 mV
+     - ss_cold, sample 15
+     - extracted
+   * - comparator_offset, sigma
+     - at most 2 mV
+     - 1.377 mV
+     - tt, 30 samples
+     - extracted
+   * - tempco, 0 C to 70 C at 1.6 V
+     - at most 180 ppm/C
+     - 54.0 ppm/C
+     - ss_cold
+     - extracted
+   * - tempco_stretch
+     - at most 100 ppm/C
+     - 17.6 ppm/C
+     - tt
+     - extracted
+   * - line, 1.4 V to 1.8 V
+     - at most 6 %/V
+     - 0.351 %/V
+     - tt
+     - extracted
+   * - line_stretch
+     - at most 2 %/V
+     - 0.351 %/V
+     - tt
+     - extracted
+   * - power and power_typical, 1.8 V, 27 C
+     - at most 2 uW and 1 uW
+     - 0.743 uW
+     - tt
+     - extracted, logic in d_cosim
+   * - startup, 10 us ramp into 2 pF
+     - at most 500 us
+     - 78.3 us
+     - ss_cold
+     - extracted
+   * - model_agreement, 64 codes
+     - at most 2 mV
+     - 0.621 mV
+     - ff_hot
+     - model
+   * - logic_bench
+     - 0 failures
+     - 0 of 2052 checks
+     - once
+     - Icarus, model
+   * - logic_reset
+     - 0 bits
+     - 0 bits
+     - once
+     - Icarus
+   * - logic_route
+     - 0 violations
+     - 0
+     - once
+     - flow
+   * - logic_setup_slow, logic_setup_fast
+     - at least 0 ns
+     - 15995.3 ns
+     - slow corner
+     - flow
+   * - logic_hold_slow
+     - at least 0 ns
+     - 1.162 ns
+     - slow corner
+     - flow
+   * - logic_hold_fast
+     - at least 0 ns
+     - 0.226 ns
+     - fast corner
+     - flow
+   * - random_start and random_start_code (project)
+     - at most 2 %, 0 codes
+     - 0.069 %, 0 codes
+     - tt
+     - extracted, logic in d_cosim
+   * - startup_zero (project)
+     - at most 500 us
+     - 56.3 us
+     - ss_cold
+     - extracted
+   * - startup_bias (project)
+     - at least 45 nA
+     - 79.8 nA
+     - ss_cold
+     - extracted
+   * - startup_device (project)
+     - at most 1 nA
+     - 0.254 nA
+     - ff_hot
+     - extracted
+   * - startup_overshoot (project)
+     - at most 1 mV
+     - 0.0007 mV
+     - ss_cold
+     - extracted
+   * - model_sweep (project)
+     - at most 2 mV
+     - 0.055 mV
+     - ff_hot
+     - model
+   * - output_noise, 0.1 Hz to 10 Hz (project)
+     - at most 33 uV
+     - 4.50 uV
+     - ff_hot
+     - extracted, .noise
+   * - output_resistance (project)
+     - at most 450 kOhm
+     - 307 kOhm
+     - ss_cold
+     - extracted
+   * - node_a_budget (project, stretch)
+     - at most 10 pF
+     - 12.86 pF, missed
+     - ss_cold
+     - extracted
+
+In the same run the core's own configuration (section 16) passed with its
+row core_step, and the four planted faults were caught: the start-up
+device's gate on ngate (startup_bias), the power-on reset missing cmp_en
+(logic_reset), code bits 4 and 5 driving each other's gate lines
+(model_agreement) and a native unit on its neighbour's gate line (LVS of
+the core).
+
+5 Operation
 ===========
 
 At power-up RST_N is held low by the chip's power-on reset. It clears the
 search state and cmp_en and sets the code to 20, with or without CLK. In
 mission mode the chip strobes CODE_LOAD once to take the fused code from
-CODE_IN. CLK is not needed for either.
+CODE_IN. CLK is not needed for either, and the comparator stays off.
 
-The search starts on the rising CLK edge that sees TRIM_START high. That edge
-enables the comparator and sets the trial code 100000. Every trial code is
-held for one edge and decided on the next. Switching a segment gate onto
-node a draws charge that node a needs about 20 us to recover at ss, 0 C, and
-the first trial also waits out the kick of up to 48 mV that enabling the
-comparator puts on VREF. Each decision keeps the trial bit if VTRIM is above
-VREF and clears it otherwise, and sets the next lower bit. After the sixth
-decision the comparator is disabled and TRIM_DONE is asserted, twelve clocks
-after the start edge.
+A search starts on the first rising CLK edge that sees TRIM_START high
+after an edge that saw it low. That edge enables the comparator and sets
+the trial code 100000. Every trial code is held for one edge and decided
+on the next. Switching a segment gate onto node a draws charge that node a
+needs about 20 us to recover at ss, 0 C, and the first trial also waits out
+the kick of up to 48 mV that enabling the comparator puts on VREF. Each
+decision keeps the trial bit if VTRIM is above VREF and clears it
+otherwise, and sets the next lower bit. After the sixth decision the
+comparator is disabled and TRIM_DONE is asserted, twelve clocks after the
+start edge. TRIM_DONE and CODE then hold while TRIM_START stays high, and a
+new search needs TRIM_START low for one CLK edge first. A TRIM_START pin
+that is high through the power-on reset starts no search.
 
-5 Tester procedure
+6 Tester procedure
 ==================
 
 The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
@@ -95,16 +297,117 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    reset holds RST_N low during the ramp.
 2. Force VTRIM at 0.447 V through the tester's own source (the benches use
    10 kOhm).
-3. Run CLK at 50 kHz and wait 500 us (25 clocks) after the supply settles, so
-   that a slow part has started before the first decision.
-4. Drive TRIM_START high for one clock period around a rising CLK edge.
+3. Run CLK at 50 kHz with TRIM_START low and wait 500 us (25 clocks) after
+   the supply settles, so that a slow part has started before the first
+   decision.
+4. Drive TRIM_START high across a rising CLK edge. It may stay high until
+   the part is released.
 5. Give thirteen more clocks and wait for TRIM_DONE.
 6. Read CODE[5:0]. A code of 0 or 63 means that the target lay outside the
    trim range. Such a part is a trim failure and is rejected, even where its
-   output after trim happens to lie within 2 % of the target (section 9).
+   output after trim happens to lie within 2 % of the target (section 18).
 7. Program CODE into the fuses and release VTRIM.
 
-6 Output level and temperature coefficient
+7 Output error before and after trim
+====================================
+
+Before trim the code is 20. The table below gives the output at 27 C before
+and after the search, over the 20 mismatch samples of the system bench at
+each corner, from the ``signoff sim`` run of the system bench that
+``make trim-yield`` makes (extracted core, 1.6 V at tt, 1.4 V at ss_cold and
+1.8 V at ff_hot, target 0.447 V).
+
+=======  ====================  ==================  ================
+Corner   VREF at code 20       Error before trim   Error after trim
+=======  ====================  ==================  ================
+tt       0.4450 V to 0.4481 V  -0.46 % to +0.23 %  0.62 % at most
+ss_cold  0.4334 V to 0.4365 V  -3.04 % to -2.34 %  0.61 % at most
+ff_hot   0.4569 V to 0.4600 V  +2.22 % to +2.90 %  0.82 % at most
+=======  ====================  ==================  ================
+
+Every search of that run landed on its reference code. The error after
+trim comes from the step of the code (up to 1.45 mV, 0.32 %) and the
+comparator's offset (1.25 mV sigma over these samples). The row trim_error
+of the clean-clone CI run is given in section 4.
+
+7.1 Long record on the model
+----------------------------
+
+``make trim-yield`` runs 10,000 seeded draws of the model at each corner's
+fit (section 13), each trimmed by maavr_trim in Icarus at 27 C and 1.6 V.
+Each draw moves the model's output by a normal shift with the sigma of the
+untrimmed output over the system bench's 20 samples, and gives the
+comparator a normal offset with the sigma of those samples' trip points. The
+record at tt is run once more with the kit's global threshold spread added,
+6 mV sigma for nfet_01v8 and 6 mV times 1.37 for the native, independent,
+which gives 10.2 mV of sigma on VREF. ngspice leaves these global variables
+at zero, so no transistor bench carries them. A part passes when its search
+ends on a code from 1 to 62 and its output after trim lies within 2 % of
+the target. The results of that run are given below.
+
+==========  ========  ========  ========  ============  ============  ========  ========  =======
+Record      Mismatch  Offset    Global    Error before  Error before  Trim      Worst     Yield
+            sigma     sigma     sigma     trim, mean    trim, sigma   failures  error
+                                                                                after
+                                                                                trim
+==========  ========  ========  ========  ============  ============  ========  ========  =======
+tt          0.87 mV   1.25 mV   0         -0.06 %       0.19 %        0         1.19 %    100 %
+ss_cold     0.88 mV   1.25 mV   0         -2.57 %       0.20 %        0         1.21 %    100 %
+ff_hot      0.85 mV   1.25 mV   0         +2.54 %       0.19 %        1         1.19 %    99.99 %
+tt, global  0.87 mV   1.25 mV   10.2 mV   -0.05 %       2.28 %        831       1.14 %    91.69 %
+==========  ========  ========  ========  ============  ============  ========  ========  =======
+
+One draw in 10,000 at ff_hot ends on code 0. Its output at code 1 plus its
+comparator offset lies above the target, which needs the shift and the
+offset together about 5.7 mV high, 3.8 sigma. The dac bench's cover at
+ff_hot (section 4) leaves out the comparator's offset, which is why it has
+no such failure. Under the kit's global spread 8.3 % of parts fall outside
+the trim range and are rejected at trim, in line with the estimate in
+section 18. The worst error after trim in the model's record is larger than
+in the system bench, because 10,000 draws reach further into the tails of
+the comparator's offset than 20 samples do.
+
+8 Main curves
+=============
+
+The curves below are written by ``make plots`` (scripts/plot_curves.py)
+from ``signoff sim`` runs of the mission, startup and model benches at the
+three corners, on the extracted core without mismatch. The trimmed output
+over temperature is swept at 1.6 V after the search has run at 27 C and
+1.6 V, and it ends on code 20 at tt, 41 at ss_cold and 5 at ff_hot.
+
+.. image:: vref_temperature.png
+
+From 0 C to 70 C the trimmed output spans 0.55 mV at tt, 1.69 mV at ss_cold
+and 1.49 mV at ff_hot. At tt it is bowl-shaped with its lowest point near
+30 C, at ss_cold it rises with temperature and at ff_hot it falls to its
+lowest point near 55 C. The same run swept the trimmed output over the
+supply at each corner's own temperature.
+
+.. image:: vref_supply.png
+
+From 1.4 V to 1.8 V the output moves by 0.60 mV to 0.63 mV at every
+corner, nearly in a straight line. The output against the code at 27 C and
+1.6 V comes from the model bench's block simulations.
+
+.. image:: vref_code.png
+
+Every corner is monotone, and the dashed target of 0.447 V crosses each
+curve. The larger step at the 31-to-32 carry comes from the extra unit in
+the 33-unit segment. The output runs from 428.3 mV to 465.2 mV at tt, from
+417.0 mV to 454.0 mV at ss_cold and from 439.9 mV to 476.8 mV at ff_hot.
+The start-up after a 10 us supply ramp into 2 pF comes from the startup
+bench.
+
+.. image:: startup.png
+
+VREF follows the supply during the ramp and then rises without ringing to
+its final value, which it reaches within 1 % after 44 us at tt, 78 us at
+ss_cold and 26 us at ff_hot. The bias current overshoots to 126 nA at tt
+and 162 nA at ff_hot near the end of the ramp, and at ss_cold it rises
+steadily to 79.8 nA.
+
+9 Output level and temperature coefficient
 ==========================================
 
 The output level at which the temperature coefficient is smallest is fixed by
@@ -127,164 +430,185 @@ closest to 0.45 V. The drawn core builds M2 and the native units from 50 um
 fingers, which fall in other model bins than the schematic's 800 um and
 100 um devices, and its output at code 20 and tt is 0.4467 V, 2.0 mV lower
 (dac bench, extracted core). The target VTRIM was taken again from that
-figure and is 0.447 V. The output over temperature at code 20 and the output
-against the code are shown below. Both plots are written by ``make plots``
-(scripts/plot_curves.py) from the extracted core at tt, 1.6 V, without
-mismatch. At code 20 the output changes by 0.56 mV from 0 C to 70 C, a box
-tempco of 17.7 ppm/C.
+figure and is 0.447 V. At code 20 the trimmed output at tt changes by
+0.55 mV from 0 C to 70 C (section 8), a box tempco of 17.6 ppm/C
+(mission bench, row tempco_stretch, section 4).
 
-.. image:: vref_temperature.png
+10 Noise
+========
 
-.. image:: vref_code.png
+The noise bench runs .noise at VREF with the macro at code 20, the
+comparator off and KLU turned off, because ngspice refuses .noise under
+KLU. ngspice's devices make no noise in a transient run, so every figure
+here is an estimate from the small-signal noise analysis around the
+operating point. The bench also adds up the noise of the sixteen poly
+resistor elements of maavr_bias from ngspice's per-device output, and it
+withholds its band figure if they make none, so a resistor model that has
+lost its noise cannot pass. The figures of the clean-clone CI run are given
+below.
 
-The larger step at the 31-to-32 carry comes from the extra unit in the
-33-unit segment.
+=======  ===============  ==================  ==================
+Corner   Spot noise at    0.1 Hz to 10 Hz,    Resistors' part of
+         1 kHz            rms                 the band
+=======  ===============  ==================  ==================
+tt       170 nV/rtHz      4.40 uV             0.039 uV
+ss_cold  168 nV/rtHz      4.33 uV             0.043 uV
+ff_hot   173 nV/rtHz      4.50 uV             0.037 uV
+=======  ===============  ==================  ==================
 
-7 Output error before and after trim
-====================================
+The project row output_noise holds the band's noise to 33 uV rms. Its peak
+to peak, about 6.6 times the rms, then stays within half an LSB of a 10-bit
+conversion of 0.45 V (0.22 mV) in the slow ADC. The resistors make noise,
+but they reach VREF only through the bias current, on which VREF depends
+weakly, so their share is small.
 
-Before trim the code is 20. The untrimmed output at 27 C in the dac bench
-(extracted core, 20 mismatch samples at each corner, from the clean-clone CI
-run of this landing) is given below, against the target of 0.447 V.
+11 Output resistance
+====================
 
-=======  ===============  ===============
-Corner   VREF at code 20  Error
-=======  ===============  ===============
-tt       0.4450 V to      -0.46% to
-         0.4480 V         +0.23%
-ss_cold  0.4334 V to      -3.04% to
-         0.4365 V         -2.34%
-ff_hot   0.4569 V to      +2.22% to
-         0.4599 V         +2.90%
-=======  ===============  ===============
+VREF is the source of a weak-inversion follower, so its output resistance
+is about UT/I. The load bench draws 10 nA out of VREF and then pushes
+10 nA into it, by operating points, and prints the larger of the two
+resistances. The figures of the clean-clone CI run are given below.
 
-After trim the error is the row trim_error of the system bench, given with
-the other results in the README. The untrimmed output at the kit's skew
-corners lies outside this spread and is given in section 9.
+=======  ==================  ===========================
+Corner   Output resistance   Shift under 10 nA, larger
+=======  ==================  ===========================
+tt       275 kOhm            2.75 mV
+ss_cold  307 kOhm            3.07 mV
+ff_hot   241 kOhm            2.41 mV
+=======  ==================  ===========================
 
-8 Crossings
-===========
+The project row output_resistance holds it to 450 kOhm. The slow ADC's
+reference input, a capacitive DAC of about 1 pF converting at up to
+1 kS/s, draws about 0.45 nA on average, which then moves VREF by at most
+0.2 mV, under half an LSB of a 10-bit conversion. A 10 nA load moves VREF
+by about 3 mV, more than one trim step, so loads that draw current need the
+output buffer that later work adds.
 
-Each block's shortest bench was run once outside CI at crossings of the
-specification's ranges. The crossings of passives against transistors and
-the kit's skew corners are held by benches/crossings.toml, which includes
-signoff/maavr.toml and adds the corners in the following table.
+12 Power
+========
 
-=======  =======  =====================  ======  ===========
-Corner   Process  Resistors, capacitors  Supply  Temperature
-=======  =======  =====================  ======  ===========
-ss_low   ss       low                    1.4 V   0 C
-ff_high  ff       high                   1.8 V   70 C
-sf       sf       typical                1.6 V   27 C
-fs       fs       typical                1.6 V   27 C
-=======  =======  =====================  ======  ===========
+The power bench runs the macro in mission mode at 1.8 V and 27 C, with the
+trim logic's standard-cell buffers as transistors and the logic itself in
+d_cosim, taken through its power-on reset with CLK static and the fused
+code loaded. It draws 0.743 uW (clean-clone CI run, row power). The
+d_cosim logic draws no current, so the routed trim logic's leakage at tt
+from the kit's Liberty is given as a bound beside it: 0.58 nW (flow bench
+of the same run) for the 105 cells of the routed netlist. The macro's
+mission-mode power with the logic is then at most 0.744 uW, against 1 uW
+at typical.
 
-``make crossings`` runs benches/crossings.py, which calls ``signoff sim``
-for each bench and corner and writes build/crossings/summary.txt. At ss_low
-and ff_high the dac bench runs once without mismatch at the corner's own
-temperature, and again with 20 mismatch samples at 27 C, where the trim rows
-are judged. The startup and cmp benches run without mismatch. The figures
-below come from one run of ``make crossings`` on the extracted core, with
-maavr_bias and maavr_cmp from their schematics and the target at 0.447 V.
+13 Real-number model
+====================
 
-===================================  ==========  ==========
-Figure                               ss_low      ff_high
-===================================  ==========  ==========
-VREF at code 20, own temperature     0.4382 V    0.4572 V
-Largest step, own temperature        1.25 mV     1.45 mV
-Smallest step, own temperature       0.27 mV     0.33 mV
-Cover, own temperature               8.1 mV      9.8 mV
-Largest step, 20 samples, 27 C       1.46 mV     1.45 mV
-Smallest step, 20 samples, 27 C      0.221 mV    0.219 mV
-Cover, 20 samples, 27 C              7.50 mV     7.71 mV
-Settling after the 10 us ramp        66.8 us     29.3 us
-Settling from zero current           44.3 us     20.3 us
-Bias current at 2 ms                 107.8 nA    90.4 nA
-Start-up device current              0.0014 nA   0.61 nA
-Comparator tail margin               326 mV      1003 mV
-Comparator decision at 0.1 mV        11.9 us     9.1 us
-VREF kick at comparator enable       23.0 mV     28.6 mV
-===================================  ==========  ==========
+model/maavr_model.sv gives VREF as a real number from the code, the supply
+and the temperature:
 
-Every row that these benches hold was met at both crossings: trim_step,
-trim_monotone and trim_range over 20 samples, and startup, startup_zero,
-startup_bias and startup_device. An earlier run, with a start-up device
-of 2 um width, drew 2.16 nA at ff_high and missed startup_device, so the
-device was narrowed to 0.42 um (failure note 15). The system and mission
-benches and the comparator's offset over 30 samples were not run at these
-two crossings.
+    VREF = V0 + m (kT/q) ln(Weff(code)/Weff(20)) + a1 (T - 27) + a2 (T - 27)^2 + s (VDD - 1.6)
 
-9 Skew process corners
-======================
+    Weff(code) = W(code) + e (Wall - W(code))
 
-The kit's skew corners sf and fs move the thresholds of nfet_01v8 and the
-native apart by about twice what ss and ff do (vth0 shifts of 27 mV and
-58 mV, against 15 mV and 27 mV), so the output at a fixed code moves by
-about 26 mV either way. They are not corners of the specification. The
-figures below come from the same run of ``make crossings`` on the extracted
-core at 1.6 V and 27 C, with typical passives, without mismatch and with
-the target at 0.447 V.
+W(code) counts the base and the switched segments in drawn units (17, 1, 2,
+4, 8, 16 and 33), and Wall is all 81 units. The counts are never fitted.
+The model bench simulates the macro at its corner through signoff's header
+and netlist (extracted core). Codes 0, 63 and each single-bit code at 27 C
+and 1.6 V give m and e, and code 20 at 0 C, 27 C and 70 C and at 1.4 V and
+1.8 V gives V0, a1, a2 and s. The model then runs in Icarus with those
+parameters and is compared with the transistors on all 64 codes at the
+corner's own supply and temperature (row model_agreement), and at code 20
+over 0 C to 70 C at 1.6 V and over 1.4 V to 1.8 V at the corner's
+temperature (project row model_sweep). The fitted parameters, written to
+model/maavr_corners.svh by ``make model-params`` from the model bench's
+runs, are given below with the agreement of the clean-clone CI run.
 
-=====================================  ===========  ===========
-Figure                                 sf           fs
-=====================================  ===========  ===========
-VREF at code 20, untrimmed             0.4732 V     0.4212 V
-VREF at code 0                         0.4548 V     0.4027 V
-VREF at code 63                        0.4916 V     0.4397 V
-Trim cover (dac.cover_mv)              -7.8 mV      -7.3 mV
-Code after trim (system)               0            63
-Error after trim (system)              1.73 %       1.63 %
-Tempco after trim (mission)            69.0 ppm/C   85.2 ppm/C
-Line sensitivity after trim (mission)  0.34 %/V     0.36 %/V
-=====================================  ===========  ===========
+=======  ========  =======  ===  ============  ============  ==========  ===========  ===========
+Corner   V0        m        e    a1            a2            s           Agreement,   Agreement,
+                                                                         64 codes     sweeps
+=======  ========  =======  ===  ============  ============  ==========  ===========  ===========
+tt       0.4467 V  0.916    0    -1.6 uV/C     335 nV/C2     1.57 mV/V   0.073 mV     0.020 mV
+ss_cold  0.4355 V  0.917    0    -15.5 uV/C    380 nV/C2     1.55 mV/V   0.125 mV     0.027 mV
+ff_hot   0.4584 V  0.916    0    10.2 uV/C     309 nV/C2     1.60 mV/V   0.621 mV     0.055 mV
+=======  ========  =======  ===  ============  ============  ==========  ===========  ===========
 
-At sf the target lies below the output at code 0, so every decision clears
-its bit and the search ends at code 0. At fs it lies above the output at
-code 63, and the search ends at code 63. With 20 mismatch samples the cover
-lies between -8.96 mV and -5.92 mV at sf and between -8.93 mV and -5.89 mV
-at fs, so every sample misses the row trim_range. The error, tempco and
-line sensitivity after trim meet their rows at both corners, but the tester
-procedure (section 5) rejects every such part as a trim failure, because
-its search ends at code 0 or 63.
+The slope m lies 8 % under 1, in line with the span of the trim measured
+at the skew corners (section 18.1), and no off unit carries a share of
+current that the fit can see. The planted fault that swaps the gate lines
+of code bits 4 and 5 in the schematic and the layout script moves the
+agreement to 20.4 mV at tt and is caught. Smaller slips that stay under
+2 mV are listed in the design review.
 
-9.1 Width of the trim range
----------------------------
+14 Trim logic
+=============
 
-The trim switches native width in units, so for a base of b units the
-output at code k lies UT ln((b + k)/b) above the output at code 0. The
-largest step is the one from code 0 to code 1, UT ln(1 + 1/b), and the span
-of the 64 codes is UT ln((b + 63)/b). A step of at most 2 mV at code 0
-needs b of at least 12.4 units at 27 C (UT = 25.9 mV) and 14.3 units at
-70 C (UT = 29.6 mV, ff_hot). The spans at 27 C, where the trim is run, are
-given below for those bases and for the present design.
+maavr_trim is written in SystemVerilog and runs against the transistors
+through d_cosim in the system, mission and power benches. It has three
+checks of its own. The reset test in Icarus starts every flop unknown,
+asserts RST_N with CLK static and counts the outputs that stay unknown
+(row logic_reset). The logic bench runs maavr_trim around the model in
+Icarus with each corner's fitted parameters at 27 C and 1.6 V. It places
+the target between every pair of adjacent codes at each corner, with the
+comparator's offset at zero and at plus and minus 6 mV (three times the
+2 mV of the row comparator_offset), and checks that the search ends on the
+highest code whose output plus offset lies below the target. It also puts
+the target below code 0 and above code 63, loads all 64 fused codes with
+CLK static and reads each back on CODE, resets in the middle of a search,
+holds TRIM_START high through and after a search, and holds it high
+through the power-on reset. It made 2052 checks with 0
+failures (row logic_bench) in the clean-clone CI run.
 
-=================================  =======  =============  =============  ============
-Trim                               Base     Step at code   Step at code   Span at 27 C
-                                            0, 27 C        0, 70 C
-=================================  =======  =============  =============  ============
-Present design, 63 segment units   17       1.48 mV        1.69 mV        40.1 mV
-Smallest base for 2 mV at 27 C     12.4     2.00 mV        2.29 mV        46.6 mV
-Smallest base for 2 mV at 70 C     14.3     1.75 mV        2.00 mV        43.7 mV
-=================================  =======  =============  =============  ============
+The flow bench takes maavr_trim through the stock OpenROAD flow on
+sky130hd by flow/run.sh, with flow/config.mk and flow/constraint.sdc. CLK
+and CODE_LOAD are two asynchronous clocks of 20 us, the derate is written
+as ``set_timing_derate -early 0.95`` and ``set_timing_derate -late 1.05``,
+and the flow repairs and times at the kit's ss_100C_1v40 and ff_n40C_1v95
+Liberty. The figures of the clean-clone CI run are given below, each taken
+in its own OpenROAD session for its corner.
 
-The present design's span measured at sf and fs on the extracted core is
-36.9 mV and 37.1 mV, about 8 % under its ideal figure. At a fixed code the
-output at sf lies 52.0 mV above the output at fs, so a trim that covers
-both corners needs a span of at least 52 mV without mismatch and about
-55 mV at the worst of the 20 samples. Three sigma of the comparator offset
-(1.38 mV in the clean-clone CI run) at each end of the range brings this to
-about 63 mV.
+==========================  ============
+Figure                      Value
+==========================  ============
+Violations after routing    0
+Setup slack, slow corner    15995.3 ns
+Hold slack, slow corner     1.162 ns
+Setup slack, fast corner    15999.0 ns
+Hold slack, fast corner     0.226 ns
+Leakage at tt               0.58 nW
+==========================  ============
 
-The widest span that 64 monotone codes with a step of at most 2 mV allow
-under this law is 46.6 mV, or 43.7 mV if the step must also hold at 70 C.
-Segment weights above binary, with every carry step at the 2 mV limit,
-raise it only to about 50 mV at 27 C. Every one of these falls short of the
-52 mV that the skew corners need before mismatch, so the cover cannot be
-widened to take in sf and fs within the specification's trim. The design
-keeps its base of 17 units, and parts at those process points are rejected
-at trim.
+The routed logic holds 105 cells, 24 of them flip-flops, in a core of
+1328 um2 at 43 % utilization (``make flow``). Most of the repair buffers
+are hold delays on CODE_IN, whose minimum input delay is zero.
 
-10 Drawn core
+15 Loops of the macro
+=====================
+
+The macro's one loop is the self-biased beta multiplier of maavr_bias,
+whose positive feedback through the PMOS mirror and the degenerated NMOS
+pair sets the current. It has a stable zero-current state, which the
+start-up device leaves by pulling ngate up from VDD while pgate is low. The
+startup bench shows both starts at every corner: after a 10 us supply ramp
+into 2 pF and from the zero-current state with the supply up. It prints the
+settling within 1 % of the output at the end of a 2 ms run, only while the
+bias current ends at more than half its design value, and the largest
+excursion of VREF above its final value after the ramp (project row
+startup_overshoot, at most 1 mV). The figures of the clean-clone CI run are
+given below.
+
+=======  ==============  ==============  ============  =============
+Corner   Settling after  Settling from   Overshoot     Start-up
+         the ramp        zero current    after ramp    device current
+=======  ==============  ==============  ============  =============
+tt       44.3 us         36.3 us         0.00 mV       0.0016 nA
+ss_cold  78.3 us         56.3 us         0.0007 mV     0.0014 nA
+ff_hot   26.3 us         17.8 us         0 mV          0.254 nA
+=======  ==============  ==============  ============  =============
+
+The output settles without ringing at every corner (section 8). The
+comparator is an open-loop two-stage circuit, and the macro holds no
+feedback amplifier, so there is no other loop whose stability must be
+shown. An output buffer added later would be the first.
+
+16 Drawn core
 =============
 
 maavr_core is drawn by layout/maavr_core.py, a klayout.db script that
@@ -365,3 +689,163 @@ comparator's 0.1 mV resolution may be decided either way, so the reference
 code of each system run admits both outcomes of such a decision, and every
 search of that run landed on an admitted code.
 
+17 Crossings
+============
+
+Each block's shortest bench was run once outside CI at crossings of the
+specification's ranges. The crossings of passives against transistors and
+the kit's skew corners are held by benches/crossings.toml, which includes
+signoff/maavr.toml and adds the corners in the following table.
+
+=======  =======  =====================  ======  ===========
+Corner   Process  Resistors, capacitors  Supply  Temperature
+=======  =======  =====================  ======  ===========
+ss_low   ss       low                    1.4 V   0 C
+ff_high  ff       high                   1.8 V   70 C
+sf       sf       typical                1.6 V   27 C
+fs       fs       typical                1.6 V   27 C
+=======  =======  =====================  ======  ===========
+
+``make crossings`` runs benches/crossings.py, which calls ``signoff sim``
+for each bench and corner and writes build/crossings/summary.txt. At ss_low
+and ff_high the dac bench runs once without mismatch at the corner's own
+temperature, and again with 20 mismatch samples at 27 C, where the trim rows
+are judged. The startup and cmp benches run without mismatch. The figures
+below come from one run of ``make crossings`` on the extracted core, with
+maavr_bias and maavr_cmp from their schematics and the target at 0.447 V.
+
+===================================  ==========  ==========
+Figure                               ss_low      ff_high
+===================================  ==========  ==========
+VREF at code 20, own temperature     0.4382 V    0.4572 V
+Largest step, own temperature        1.25 mV     1.45 mV
+Smallest step, own temperature       0.27 mV     0.33 mV
+Cover, own temperature               8.1 mV      9.8 mV
+Largest step, 20 samples, 27 C       1.46 mV     1.45 mV
+Smallest step, 20 samples, 27 C      0.221 mV    0.219 mV
+Cover, 20 samples, 27 C              7.50 mV     7.71 mV
+Settling after the 10 us ramp        66.8 us     29.3 us
+Settling from zero current           44.3 us     20.3 us
+Bias current at 2 ms                 107.8 nA    90.4 nA
+Start-up device current              0.0014 nA   0.61 nA
+Comparator tail margin               326 mV      1003 mV
+Comparator decision at 0.1 mV        11.9 us     9.1 us
+VREF kick at comparator enable       23.0 mV     28.6 mV
+===================================  ==========  ==========
+
+Every row that these benches hold was met at both crossings: trim_step,
+trim_monotone and trim_range over 20 samples, and startup, startup_zero,
+startup_bias and startup_device. An earlier run, with a start-up device
+of 2 um width, drew 2.16 nA at ff_high and missed startup_device, so the
+device was narrowed to 0.42 um (failure note 15). The system and mission
+benches and the comparator's offset over 30 samples were not run at these
+two crossings.
+
+18 Skew process corners
+=======================
+
+The kit's skew corners sf and fs move the thresholds of nfet_01v8 and the
+native apart by about twice what ss and ff do (vth0 shifts of 27 mV and
+58 mV, against 15 mV and 27 mV), so the output at a fixed code moves by
+about 26 mV either way. They are not corners of the specification. The
+figures below come from the same run of ``make crossings`` on the extracted
+core at 1.6 V and 27 C, with typical passives, without mismatch and with
+the target at 0.447 V.
+
+=====================================  ===========  ===========
+Figure                                 sf           fs
+=====================================  ===========  ===========
+VREF at code 20, untrimmed             0.4732 V     0.4212 V
+VREF at code 0                         0.4548 V     0.4027 V
+VREF at code 63                        0.4916 V     0.4397 V
+Trim cover (dac.cover_mv)              -7.8 mV      -7.3 mV
+Code after trim (system)               0            63
+Error after trim (system)              1.73 %       1.63 %
+Tempco after trim (mission)            69.0 ppm/C   85.2 ppm/C
+Line sensitivity after trim (mission)  0.34 %/V     0.36 %/V
+=====================================  ===========  ===========
+
+At sf the target lies below the output at code 0, so every decision clears
+its bit and the search ends at code 0. At fs it lies above the output at
+code 63, and the search ends at code 63. With 20 mismatch samples the cover
+lies between -8.96 mV and -5.92 mV at sf and between -8.93 mV and -5.89 mV
+at fs, so every sample misses the row trim_range. The error, tempco and
+line sensitivity after trim meet their rows at both corners, but the tester
+procedure (section 6) rejects every such part as a trim failure, because
+its search ends at code 0 or 63.
+
+18.1 Width of the trim range
+----------------------------
+
+The trim switches native width in units, so for a base of b units the
+output at code k lies UT ln((b + k)/b) above the output at code 0. The
+largest step is the one from code 0 to code 1, UT ln(1 + 1/b), and the span
+of the 64 codes is UT ln((b + 63)/b). A step of at most 2 mV at code 0
+needs b of at least 12.4 units at 27 C (UT = 25.9 mV) and 14.3 units at
+70 C (UT = 29.6 mV, ff_hot). The spans at 27 C, where the trim is run, are
+given below for those bases and for the present design.
+
+=================================  =======  =============  =============  ============
+Trim                               Base     Step at code   Step at code   Span at 27 C
+                                            0, 27 C        0, 70 C
+=================================  =======  =============  =============  ============
+Present design, 63 segment units   17       1.48 mV        1.69 mV        40.1 mV
+Smallest base for 2 mV at 27 C     12.4     2.00 mV        2.29 mV        46.6 mV
+Smallest base for 2 mV at 70 C     14.3     1.75 mV        2.00 mV        43.7 mV
+=================================  =======  =============  =============  ============
+
+The present design's span measured at sf and fs on the extracted core is
+36.9 mV and 37.1 mV, about 8 % under its ideal figure. At a fixed code the
+output at sf lies 52.0 mV above the output at fs, so a trim that covers
+both corners needs a span of at least 52 mV without mismatch and about
+55 mV at the worst of the 20 samples. Three sigma of the comparator offset
+(1.38 mV in the clean-clone CI run) at each end of the range brings this to
+about 63 mV.
+
+The widest span that 64 monotone codes with a step of at most 2 mV allow
+under this law is 46.6 mV, or 43.7 mV if the step must also hold at 70 C.
+Segment weights above binary, with every carry step at the 2 mV limit,
+raise it only to about 50 mV at 27 C. Every one of these falls short of the
+52 mV that the skew corners need before mismatch, so the cover cannot be
+widened to take in sf and fs within the specification's trim. The design
+keeps its base of 17 units, and parts at those process points are rejected
+at trim.
+
+18.2 Yield under the kit's global spread
+----------------------------------------
+
+The kit's model files list a global threshold spread of 6 mV sigma for
+nfet_01v8 and 6 mV times 1.37 for the native, which ngspice leaves at zero.
+Taken as independent, they put 10.2 mV of sigma on VREF. In the model's
+long record at tt with that spread added (section 7.1), 831 of 10,000 draws
+end on code 0 or 63 and are rejected at trim, a yield of 91.69 %. Every
+draw that the tester accepts lies within 1.14 % of the target after trim.
+
+19 Known limits
+===============
+
+The limits of this landing that a user of the macro must know are listed
+below.
+
+- VREF is unbuffered. Its output resistance is about UT/I, near 300 kOhm,
+  so a load that draws more than about 0.5 nA moves it by more than half an
+  LSB of a 10-bit conversion. An output buffer is later work.
+- The kit's skew corners sf and fs put the untrimmed output outside the
+  trim range, and the tester rejects such parts (section 18). Under the
+  kit's listed global threshold spread about 8 % of parts are rejected.
+- Node a carries 11.3 pF to 12.9 pF on the extracted core, over the plan's
+  budget of 10 pF (stretch row node_a_budget). The searches and start-up
+  hold with it at every corner.
+- maavr_bias and maavr_cmp are not drawn. They are simulated as schematics
+  with estimated wire loads between the blocks, and the routed trim logic
+  is not joined to the drawn core.
+- The noise figures are estimates from .noise, because ngspice's devices
+  are silent in a transient run.
+- A slip of the fine segments that moves the model by under 2 mV is not
+  caught by the model bench (design review, section 2).
+- The comparator's offset puts one part in 10,000 at ff_hot outside the
+  trim range in the model's long record (section 7.1).
+- In 2 of the 30 samples of the cmp bench at tt (clean-clone CI run), one
+  operating point of the trip-point bisection converged only through
+  ngspice's transient fallback, which signoff notes. The decision taken at
+  that point was not checked by a separate transient run.

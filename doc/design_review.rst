@@ -166,3 +166,39 @@ and the flow.
      - The routed netlist's leakage at tt is given beside power_uw.
      - flow bench's leakage_nw at tt, quoted beside power_uw in the
        datasheet.
+
+2 Known misses of the model bench
+=================================
+
+The model carries the drawn unit counts, so a wrong segment shows as a
+model error, but the bench anchors the model at code 20 and fits the slope
+m from the single-bit codes, which absorbs part of a small slip. The slips
+below stay under the 2 mV of model_agreement and are not caught by any
+planted fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 38
+
+   * - Slip, made in the schematic and the layout script alike
+     - error_mv
+     - Source of the figure
+   * - Code bits 0 and 1 drive each other's gate lines
+       (tests/cases/model_fine_segments_swapped.patch)
+     - 1.30 mV (tt) to 1.94 mV (ff_hot)
+     - ``signoff sim`` of the model bench at the three corners on a
+       patched copy, extracted core
+   * - Segment 0 left open
+     - about 1.5 mV
+     - hand estimate of the plan, not run
+   * - Segment 5 drawn with 32 units
+     - about 0.5 mV
+     - hand estimate of the plan, not run
+   * - Base of 16 units
+     - about 0.9 mV
+     - hand estimate of the plan, not run
+
+The planted fault swaps the gate lines of code bits 4 and 5 and moves
+error_mv to 20.4 mV at tt (``signoff sim`` of the model bench on a patched
+copy, extracted core). The dac bench was not run on the slips of the
+table.

@@ -193,3 +193,23 @@ plot, and ``setplot previous`` then lands on an older plot, so the spot
 figure comes from the first point of a decade sweep from 1 kHz. A vector
 made by ``let`` is lost when the next analysis starts, so every decision
 on it is taken before then.
+
+18 Flow figures from one session of two corners
+===============================================
+
+The first report of the flow loaded the slow, fast and typical Liberty into
+one OpenSTA session. The flip-flops' leakage then mixed the corners and
+read 61.9 nW at tt, against 0.58 nW with the typical Liberty alone, and the
+fast setup slack moved by about 24 ps. flow/report.tcl now runs one openroad
+session for each corner. The stock flow also rebuilds by file dates and
+missed a changed flow/config.mk, so flow/run.sh clears the design's
+results before every run.
+
+19 Model figures read as lacking a unit prefix
+==============================================
+
+The model meets the transistors to 0.02 mV over its sweeps, and signoff
+took sweep_error_mv at 1/40 of its 2 mV limit for a figure printed in the
+wrong unit, so the row model_sweep read as not measured. The model bench
+lists error_mv and sweep_error_mv under ``as_printed``, and the startup bench
+lists overshoot_mv, which is zero for a monotone settling.

@@ -20,32 +20,51 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this landing (799 s on 8 cores), with the worst corner in parentheses. Every bench of signoff/maavr.toml simulates the extracted layout of maavr_core (capacitance only), while maavr_bias and maavr_cmp are schematic transistor netlists with estimated wire loads between the blocks. The signoff tool labels these rows "met on the schematic"; its netlists folder of the same run holds maavr_core as extracted by Magic and the other two blocks as schematics. Rows with samples use fixed-seed mismatch at each corner.
+The figures below come from one run of `.ci/run` on a clean clone of this landing with nothing beside it (951 s on 8 cores), with the worst corner in parentheses. Both configurations ended in SIGNOFF PASS, and signoff/pending holds no row. Every transistor bench of signoff/maavr.toml simulates the extracted layout of maavr_core (capacitance only), while maavr_bias and maavr_cmp are schematic transistor netlists with estimated wire loads between the blocks. The signoff tool labels these rows "met on the schematic"; its netlists folder of the same run holds maavr_core as extracted by Magic and the other two blocks as schematics. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. Rows with samples use fixed-seed mismatch at each corner.
 
-| Row | Limit | Worst | Corners |
-|---|---|---|---|
-| function_tt, error after trim | at most 2 % | 0.069 % (tt) | tt |
-| function, error after trim | at most 2 % | 0.238 % (ff_hot) | tt, ss_cold, ff_hot |
-| trim_error, 20 samples at 27 C | at most 2 % | 0.819 % (ff_hot) | tt, ss_cold, ff_hot |
-| trim_search, 20 samples at 27 C | 0 codes | 0 codes | tt, ss_cold, ff_hot |
-| trim_step | at most 2 mV | 1.45 mV (ss_cold) | tt, ss_cold, ff_hot |
-| trim_monotone | at least 0 mV | 0.219 mV (ff_hot) | tt, ss_cold, ff_hot |
-| trim_range | at least 0 mV | 5.06 mV (ss_cold) | tt, ss_cold, ff_hot |
-| comparator_offset, sigma of 30 samples | at most 2 mV | 1.38 mV | tt |
-| tempco, 0 C to 70 C at 1.6 V | at most 180 ppm/C | 54.0 ppm/C (ss_cold) | tt, ss_cold, ff_hot |
-| tempco_stretch | at most 100 ppm/C | 17.6 ppm/C | tt |
-| line, 1.4 V to 1.8 V | at most 6 %/V | 0.351 %/V (tt) | tt, ss_cold, ff_hot |
-| line_stretch | at most 2 %/V | 0.351 %/V (tt) | tt, ss_cold, ff_hot |
-| power at 1.8 V, 27 C | at most 2 uW | 0.74 uW | tt |
-| power_typical | at most 1 uW | 0.74 uW | tt |
-| startup, 10 us ramp into 2 pF | at most 500 us | 78 us (ss_cold) | tt, ss_cold, ff_hot |
-| logic_reset, Icarus | 0 bits | 0 bits | once (logic alone, no transistors) |
+| Row | Limit | Worst | Corners | Run |
+|---|---|---|---|---|
+| function_tt, error after trim | at most 2 % | 0.069 % (tt) | tt | extracted, logic in d_cosim |
+| function, error after trim | at most 2 % | 0.238 % (ff_hot) | tt, ss_cold, ff_hot | extracted, logic in d_cosim |
+| trim_error, 20 samples at 27 C | at most 2 % | 0.819 % (ff_hot) | tt, ss_cold, ff_hot | extracted, logic in d_cosim |
+| trim_search, 20 samples at 27 C | 0 codes | 0 codes | tt, ss_cold, ff_hot | extracted, logic in d_cosim |
+| trim_step | at most 2 mV | 1.45 mV (ss_cold) | tt, ss_cold, ff_hot | extracted |
+| trim_monotone | at least 0 mV | 0.219 mV (ff_hot) | tt, ss_cold, ff_hot | extracted |
+| trim_range | at least 0 mV | 5.06 mV (ss_cold) | tt, ss_cold, ff_hot | extracted |
+| comparator_offset, sigma of 30 samples | at most 2 mV | 1.38 mV | tt | extracted |
+| tempco, 0 C to 70 C at 1.6 V | at most 180 ppm/C | 54.0 ppm/C (ss_cold) | tt, ss_cold, ff_hot | extracted |
+| tempco_stretch | at most 100 ppm/C | 17.6 ppm/C | tt | extracted |
+| line, 1.4 V to 1.8 V | at most 6 %/V | 0.351 %/V (tt) | tt, ss_cold, ff_hot | extracted |
+| line_stretch | at most 2 %/V | 0.351 %/V (tt) | tt, ss_cold, ff_hot | extracted |
+| power at 1.8 V, 27 C | at most 2 uW | 0.743 uW | tt | extracted, logic in d_cosim |
+| power_typical | at most 1 uW | 0.743 uW | tt | extracted, logic in d_cosim |
+| startup, 10 us ramp into 2 pF | at most 500 us | 78 us (ss_cold) | tt, ss_cold, ff_hot | extracted |
+| model_agreement, 64 codes | at most 2 mV | 0.621 mV (ff_hot) | tt, ss_cold, ff_hot | model |
+| logic_bench | 0 failures | 0 of 2052 checks | once | Icarus, model |
+| logic_reset | 0 bits | 0 bits | once | Icarus |
+| logic_route | 0 violations | 0 | once | flow |
+| logic_setup_slow, logic_setup_fast | at least 0 ns | 15995.3 ns (slow) | slow and fast Liberty | flow |
+| logic_hold_slow | at least 0 ns | 1.162 ns | slow Liberty | flow |
+| logic_hold_fast | at least 0 ns | 0.226 ns | fast Liberty | flow |
 
-The project's own rows were met in the same run: a start from the zero-current state settles in 56 us (ss_cold), the bias current at the end of the start-up run is at least 79.8 nA (ss_cold, limit 45 nA), the start-up device draws at most 0.25 nA once started (ff_hot, limit 1 nA), and a search from a random logic power-up state lands on its reference code with 0.069 % error (tt). The stretch row node_a_budget is missed: node a carries 12.9 pF at code 63 (ss_cold) against the plan's budget of 10 pF, and the searches and start-up above hold with it.
+The project's own rows were met in the same run, on the extracted core unless stated:
 
-The drawn core is signed off on its own by signoff/maavr_core.toml in the same run, with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, the row core_step (largest step at code 0 on a bench bias, 20 samples at each corner) and its planted layout fault caught by LVS. The core measures 236.8 um by 88.5 um (layout area 20946 um2).
+| Row | Limit | Worst |
+|---|---|---|
+| random_start, random_start_code | at most 2 %, 0 codes | 0.069 %, 0 codes (tt) |
+| startup_zero, start from the zero-current state | at most 500 us | 56 us (ss_cold) |
+| startup_bias, bias current at 2 ms | at least 45 nA | 79.8 nA (ss_cold) |
+| startup_device, start-up device once started | at most 1 nA | 0.25 nA (ff_hot) |
+| startup_overshoot | at most 1 mV | 0.0007 mV (ss_cold) |
+| model_sweep, model at code 20 over both sweeps | at most 2 mV | 0.055 mV (ff_hot, model) |
+| output_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 4.50 uV (ff_hot) |
+| output_resistance | at most 450 kOhm | 307 kOhm (ss_cold) |
 
-The real-number model, the logic bench around it, the logic's flow, the noise and load decks and the model's long record are not built yet, and they stand in signoff/pending.
+The stretch row node_a_budget is missed: node a carries 12.9 pF at code 63 (ss_cold) against the plan's budget of 10 pF, and the searches and start-up above hold with it. The routed trim logic leaks 0.58 nW at tt (flow bench), a bound beside power_uw, because the logic in d_cosim draws no current. All four planted faults were caught: three in signoff/maavr.toml (the start-up device's gate on ngate, the reset missing cmp_en, and code bits 4 and 5 swapped in the schematic and the layout script, which moves the model's figure) and one in signoff/maavr_core.toml.
+
+The drawn core is signed off on its own by signoff/maavr_core.toml in the same run: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, the row core_step (largest step at code 0 on a bench bias, 20 samples at each corner) and its planted layout fault caught by LVS. The core measures 236.8 um by 88.5 um (layout area 20946 um2).
+
+Records too long for CI are make targets whose last runs are given in the datasheet: `make trim-yield` (10,000 seeded draws of the model at each corner; 91.69 % yield under the kit's global threshold spread) and `make crossings`.
 
 ## Use
 
@@ -58,6 +77,9 @@ The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means t
 | `make test` | Builds the logic and the drawn core, runs the project's tests, `signoff run signoff/maavr.toml` and `signoff run signoff/maavr_core.toml` |
 | `make crossings` | Runs the shortest benches at the crossings of passives against transistors and at the kit's skew corners, outside CI |
 | `make level-sweep` | Sweeps the tempco against the output level for several M2 geometries |
-| `make plots` | Writes the datasheet's curves, doc/vref_temperature.png and doc/vref_code.png, from the extracted core (needs matplotlib) |
+| `make plots` | Writes the datasheet's curves (doc/vref_temperature.png, vref_supply.png, vref_code.png, startup.png) from bench runs at the three corners (needs matplotlib) |
+| `make model-params` | Runs the model bench at the three corners and writes the fitted parameters to model/maavr_corners.svh, which the logic bench reads |
+| `make trim-yield` | Runs 20 system samples at each corner, then 10,000 seeded draws of the model trimmed by the logic, and writes build/yield/summary.txt |
+| `make flow` | Takes the trim logic through the stock OpenROAD flow (flow/run.sh) and prints its violations, slack and leakage |
 
 `make test` is the test command that CI runs.
