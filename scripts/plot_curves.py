@@ -13,6 +13,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import model  # noqa: E402
 import trimrun  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -87,18 +88,6 @@ def spice_number(text):
     return number * SUFFIXES.get(match.group(2), 1.0)
 
 
-def dc_sweep(deck, variable):
-    """The points of the deck's one dc sweep of variable."""
-    found = re.findall(rf"^\s*dc\s+{re.escape(variable)}\s+(\S+)\s+(\S+)\s+(\S+)\s*$", deck, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise PlotError(f"{len(found)} dc sweeps of {variable} in the deck, not one")
-    start, stop, step = (spice_number(text) for text in found[0])
-    if step <= 0 or stop <= start:
-        raise PlotError(f"dc sweep of {variable} runs nowhere")
-    count = round((stop - start) / step) + 1
-    return [round(start + index * step, 9) for index in range(count)]
-
-
 def sweep_temperature(deck, variable):
     """The temperature last set before the deck's dc sweep of variable."""
     sweep = re.search(rf"^\s*dc\s+{re.escape(variable)}\s", deck, re.MULTILINE | re.IGNORECASE)
@@ -108,27 +97,6 @@ def sweep_temperature(deck, variable):
     if not settings:
         raise PlotError(f"no temperature set before the dc sweep of {variable}")
     return spice_number(settings[-1])
-
-
-def model_points(deck):
-    """(code, vdd, temp) of each vref_point that the model bench's deck echoes."""
-    vdd, temp, levels, points = None, None, {}, {}
-    for line in deck.splitlines():
-        words = line.replace("=", " = ").split()
-        if words[:2] == ["alter", "vdd"] and words[2:4] == ["dc", "="]:
-            vdd = spice_number(words[4])
-        elif len(words) == 5 and words[0] == "alter" and re.fullmatch(r"vb[0-5]", words[1]) and words[2:4] == ["dc", "="]:
-            levels[int(words[1][2])] = spice_number(words[4])
-        elif words[:3] == ["option", "temp", "="]:
-            temp = spice_number(words[3])
-        elif len(words) >= 2 and words[0] == "echo" and words[1].startswith("vref_point"):
-            if vdd is None or temp is None or len(levels) != trimrun.BITS:
-                raise PlotError(f"{words[1]} is echoed before its supply, temperature and six code lines are set")
-            code = sum(1 << bit for bit, level in levels.items() if level > vdd / 2)
-            points[int(words[1][len("vref_point"):])] = (code, vdd, temp)
-    if sorted(points) != list(range(len(points))):
-        raise PlotError("the model deck's points are not numbered from 0 without a gap")
-    return [points[index] for index in range(len(points))]
 
 
 def deck_conditions(deck):
@@ -151,21 +119,20 @@ def transient_stop(deck):
 # Curves
 # ----------------------------------------------------------------------------
 
+def model_deck_points(vdd, temp):
+    """(code, vdd, temp) of each vref_point of a model bench run at that supply and temperature."""
+    return list(dict.fromkeys(model.fit_points() + model.comparison_points(vdd, temp)))
+
+
 def code_curve(points, values, vdd, temp):
-    """Output at each code, at the given supply and temperature."""
-    outputs = {}
-    for index, (code, point_vdd, point_temp) in enumerate(points):
-        if math.isclose(point_vdd, vdd) and math.isclose(point_temp, temp):
-            name = f"vref_point{index}"
-            if name not in values:
-                raise PlotError(f"no {name}")
-            if code in outputs:
-                raise PlotError(f"code {code} simulated twice at {vdd} V and {temp} C")
-            outputs[code] = values[name]
-    missing = [code for code in range(CODES) if code not in outputs]
+    """Output at each code, at the given supply and temperature; the log must hold exactly the listed points."""
+    outputs = series(values, "vref_point", len(points))
+    curve = {code: output for (code, point_vdd, point_temp), output in zip(points, outputs)
+             if math.isclose(point_vdd, vdd) and math.isclose(point_temp, temp)}
+    missing = [code for code in range(CODES) if code not in curve]
     if missing:
         raise PlotError(f"{len(missing)} codes not simulated at {vdd} V and {temp} C, the first {missing[0]}")
-    return [outputs[code] for code in range(CODES)]
+    return [curve[code] for code in range(CODES)]
 
 
 def read_wave(path, stop_s):
@@ -205,8 +172,8 @@ def mission_curves(runs, corner):
     code, _ = need_figures(os.path.join(folder, "command.log"), "code", "tc_ppm")
     deck = read_text(os.path.join(folder, "mission.sp"))
     values = read_values(os.path.join(folder, "mission.log"))
-    temperatures = dc_sweep(deck, "temp")
-    supplies = dc_sweep(deck, "vdd")
+    temperatures = trimrun.TEMPERATURES
+    supplies = trimrun.SUPPLIES
     return {
         "code": int(code),
         "temperatures": temperatures,
@@ -220,7 +187,7 @@ def mission_curves(runs, corner):
 def code_outputs(runs, corner):
     folder = run_folder(runs, "model", corner)
     need_figures(os.path.join(folder, "command.log"), "error_mv")
-    points = model_points(read_text(os.path.join(folder, "model.sp")))
+    points = model_deck_points(CODE_VDD, CODE_TEMP)
     return code_curve(points, read_values(os.path.join(folder, "model.log")), CODE_VDD, CODE_TEMP)
 
 
@@ -259,40 +226,26 @@ def draw(doc, mission, codes, startup, target_v):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    # output over temperature
-    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
-    for corner in CORNERS:
-        run = mission[corner]
-        axes.plot(run["temperatures"], millivolts(run["over_temperature"]), marker=".", markersize=4,
-                  label=f"{corner}, code {run['code']}")
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.legend(fontsize=7)
-    finish(plt, figure, axes, f"mission bench, trimmed at 27 C and 1.6 V, swept at 1.6 V\n{RUN_NOTE}",
-           os.path.join(doc, "vref_temperature.png"))
+    def line_figure(curves, xlabel, title, name, target=None):
+        figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+        for x, volts, label, size in curves:
+            axes.plot(x, millivolts(volts), marker=".", markersize=size, label=label)
+        if target is not None:
+            axes.axhline(1e3 * target, color="grey", linestyle="--", linewidth=0.8, label="target")
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel("VREF (mV)")
+        axes.legend(fontsize=7)
+        finish(plt, figure, axes, f"{title}\n{RUN_NOTE}", os.path.join(doc, name))
 
-    # output against code
-    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
-    for corner in CORNERS:
-        axes.plot(range(CODES), millivolts(codes[corner]), marker=".", markersize=3, label=corner)
-    axes.axhline(1e3 * target_v, color="grey", linestyle="--", linewidth=0.8, label="target")
-    axes.set_xlabel("Trim code")
-    axes.set_ylabel("VREF (mV)")
-    axes.legend(fontsize=7)
-    finish(plt, figure, axes, f"model bench, every code at 27 C and 1.6 V\n{RUN_NOTE}",
-           os.path.join(doc, "vref_code.png"))
-
-    # output against supply
-    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
-    for corner in CORNERS:
-        run = mission[corner]
-        axes.plot(run["supplies"], millivolts(run["over_supply"]), marker=".", markersize=4,
-                  label=f"{corner}, {run['supply_temperature']:g} C, code {run['code']}")
-    axes.set_xlabel("Supply (V)")
-    axes.set_ylabel("VREF (mV)")
-    axes.legend(fontsize=7)
-    finish(plt, figure, axes, f"mission bench, trimmed at 27 C and 1.6 V\n{RUN_NOTE}",
-           os.path.join(doc, "vref_supply.png"))
+    line_figure([(mission[corner]["temperatures"], mission[corner]["over_temperature"],
+                  f"{corner}, code {mission[corner]['code']}", 4) for corner in CORNERS],
+                "Temperature (C)", "mission bench, trimmed at 27 C and 1.6 V, swept at 1.6 V", "vref_temperature.png")
+    line_figure([(range(CODES), codes[corner], corner, 3) for corner in CORNERS],
+                "Trim code", "model bench, every code at 27 C and 1.6 V", "vref_code.png", target=target_v)
+    line_figure([(mission[corner]["supplies"], mission[corner]["over_supply"],
+                  f"{corner}, {mission[corner]['supply_temperature']:g} C, code {mission[corner]['code']}", 4)
+                 for corner in CORNERS],
+                "Supply (V)", "mission bench, trimmed at 27 C and 1.6 V", "vref_supply.png")
 
     # start-up
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_INCHES)

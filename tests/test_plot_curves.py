@@ -8,6 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import plot_curves  # noqa: E402
 from plot_curves import PlotError  # noqa: E402
@@ -26,26 +27,6 @@ dc temp 0 10 5
 destroy
 option temp=0.0
 dc vdd 1.4 1.45 0.05
-"""
-
-MODEL_DECK = """alter vdd dc = 1.6
-alter vb0 dc = 1.6
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
-alter vb4 dc = 0
-alter vb5 dc = 1.6
-option temp = 27.0
-op
-let value = v(vref)
-echo vref_point0 = $&value
-destroy
-alter vdd dc = 1.4
-alter vb0 dc = 0
-alter vb5 dc = 0
-option temp = 0.0
-op
-echo vref_point1 = $&value
 """
 
 WAVE = """ time              v(vref)           bias_branch_na
@@ -113,28 +94,32 @@ def test_spice_numbers():
         plot_curves.spice_number("1.6.0")
 
 
-def test_mission_sweeps():
-    assert plot_curves.dc_sweep(MISSION_DECK, "temp") == [0, 5, 10]
-    assert plot_curves.dc_sweep(MISSION_DECK, "vdd") == [1.4, 1.45]
+def test_mission_supply_temperature():
     assert plot_curves.sweep_temperature(MISSION_DECK, "vdd") == 0.0
     with pytest.raises(PlotError):
-        plot_curves.dc_sweep(MISSION_DECK + "dc vdd 1.4 1.8 0.05\n", "vdd")
+        plot_curves.sweep_temperature("dc vdd 1.4 1.8 0.05\n", "vdd")
 
 
-def test_model_points_and_code_curve():
-    points = plot_curves.model_points(MODEL_DECK)
-    assert points == [(33, 1.6, 27.0), (0, 1.4, 0.0)]
-    values = {"vref_point0": 0.45, "vref_point1": 0.43}
+def test_code_curve_from_the_model_bench_points():
+    points = plot_curves.model_deck_points(1.6, 27.0)
+    outputs = {f"vref_point{index}": 0.4 + code * 1e-3 + (vdd - 1.6) + temp * 1e-6
+               for index, (code, vdd, temp) in enumerate(points)}
+    curve = plot_curves.code_curve(points, outputs, 1.6, 27.0)
+    assert curve[0] == pytest.approx(0.4 + 27e-6)
+    assert curve[63] == pytest.approx(0.4 + 63e-3 + 27e-6)
+
+
+def test_code_curve_needs_every_point_and_no_more():
+    points = plot_curves.model_deck_points(1.6, 27.0)
+    outputs = {f"vref_point{index}": 0.45 for index in range(len(points))}
     with pytest.raises(PlotError):
-        plot_curves.code_curve(points, values, 1.6, 27.0)
-    every_code = [(code, 1.6, 27.0) for code in range(64)]
-    outputs = {f"vref_point{code}": 0.4 + code * 1e-3 for code in range(64)}
-    assert plot_curves.code_curve(every_code, outputs, 1.6, 27.0)[63] == 0.4 + 63e-3
-
-
-def test_point_echoed_before_its_settings_fails():
+        plot_curves.code_curve(points, {**outputs, f"vref_point{len(points)}": 0.45}, 1.6, 27.0)
+    del outputs["vref_point3"]
     with pytest.raises(PlotError):
-        plot_curves.model_points("option temp = 27\necho vref_point0 = $&value\n")
+        plot_curves.code_curve(points, outputs, 1.6, 27.0)
+    with pytest.raises(PlotError):
+        plot_curves.code_curve([(code, 1.6, 27.0) for code in range(63)],
+                               {f"vref_point{code}": 0.45 for code in range(63)}, 1.6, 27.0)
 
 
 def test_startup_deck_conditions():
