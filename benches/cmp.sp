@@ -7,7 +7,8 @@
 
 * supply and macro
 vdd   vdd     0   {vdd}
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 cl    vref    0   2p
 
 * code 20 and enable, from logic-level sources

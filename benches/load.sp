@@ -5,7 +5,8 @@
 .include spice/maavr_top.spice
 
 vdd   vdd 0 {vdd}
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 iload vref 0 0             $ 10 nA step, out of and into the pin
 

@@ -43,7 +43,8 @@ def deck(env, root, points):
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/spice/maavr_top.spice
 
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 vdd   vdd 0 {modelfit.FIT_VDD}
 {trimrun.code_sources(0, modelfit.FIT_VDD)}

@@ -13,7 +13,8 @@
 * logic's, and both shares come from vdd.
 vdd     vdd      0        pwl(0 0 10u {vdd})
 vsense  vdd      vdd_top  0
-xtop    vdd_top 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop    vdd_top 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 xlogic  vdd 0 clk rst_n start cmp_out code_load ci0 ci1 ci2 ci3 ci4 ci5
 +       code0 code1 code2 code3 code4 code5 cmp_en busy done maavr_logic
 cl      vref     0        2p

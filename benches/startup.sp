@@ -8,7 +8,8 @@
 * Supply ramp
 * ----------------------------------------------------------------------------
 vdd    vdd      0  pwl(0 0 10u {vdd})
-xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 cl     vref     0  2p
 ccmp   cmp_out  0  2f                 $ one flop input of the trim logic
 
@@ -27,7 +28,8 @@ rvt    vtrim    0    10k
 * ----------------------------------------------------------------------------
 vdd_zero  vdd_zero  0  {vdd}
 xzero  vdd_zero 0 vref_zero vtrim_zero code0_zero code1_zero code2_zero code3_zero
-+      code4_zero code5_zero cmp_en_zero cmp_out_zero maavr_top
++      code4_zero code5_zero cmp_en_zero cmp_out_zero buf_en_zero vref_buf_zero maavr_top
+rbuf_en_zero buf_en_zero 0 1k
 cl_zero    vref_zero     0  2p
 ccmp_zero  cmp_out_zero  0  2f
 

@@ -268,7 +268,8 @@ def trim_deck(env, root, vdd, temp, stop_us, start="reset"):
 .include {logic_include(root, env['SIGNOFF_DIR'], start)}
 
 * the macro first, so its mismatch draws match the reference deck
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 xlogic vdd 0 clk_pin rst_pin start_pin cmp_out load_pin in0 in0 in0 in0 in0 in0 code0 code1 code2 code3 code4 code5 cmp_en busy done maavr_logic
 cl    vref 0 2p
 
@@ -309,7 +310,8 @@ def reference_deck(env, root, vdd, temp):
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/spice/maavr_top.spice
 
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 vdd   vdd 0 {vdd}
 {chr(10).join(f"vb{bit} b{bit} 0 0{chr(10)}rb{bit} b{bit} code{bit} 1k" for bit in range(BITS))}
@@ -416,7 +418,8 @@ def mission_deck(env, root, code, vdd_trim, temp):
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/spice/maavr_top.spice
 
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 vdd   vdd 0 {vdd_trim}
 {code_sources(code, vdd_trim)}

@@ -1,0 +1,102 @@
+* ============================================================================
+* maavr_buf.spice : low-power output buffer for VREF_BUF
+* ============================================================================
+
+.subckt maavr_buf vdd vss pgate en inp fb out
+
+* Topology
+* An lvt PMOS pair over an NMOS mirror, an NMOS common-source second stage
+* with a PMOS current-source load, and a native follower from VDD into out.
+* The follower's current rises with the load, so 1 uA of drive costs no
+* quiescent current. The output sink is a copy of the second stage driven
+* from the first stage's output, so it grows while out sits above inp and
+* sinks only its quiescent share otherwise. Its feed-forward path gives a
+* left-half-plane zero near the follower's pole at 50 pF. Cc with Rz around
+* the second stage sets the dominant pole, and Rz is made of the same
+* res_high_po as the beta multiplier, so Rz*gm2 holds over the corners.
+*
+* Headroom by hand, before the first simulation
+* ss_cold, 1.4 V, 1 uA of load: inp 0.45 V; pair VSG about 0.45 V, so cs
+* near 0.90 V and the tail has 0.50 V (needs 0.10 V); n1 near 0.40 V, so the
+* pair keeps 0.50 V of VSD; follower VGS about 0.20 V at 1 uA with the body
+* effect, so n2 near 0.65 V, the stage-2 load keeps 0.75 V and the CS
+* device 0.65 V; the drain switch drops under 10 mV, leaving the follower
+* 0.94 V of VDS.
+* ff_hot, 1.8 V, no load: the follower must carry only the sink's 36 nA,
+* with VGS near -0.05 V, so n2 sits near 0.40 V, which the CS device reaches
+* with 1.4 V to spare. The loop can turn the follower fully off by pulling
+* n2 to VSS.
+
+* enable inverse
+xenn   enb  en    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives only switch gates
+xenp   enb  en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* local bias
+* Only xb0 sits on pgate, since gate charge on pgate kicks VREF at each
+* enable edge.
+xb0    bd   pgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 nA from the core's 95 nA diode
+xbs    bd   en    nb   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, bd sits near nb
+xnb    nb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbd   nb   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the chain off
+xnp    pb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xnb, 6 nA into pb
+xpb    pb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the tail and the stage-2 load
+xpbu   pb   en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns tail and load off
+
+* tail
+xtail0 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, 24 nA
+xtail1 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, well on the common source
+xina0  mir  fb    cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 a side, 0.77 mV offset sigma
+xina1  mir  fb    cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xinb0  n1   inp   cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xinb1  n1   inp   cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+
+* NMOS mirror load
+xlda   mir  mir   vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 200 um2, 0.34 mV of offset sigma
+xldb   n1   mir   vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xn1d   n1   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the second stage off
+
+* second stage
+xld20  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 units, 18 nA
+xld21  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xld22  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs    n2   n1    vss  vss  sky130_fd_pr__nfet_01v8     w=6    l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, so n1 stays small
+xn2d   n2   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower off while disabled
+
+* compensation
+xrz0   n2   rz1   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz1   rz1  rz2   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz2   rz2  rz3   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz3   rz3  rz4   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz4   rz4  rz5   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz5   rz5  rz6   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz6   rz6  rz7   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz7   rz7  rz8   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz8   rz8  rz9   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz9   rz9  rz10  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz10  rz10 rz11  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz11  rz11 rz12  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz12  rz12 rz13  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz13  rz13 rz14  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz14  rz14 rz15  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz15  rz15 rz16  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz16  rz16 rz17  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz17  rz17 rz18  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz18  rz18 rz19  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz19  rz19 rz20  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz20  rz20 rz21  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz21  rz21 rz22  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz22  rz22 rz23  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz23  rz23 nc    vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xcc    nc   n1    sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF
+
+* output
+xfd    fd   enb   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch, a native leaks at VGS = 0
+xf     fd   n2    out  vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ weak inversion up to 1 uA
+xsk0   out  n1    vss  vss  sky130_fd_pr__nfet_01v8     w=6    l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two copies of xcs, 36 nA
+xsk1   out  n1    vss  vss  sky130_fd_pr__nfet_01v8     w=6    l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
+xod    out  enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out at VSS while disabled
+.ends maavr_buf
