@@ -28,11 +28,16 @@ def main():
     over_temp = trimrun.need(sweep, *[f"temp_out{point}" for point in range(len(trimrun.TEMPERATURES))])
     over_supply = trimrun.need(sweep, *[f"line_out{point}" for point in range(len(trimrun.SUPPLIES))])
     nominal = over_supply[trimrun.SUPPLIES.index(TRIM_VDD)]
+    buf_over_temp = trimrun.need(sweep, *[f"temp_buf_out{point}" for point in range(len(trimrun.TEMPERATURES))])
+    buf_over_supply = trimrun.need(sweep, *[f"line_buf_out{point}" for point in range(len(trimrun.SUPPLIES))])
+    buf_nominal = buf_over_supply[trimrun.SUPPLIES.index(TRIM_VDD)]
 
     print(f"code = {code}")
     print(f"vref_trimmed_v = {trimmed:.6f}")
     print(f"tc_ppm = {trimrun.box_tempco_ppm(trimrun.TEMPERATURES, over_temp):.3f}")
     print(f"ls_pct_per_v = {trimrun.line_pct_per_v(trimrun.SUPPLIES, over_supply, nominal):.4f}")
+    print(f"buf_tc_ppm = {trimrun.box_tempco_ppm(trimrun.TEMPERATURES, buf_over_temp):.3f}")
+    print(f"buf_ls_pct_per_v = {trimrun.line_pct_per_v(trimrun.SUPPLIES, buf_over_supply, buf_nominal):.4f}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,7 @@ def main():
     run = trimrun.run_ngspice(folder, "trim", trimrun.trim_deck(env, root, vdd, temp, STOP_US, start))
     code, vref_reset, vref_end = trimrun.trim_result(run, vdd)
     trimrun.same_sample(vref_reset, outputs[trimrun.CENTRE_CODE])
+    vref_buf_end = trimrun.buffered_end(run, vref_end)
 
     smallest = min(abs(overdrive_mv[trial]) for trial in trimrun.visited(code))
     print(f"code = {code}")
@@ -41,6 +42,9 @@ def main():
     print(f"vref_untrimmed_v = {outputs[trimrun.CENTRE_CODE]:.6f}")
     print(f"vref_end_v = {vref_end:.6f}")
     print(f"error_pct = {trimrun.error_pct(vref_end, target):.4f}")
+    print(f"vref_buf_end_v = {vref_buf_end:.6f}")
+    print(f"buf_offset_mv = {1000 * (vref_buf_end - vref_end):.4f}")
+    print(f"buf_error_pct = {trimrun.error_pct(vref_buf_end, target):.4f}")
 
 
 if __name__ == "__main__":

@@ -25,6 +25,7 @@ DONE_EDGE = DECISION_EDGES[-1]
 RESOLUTION_MV = 0.1
 CENTRE_CODE = 20
 SAME_SAMPLE_V = 0.5e-3
+BUFFER_LIMIT_V = 20e-3
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+\w+=\s*[-+0-9.eE]+)*\s*$")
 
 
@@ -169,6 +170,14 @@ def trim_result(values, vdd):
     return code, vref_reset, vref_end
 
 
+def buffered_end(values, vref_end):
+    """VREF_BUF at the end of a trim run; a buffer that is not running is an error."""
+    vref_buf_end, = need(values, "vref_buf_end")
+    if abs(vref_buf_end - vref_end) > BUFFER_LIMIT_V:
+        raise BenchError(f"vref_buf {vref_buf_end:.4f} V is {1000 * (vref_buf_end - vref_end):.1f} mV from vref; the buffer is not running")
+    return vref_buf_end
+
+
 def same_sample(vref_reset, vref_centre):
     """The trim run and a DC deck must see the same mismatch draw, so their outputs at the centre code agree."""
     if abs(vref_reset - vref_centre) > SAME_SAMPLE_V:
@@ -269,9 +278,10 @@ def trim_deck(env, root, vdd, temp, stop_us, start="reset"):
 
 * the macro first, so its mismatch draws match the reference deck
 xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
-rbuf_en buf_en 0 1k          $ buffer off
+rbuf_en buf_en vdd 1k        $ buffered mode from power-up
 xlogic vdd 0 clk_pin rst_pin start_pin cmp_out load_pin in0 in0 in0 in0 in0 in0 code0 code1 code2 code3 code4 code5 cmp_en busy done maavr_logic
 cl    vref 0 2p
+cl_buf vref_buf 0 2p
 
 * supply and power-on reset
 vdd   vdd 0 pwl(0 0 10u {vdd})
@@ -294,6 +304,7 @@ option temp={temp}
 tran 0.2u {stop_us}u
 {measures}
 meas tran vref_end avg v(vref) from={end_from}u to={stop_us}u
+meas tran vref_buf_end avg v(vref_buf) from={end_from}u to={stop_us}u
 meas tran vref_reset avg v(vref) from={START_EDGE * period - 60}u to={START_EDGE * period - 10}u
 meas tran done_end find v(done) at={stop_us}u
 {chr(10).join(f"meas tran code{bit}_end find v(code{bit}) at={stop_us}u" for bit in range(BITS))}
@@ -419,8 +430,9 @@ def mission_deck(env, root, code, vdd_trim, temp):
 .include {root}/spice/maavr_top.spice
 
 xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
-rbuf_en buf_en 0 1k          $ buffer off
+rbuf_en buf_en vdd 1k        $ buffered mode
 cl    vref 0 2p
+cl_buf vref_buf 0 2p
 vdd   vdd 0 {vdd_trim}
 {code_sources(code, vdd_trim)}
 ren   cmp_en 0 1k
@@ -449,6 +461,8 @@ let point = 0
 while point < {len(TEMPERATURES)}
   let value = v(vref)[point]
   echo temp_out$&point = $&value
+  let value = v(vref_buf)[point]
+  echo temp_buf_out$&point = $&value
   let point = point + 1
 end
 destroy
@@ -460,6 +474,8 @@ let point = 0
 while point < {len(SUPPLIES)}
   let value = v(vref)[point]
   echo line_out$&point = $&value
+  let value = v(vref_buf)[point]
+  echo line_buf_out$&point = $&value
   let point = point + 1
 end
 .endc

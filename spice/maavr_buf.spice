@@ -34,19 +34,18 @@ xenp   enb  en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=
 * local bias
 * Only xb0 sits on pgate, since gate charge on pgate kicks VREF at each
 * enable edge.
-xb0    bd   pgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 nA from the core's 95 nA diode
+xb0    bd   pgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 nA; narrower draws more, by the kit's narrow-width effect
 xbs    bd   en    nb   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, bd sits near nb
 xnb    nb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbd   nb   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the chain off
-xnp    pb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xnb, 6 nA into pb
-xpb    pb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the tail and the stage-2 load
+xnp    pb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xnb, 4 nA into pb
+xpb    pb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit; short, so 4 nA charges pb quickly at enable
 xpbu   pb   en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns tail and load off
 
 * tail
-xtail0 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, 24 nA
-xtail1 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail3 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail0 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 units, 24 nA
+xtail1 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, well on the common source
 xina0  mir  fb    cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 a side, 0.77 mV offset sigma
@@ -60,10 +59,12 @@ xldb   n1   mir   vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=10  ad=5.8  as=
 xn1d   n1   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the second stage off
 
 * second stage
-xld20  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 units, 18 nA
-xld21  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xld22  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=10  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcs    n2   n1    vss  vss  sky130_fd_pr__nfet_01v8     w=6    l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, so n1 stays small
+xld20  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units, 40 nA, above the tail so n2 never follows n1 down
+xld21  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xld22  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xld23  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xld24  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs    n2   n1    vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=2   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, so n1 stays small
 xn2d   n2   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower off while disabled
 
 * compensation
@@ -91,12 +92,11 @@ xrz20  rz20 rz21  vss  sky130_fd_pr__res_high_po w=0.35 l=90
 xrz21  rz21 rz22  vss  sky130_fd_pr__res_high_po w=0.35 l=90
 xrz22  rz22 rz23  vss  sky130_fd_pr__res_high_po w=0.35 l=90
 xrz23  rz23 nc    vss  sky130_fd_pr__res_high_po w=0.35 l=90
-xcc    nc   n1    sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF
+xcc    nc   n1    sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF
 
 * output
 xfd    fd   enb   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch, a native leaks at VGS = 0
 xf     fd   n2    out  vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ weak inversion up to 1 uA
-xsk0   out  n1    vss  vss  sky130_fd_pr__nfet_01v8     w=6    l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two copies of xcs, 36 nA
-xsk1   out  n1    vss  vss  sky130_fd_pr__nfet_01v8     w=6    l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsk0   out  n1    vss  vss  sky130_fd_pr__nfet_01v8     w=18   l=2   ad=5.22 as=5.22 pd=36.58 ps=36.58 $ one and a half copies of xcs, 60 nA
 xod    out  enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out at VSS while disabled
 .ends maavr_buf

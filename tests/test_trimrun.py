@@ -227,6 +227,20 @@ def test_same_sample_both_orders():
         trimrun.same_sample(0.4500, 0.4490)
 
 
+def test_buffered_end_reads_the_buffer_both_sides():
+    assert trimrun.buffered_end({"vref_buf_end": 0.4494}, 0.4491) == 0.4494
+    assert trimrun.buffered_end({"vref_buf_end": 0.4488}, 0.4491) == 0.4488
+
+
+def test_buffered_end_rejects_a_dead_or_missing_buffer():
+    with pytest.raises(trimrun.BenchError):
+        trimrun.buffered_end({"vref_buf_end": 0.0}, 0.4491)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.buffered_end({"vref_buf_end": 0.4791}, 0.4491)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.buffered_end({}, 0.4491)
+
+
 def test_decisions_follow_the_held_trials():
     assert trimrun.DECISION_EDGES == [trimrun.START_EDGE + 2 + 2 * index for index in range(6)]
     assert trimrun.DONE_EDGE == trimrun.START_EDGE + 12
