@@ -6,6 +6,11 @@
 .include benches/maavr_logic.inc
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+* BUF_EN follows the supply when buf_level is 1, for the buffered mode, and
+* stays low by default.
+.param buf_level = 0
+.csparam buf_requested = {buf_level}
+
 * ----------------------------------------------------------------------------
 * Supply, macro and logic
 * ----------------------------------------------------------------------------
@@ -14,10 +19,12 @@
 vdd     vdd      0        pwl(0 0 10u {vdd})
 vsense  vdd      vdd_top  0
 xtop    vdd_top 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
-rbuf_en buf_en 0 1k          $ buffer off
+vbuf_en sbuf_en  0        pwl(0 0 10u {buf_level * vdd})
+rbuf_en sbuf_en  buf_en   1k
 xlogic  vdd 0 clk rst_n start cmp_out code_load ci0 ci1 ci2 ci3 ci4 ci5
 +       code0 code1 code2 code3 code4 code5 cmp_en busy done maavr_logic
 cl      vref     0        2p
+cl_buf  vref_buf 0        2p
 rvt     vtrim    0        10meg       $ VTRIM left open in mission mode
 cbusy   busy     0        2f          $ one flop input
 cdone   done     0        2f
@@ -76,6 +83,15 @@ meas tran cmp_en_end_v   find v(cmp_en) at=2m
 let code_reset = (code0_reset_v gt half) + 2 * (code1_reset_v gt half) + 4 * (code2_reset_v gt half) + 8 * (code3_reset_v gt half) + 16 * (code4_reset_v gt half) + 32 * (code5_reset_v gt half)
 let code_end = (code0_end_v gt half) + 2 * (code1_end_v gt half) + 4 * (code2_end_v gt half) + 8 * (code3_end_v gt half) + 16 * (code4_end_v gt half) + 32 * (code5_end_v gt half)
 
+* ----------------------------------------------------------------------------
+* Buffer mode seen by the macro
+* ----------------------------------------------------------------------------
+meas tran buf_en_end_v   find v(buf_en) at=2m
+meas tran vref_end_v     find v(vref) at=2m
+meas tran vref_buf_end_v find v(vref_buf) at=2m
+let buffered  = buf_en_end_v gt half
+let buffer_ok = (buffered eq buf_requested) & ((buffered eq 0) | (abs(vref_buf_end_v - vref_end_v) lt 0.01 * vref_end_v))
+
 echo top_na = $&top_na
 echo logic_na = $&logic_na
 echo power_all_uw = $&power_all_uw
@@ -83,14 +99,18 @@ echo code_reset = $&code_reset
 echo code_end = $&code_end
 echo cmp_en_reset_v = $&cmp_en_reset_v
 echo cmp_en_end_v = $&cmp_en_end_v
+echo buffered = $&buffered
 
 * power_uw is printed only when the macro draws at least half of its 425 nA
-* budget and the logic shows the loaded code. A dead bias or a library that
-* d_cosim failed to load then fails the row instead of passing on leakage.
-if top_na ge 212 & code_end eq 37
+* budget, the logic shows the loaded code and, with BUF_EN high, VREF_BUF
+* follows VREF within 1%. A dead bias, a library that d_cosim failed to load
+* or a buffer that never enabled then fails the row instead of passing on
+* leakage. The buffer takes its bias from pgate, so a dead bias keeps the
+* macro below 212 nA in the buffered mode as well.
+if top_na ge 212 & code_end eq 37 & buffer_ok
   echo power_uw = $&power_all_uw
 else
-  echo power_uw not printed because the bias or the logic is not running
+  echo power_uw not printed because the bias, the logic or the buffer is not running
 end
 .endc
 .end
