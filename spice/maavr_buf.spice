@@ -8,12 +8,19 @@
 * An lvt PMOS pair over an NMOS mirror, an NMOS common-source second stage
 * with a PMOS current-source load, and a native follower from VDD into out.
 * The follower's current rises with the load, so 1 uA of drive costs no
-* quiescent current. The output sink is a copy of the second stage driven
-* from the first stage's output, so it grows while out sits above inp and
-* sinks only its quiescent share otherwise. Its feed-forward path gives a
-* left-half-plane zero near the follower's pole at 50 pF. Cc with Rz around
-* the second stage sets the dominant pole, and Rz is made of the same
-* res_high_po as the beta multiplier, so Rz*gm2 holds over the corners.
+* quiescent current. The output sink is a scaled copy of the second stage,
+* driven from n1, so it sinks more while out sits above inp. Cc with Rz
+* around the second stage sets the dominant pole. Rz is res_high_po like the
+* beta multiplier's resistor, and gm2 follows the bias current, so Rz*gm2
+* holds near 1.6 over the corners and the zero stays in the left half plane.
+*
+* Currents at tt on the extracted core: xb0 12 nA, pb 5 nA, tail 16 nA,
+* second stage 28 nA, follower and sink 42 nA, 104 nA in all. The loop's
+* speed is set by the follower's pole at 50 pF and no load, gm = I/(n*UT)
+* of about 1.2 uS, near 4 kHz. The unity-gain frequency gm1/Cc is held at
+* about that pole, 3.6 kHz, so the loop settles with a time constant near
+* 45 us. The second stage runs above the tail current, so n2 keeps rising
+* while n1 is pulled down at a load step, and its slew is I_tail/Cc.
 *
 * Headroom by hand, before the first simulation
 * ss_cold, 1.4 V, 1 uA of load: inp 0.45 V; pair VSG about 0.45 V, so cs
@@ -22,7 +29,7 @@
 * effect, so n2 near 0.65 V, the stage-2 load keeps 0.75 V and the CS
 * device 0.65 V; the drain switch drops under 10 mV, leaving the follower
 * 0.94 V of VDS.
-* ff_hot, 1.8 V, no load: the follower must carry only the sink's 36 nA,
+* ff_hot, 1.8 V, no load: the follower must carry only the sink's current,
 * with VGS near -0.05 V, so n2 sits near 0.40 V, which the CS device reaches
 * with 1.4 V to spare. The loop can turn the follower fully off by pulling
 * n2 to VSS.
@@ -34,16 +41,16 @@ xenp   enb  en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=
 * local bias
 * Only xb0 sits on pgate, since gate charge on pgate kicks VREF at each
 * enable edge.
-xb0    bd   pgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 nA; narrower draws more, by the kit's narrow-width effect
+xb0    bd   pgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 nA; narrower draws more, by the kit's narrow-width effect
 xbs    bd   en    nb   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, bd sits near nb
 xnb    nb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbd   nb   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the chain off
-xnp    pb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xnb, 4 nA into pb
-xpb    pb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit; short, so 4 nA charges pb quickly at enable
+xnp    pb   nb    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xnb, 5 nA into pb
+xpb    pb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short, so 5 nA charges pb quickly at enable
 xpbu   pb   en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns tail and load off
 
 * tail
-xtail0 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 units, 24 nA
+xtail0 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 nA; narrow devices carry nearly alike, so no unit ratio holds
 xtail1 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -59,7 +66,7 @@ xldb   n1   mir   vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=10  ad=5.8  as=
 xn1d   n1   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the second stage off
 
 * second stage
-xld20  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units, 40 nA, above the tail so n2 never follows n1 down
+xld20  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 28 nA, above the tail so n2 never follows n1 down
 xld21  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld22  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld23  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,7 +103,11 @@ xcc    nc   n1    sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF
 
 * output
 xfd    fd   enb   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch, a native leaks at VGS = 0
-xf     fd   n2    out  vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ weak inversion up to 1 uA
-xsk0   out  n1    vss  vss  sky130_fd_pr__nfet_01v8     w=18   l=2   ad=5.22 as=5.22 pd=36.58 ps=36.58 $ one and a half copies of xcs, 60 nA
+* The follower is two natives in series, because the native stops at
+* 0.908 um and one device let the supply through its drain at -43 dB at
+* ss_cold, 1 kHz. The pair behaves as one device of twice the length.
+xf0    fm   n2    out  vss  sky130_fd_pr__nfet_03v3_nvt w=20   l=0.9 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ weak inversion up to 1 uA
+xf1    fd   n2    fm   vss  sky130_fd_pr__nfet_03v3_nvt w=20   l=0.9 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xsk0   out  n1    vss  vss  sky130_fd_pr__nfet_01v8     w=18   l=2   ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1.5 times xcs, 42 nA, for the 50 pF recovery
 xod    out  enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out at VSS while disabled
 .ends maavr_buf
