@@ -76,6 +76,11 @@ let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let freq = real(frequency)
 let points = length(freq)
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_wave.txt freq loop_db loop_deg
+
 * DC values at 1 mHz, far below the dominant pole
 let dc_gain_db = loop_db[0]
 let dc_deg = loop_deg[0]

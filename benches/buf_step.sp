@@ -93,6 +93,9 @@ end
 * 100 us to settle from the operating point, the step to 1 uA at 100 us and
 * back to 0 at 1.1 ms, each followed by 1 ms.
 tran 1u 2.1m
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt v(vref_buf) v(vref)
 
 let t_up           = 100u
 let t_down         = 1.1m

@@ -8,9 +8,10 @@ Maavr design review
 The plan was broken by hand calculation from the kit's model cards before any
 block was designed. The table below keeps each finding with its failing case,
 its severity, the fix that the design carries and the bench or run that covers
-it. Cases R1 and R2 came from a second reading of the plan, and RV1 to RV8
+it. Cases R1 and R2 came from a second reading of the plan, RV1 to RV8
 from a review of the first landing and of the plan for the layout, the model
-and the flow.
+and the flow, and RV9 to RV14 from a review of the plan for the output
+buffer and the drawn blocks.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +167,60 @@ and the flow.
      - The routed netlist's leakage at tt is given beside power_uw.
      - flow bench's leakage_nw at tt, quoted beside power_uw in the
        datasheet.
+   * - RV9
+     - A PMOS common-source output fed by the lvt pair's NMOS-loaded first
+       stage cannot turn its device down at 1.8 V, and a flipped voltage
+       follower alone is a level shifter.
+     - high
+     - lvt pair over an NMOS mirror, NMOS common-source second stage with a
+       PMOS current-source load, native follower from VDD into VREF_BUF,
+       with the two headroom cases written beside the devices before the
+       first simulation.
+     - buf_line, buf_psrr and buf_trim_error at every corner; the hand
+       cases in spice/maavr_buf.spice.
+   * - RV10
+     - At under 100 nA, 45 deg at 50 pF caps the unity-gain frequency near
+       the follower's pole of about 4.7 kHz, too slow for enable and
+       load-step budgets of 100 us and 200 us.
+     - high
+     - Time budgets of 500 us from that relation, with the unity-gain
+       frequency printed. The second stage runs above the tail current, and
+       the output sink is a scaled copy of the second stage that sinks more
+       while VREF_BUF sits above VREF.
+     - buf_enable, buf_startup and buf_settle at every corner, ugf_hz
+       printed by the loop bench.
+   * - RV11
+     - With the feedback inside the cell, the stability bench has no net to
+       break in the netlist that signoff simulates.
+     - medium
+     - Port fb on maavr_buf, tied to out in maavr_top. The loop bench opens
+       the loop between out and fb by a voltage and a current injection.
+     - buf_phase_margin and buf_gain_margin at every corner and load.
+   * - RV12
+     - Faults that edit only a schematic go blind once their blocks are
+       drawn.
+     - medium
+     - Plant the start-up and compensation faults in the layout scripts as
+       well when those blocks are drawn. maavr_buf is a schematic in this
+       landing, so its compensation fault edits spice/maavr_buf.spice.
+     - the compensation fault of signoff/maavr.toml (buf_phase_margin).
+   * - RV13
+     - The buffer's offset is not trimmed, and a pair of the comparator's
+       size with its mirror load gives about 1.24 mV against a budget of
+       1.2 mV.
+     - medium
+     - Pair of 400 um2 a side and mirror load of 200 um2 a side. The
+       fallback of a switch at the comparator's input was not needed.
+     - buf_offset (30 samples at every corner), buf_trim_error (20 samples
+       at every corner), ``make trim-yield``.
+   * - RV14
+     - A 2 mV model row on VREF_BUF = VREF + Vos - Rout*Iload could not
+       fail, since both terms are under 0.5 mV.
+     - medium
+     - No row. The model bench prints its difference from the transistors
+       at 0.5 uA and at 0 C and 70 C.
+     - model bench figures buf_error_mv, buf_vos_mv and buf_rout_ohm,
+       quoted in the datasheet; model_agreement on VREF unchanged.
 
 2 Known misses of the model bench
 =================================
@@ -202,3 +257,32 @@ The planted fault swaps the gate lines of code bits 4 and 5 and moves
 error_mv to 20.4 mV at tt (``signoff sim`` of the model bench on a patched
 copy, extracted core). The dac bench was not run on the slips of the
 table.
+
+3 Known misses of the compensation fault
+========================================
+
+The planted compensation fault runs the nulling resistor and Cc from the
+VREF_BUF pin to n1 instead of from n2, and buf_phase_margin catches it at
+50 pF with no load at every corner: the phase margin is -35 deg at ss_cold,
+and at tt and ff_hot the bench withholds the margins because the open-loop
+phase leads its DC value (``signoff sim`` of the loop bench on a patched
+copy, extracted core). The slips below were run in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Slip in spice/maavr_buf.spice
+     - Worst phase margin
+     - Caught
+   * - Nulling resistor left out, Cc straight from n2 to n1
+     - 44.4 deg (ff_hot, 50 pF, no load)
+     - yes, by 0.6 deg only, so it was not chosen as the planted fault
+   * - Cc on the mirror node instead of n1
+     - open-loop pole in the right half plane, margins withheld at every
+       corner and load
+     - yes, as not measured
+   * - Cc drawn 100 times too small
+     - -34 deg (ff_hot, 50 pF, no load)
+     - yes
+

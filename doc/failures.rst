@@ -213,3 +213,71 @@ took sweep_error_mv at 1/40 of its 2 mV limit for a figure printed in the
 wrong unit, so the row model_sweep read as not measured. The model bench
 lists error_mv and sweep_error_mv under ``as_printed``, and the startup bench
 lists overshoot_mv, which is zero for a monotone settling.
+
+20 Buffer's second stage dragged down at a load step
+====================================================
+
+In the first cut of maavr_buf the stage-2 load had three units of the
+bias and the tail four. At a step of 1 uA the output fell, the pair pulled
+n1 down with the whole tail, and Cc dragged n2 down with it, because the
+stage-2 load could not supply the tail's current. n2 fell to 19 mV and
+VREF_BUF to 64 mV at ss_cold, 50 pF, and the output climbed back at the
+stage-2 current over Cc, overshot, and still sat 71 mV above its final
+value 490 us after the step. The second stage now runs above the tail (28 nA against 16 nA at
+tt), so n2 keeps rising while n1 falls and slews at the tail current over
+Cc (``signoff sim`` of a scratch load-step deck, extracted core).
+
+21 Narrow PMOS draws more, not less
+===================================
+
+xb0 was narrowed from 1 um to 0.5 um at 20 um length to halve the buffer's
+bias, and the buffer drew 455 nA instead of about 110 nA. The kit's narrow
+devices sit at a lower threshold, so the 0.5 um device carried 25 nA
+against 12 nA at 1 um. For the same reason the 2 um tail and load devices
+each carry about what the 1 um diode xpb carries, not twice. The netlist
+gives the currents that the runs showed, and no unit ratio.
+
+22 Slow enable from the gate area on pb
+=======================================
+
+With the tail and the stage-2 load at 10 um length, pb carried about
+340 um2 of gate and only the 4 nA of xnp pulled it down after BUF_EN rose.
+VREF_BUF stayed near 150 mV, where the native follower with its gate at VSS
+stops conducting, for 140 us at ss_cold, and the enable took 465 us at
+50 pF. The pb devices are now 2 um long, which brought the enable to 406 us, and
+with the changes of notes 24 and 25 it takes 286 us at ss_cold
+(``signoff sim`` of the buf_enable bench, extracted core).
+
+23 Loop gain read by voltage injection alone
+============================================
+
+The first stability deck opened the loop with one series voltage source
+and read -v(vref_buf)/v(fb). The fb gate's 0.37 pF against the load then
+set a flat floor of the loop gain with zero phase above the output pole,
+-15 dB at 2 pF and -42 dB at 50 pF, so the phase never reached -180 deg and
+the printed gain margin was that capacitance ratio (14 dB instead of 45 dB
+at tt, 2 pF). The deck now injects a voltage and then a current and
+combines the two return ratios by Middlebrook's general formula.
+
+24 Supply rejection through the follower's drain
+================================================
+
+With one native of 0.9 um as the follower, VREF_BUF took the supply at
+-43 dB at ss_cold, 1 kHz, 3 dB inside the row buf_psrr. The ripple entered
+through the follower's drain, because the loop gain at 1 kHz is only about
+three. The native stops at 0.908 um, so the follower is now two natives in
+series with one gate, and the figure is -52 dB (``signoff sim`` of the
+buf_noise bench, extracted core).
+
+25 Slow recovery at 50 pF after the load is released
+====================================================
+
+When a 1 uA load is released the follower's gate is still 100 mV too high,
+VREF_BUF rises by about 60 mV, and only the output sink pulls it back. With
+a sink of 40 nA the step back took 626 us at ss_cold, 50 pF, with an
+undershoot of 15 mV. The sink was raised to 1.5 times the second stage
+(42 nA at tt, against 28 nA), which also moves the output pole up, and the
+step back now takes 367 us at ss_cold. The buffer then draws 104 nA at tt,
+1.6 V, above the plan's budget of 100 nA, and power_buffered is 0.937 uW
+against 1 uW (``signoff sim`` of the buf_step and power benches, extracted
+core).
