@@ -263,9 +263,10 @@ table.
 
 The planted compensation fault runs the nulling resistor and Cc from the
 VREF_BUF pin to n1 instead of from n2, and buf_phase_margin catches it at
-50 pF with no load at every corner: the phase margin is -35 deg at ss_cold,
-and at tt and ff_hot the bench withholds the margins because the open-loop
-phase leads its DC value (``signoff sim`` of the loop bench on a patched
+50 pF with no load at every corner, where the bench withholds the margins
+because the open-loop phase leads its DC value by 81 deg to 99 deg, the
+mark of an open-loop pole in the right half plane, and the row reads as not
+measured (``signoff sim`` of the loop bench on a patched
 copy, extracted core). The slips below were run in the same way.
 
 .. list-table::
@@ -276,13 +277,13 @@ copy, extracted core). The slips below were run in the same way.
      - Worst phase margin
      - Caught
    * - Nulling resistor left out, Cc straight from n2 to n1
-     - 44.4 deg (ff_hot, 50 pF, no load)
-     - yes, by 0.6 deg only, so it was not chosen as the planted fault
+     - 42.8 deg (ff_hot, 50 pF, no load)
+     - yes, by 2.2 deg only, so it was not chosen as the planted fault
    * - Cc on the mirror node instead of n1
      - open-loop pole in the right half plane, margins withheld at every
        corner and load
      - yes, as not measured
    * - Cc drawn 100 times too small
-     - -34 deg (ff_hot, 50 pF, no load)
+     - -33 deg (ff_hot, 50 pF, no load)
      - yes
 

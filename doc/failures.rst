@@ -277,7 +277,23 @@ VREF_BUF rises by about 60 mV, and only the output sink pulls it back. With
 a sink of 40 nA the step back took 626 us at ss_cold, 50 pF, with an
 undershoot of 15 mV. The sink was raised to 1.5 times the second stage
 (42 nA at tt, against 28 nA), which also moves the output pole up, and the
-step back now takes 367 us at ss_cold. The buffer then draws 104 nA at tt,
+step back took 367 us at ss_cold (363 us after note 26). The buffer then draws 104 nA at tt,
 1.6 V, above the plan's budget of 100 nA, and power_buffered is 0.937 uW
 against 1 uW (``signoff sim`` of the buf_step and power benches, extracted
 core).
+
+26 VREF kicked through the buffer's input wells
+===============================================
+
+With the input pair's wells on its common source, as in the comparator, the
+800 um2 of lvt gate on VREF coupled to cs, which follows VREF_BUF. VREF
+moved by 4.9 mV at a load step with 2 pF on VREF_BUF, by 10 mV when BUF_EN
+rose and by 22 mV when it fell. The wells now sit on VDD, a quiet node, and
+those figures are 0.39 mV, 0.43 mV and 0.90 mV at tt. The body effect lifts
+cs by about 0.1 V, and the tail keeps 0.44 V at ss_cold, 1.4 V and 1 uA.
+The load step back at 50 pF then rang to a second overshoot of 0.48 mV
+and took 449 us at ss_cold. Rz was lengthened from 24 to 32 legs, which
+moves its zero down and the phase margin at 50 pF from 63 deg to 66 deg,
+and the step takes 363 us (``signoff sim`` of the buf_step, buf_enable and
+buf_loop benches, extracted core).
+

@@ -12,7 +12,7 @@
 * driven from n1, so it sinks more while out sits above inp. Cc with Rz
 * around the second stage sets the dominant pole. Rz is res_high_po like the
 * beta multiplier's resistor, and gm2 follows the bias current, so Rz*gm2
-* holds near 1.6 over the corners and the zero stays in the left half plane.
+* holds near 2.2 over the corners and the zero stays in the left half plane.
 *
 * Currents at tt on the extracted core: xb0 12 nA, pb 5 nA, tail 16 nA,
 * second stage 28 nA, follower and sink 42 nA, 104 nA in all. The loop's
@@ -23,9 +23,9 @@
 * while n1 is pulled down at a load step, and its slew is I_tail/Cc.
 *
 * Headroom by hand, before the first simulation
-* ss_cold, 1.4 V, 1 uA of load: inp 0.45 V; pair VSG about 0.45 V, so cs
-* near 0.90 V and the tail has 0.50 V (needs 0.10 V); n1 near 0.40 V, so the
-* pair keeps 0.50 V of VSD; follower VGS about 0.20 V at 1 uA with the body
+* ss_cold, 1.4 V, 1 uA of load: inp 0.45 V; pair VSG about 0.50 V with the
+* body effect of the wells on VDD, so cs near 0.95 V and the tail has 0.45 V
+* (needs 0.10 V); n1 near 0.40 V, so the pair keeps 0.55 V of VSD; follower VGS about 0.20 V at 1 uA with the body
 * effect, so n2 near 0.65 V, the stage-2 load keeps 0.75 V and the CS
 * device 0.65 V; the drain switch drops under 10 mV, leaving the follower
 * 0.94 V of VDS.
@@ -54,11 +54,16 @@ xtail0 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=
 xtail1 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 cs   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, well on the common source
-xina0  mir  fb    cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 a side, 0.77 mV offset sigma
-xina1  mir  fb    cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xinb0  n1   inp   cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xinb1  n1   inp   cs   cs   sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+* input pair
+* The wells sit on VDD, not on the common source. The gates' charge against
+* the well then goes to a quiet node, and a step of cs at a load step or an
+* enable edge no longer kicks VREF through 800 um2 of gate (4.9 mV at a load
+* step and 22 mV at BUF_EN falling with the wells on cs). The body effect
+* lifts cs by about 0.1 V, which still leaves the tail 0.44 V at ss_cold.
+xina0  mir  fb    cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 a side, 0.77 mV offset sigma
+xina1  mir  fb    cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xinb0  n1   inp   cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xinb1  n1   inp   cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * NMOS mirror load
 xlda   mir  mir   vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 200 um2, 0.34 mV of offset sigma
@@ -98,7 +103,15 @@ xrz19  rz19 rz20  vss  sky130_fd_pr__res_high_po w=0.35 l=90
 xrz20  rz20 rz21  vss  sky130_fd_pr__res_high_po w=0.35 l=90
 xrz21  rz21 rz22  vss  sky130_fd_pr__res_high_po w=0.35 l=90
 xrz22  rz22 rz23  vss  sky130_fd_pr__res_high_po w=0.35 l=90
-xrz23  rz23 nc    vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz23  rz23 rz24  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz24  rz24 rz25  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz25  rz25 rz26  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz26  rz26 rz27  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz27  rz27 rz28  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz28  rz28 rz29  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz29  rz29 rz30  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz30  rz30 rz31  vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrz31  rz31 nc    vss  sky130_fd_pr__res_high_po w=0.35 l=90
 xcc    nc   n1    sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF
 
 * output
