@@ -32,6 +32,12 @@ rvt   vs      vtrim 10k
 * next stage
 xload cmp_out 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_1
 
+* fallback sentinel
+* Operating points and dc sweeps take its dc value of 0, but ngspice's
+* transient fallback takes its waveform, so a point reads 1 here only when it
+* came from that fallback, which may leave the comparator unresolved.
+vfallback fallback 0 dc 0 pwl(0 1 1 1)
+
 .control
 save all @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[vdsat] @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id] @m.xtop.xcmp.xsrc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcmp.xb0.msky130_fd_pr__pfet_01v8[id]
 
@@ -44,65 +50,189 @@ let half = 0
 let lower = 0
 let upper = 0
 let mid = 0
+let applied = 0
 let out_lower = 0
 let out_mid = 0
 let side = 0
 let iteration = 0
 let coarse = 0
+let anchor = 0
+let delta = 0
+let past = 0
+let last = 0
+let fell_back = 0
+let confirmed = 1
+let trip_fallbacks = 0
+let vref_op = 0
+let sweep_from = 0
+let sweep_to = 0
+let tran_settled = 0
+let decided = 0
+let grid = 5u
 op
 let half = v(vdd)/2
+let vref_op = v(vref)
+let anchor = v(vt)
 let lower = v(vref) - 20m
 let upper = v(vref) + 20m
+let fell_back = v(fallback)
 destroy
 set halfv = "$&half"
+if fell_back > 0.5
+  let confirmed = 0
+  let trip_fallbacks = 1
+  echo trip search: the first operating point needed the transient fallback
+end
 
 * The trip point is first bisected with operating points, because under the
 * kit's HSPICE compatibility mode every point of a dc sweep costs about as
-* much as a whole operating point of the macro. Sixteen halvings of 40 mV
-* leave 0.6 uV.
-alter vt dc = $&lower
-op
-let out_lower = v(cmp_out)
-destroy
+* much as a whole operating point of the macro. The lower end of the bracket
+* comes first, then sixteen halvings of 40 mV leave 0.6 uV.
+* A point that needed the transient fallback is solved again as the second
+* point of a dc sweep from the last point that converged directly, so its
+* decision is a DC one reached from a settled macro. The sweep ends a step
+* past the point, because rounding can drop a last point that ends it
+* exactly. A point that needs the fallback there too sits within a fraction
+* of a microvolt of the trip point. The search then ends if the bracket is
+* already narrower than one step of the sweep below, and otherwise splits
+* the bracket at its lower quarter. A decision that none of these confirms
+* withholds the offset.
+let iteration = -1
 while iteration < 16
-  let mid = (lower + upper)/2
+  if iteration < 0
+    let mid = lower
+  else
+    let mid = (lower + upper)/2
+  end
   alter vt dc = $&mid
   op
+  let applied = v(vt)
   let out_mid = v(cmp_out)
+  let fell_back = v(fallback)
   destroy
-  let side = (out_mid - half)*(out_lower - half)
-  if side > 0
-    let lower = mid
+  let decided = 1
+  if fell_back > 0.5
+    let trip_fallbacks = trip_fallbacks + 1
+    let delta = applied - anchor
+    let fell_back = 1
+    if abs(delta) > 0
+      let past = applied + delta
+      dc vt $&anchor $&past $&delta
+      let out_mid = v(cmp_out)[1]
+      let fell_back = (vecmax(v(fallback)[0,1]) gt 0.5) + (abs(v(vt)[1] - applied) gt 1n)
+      destroy
+    end
+    if fell_back > 0
+      if upper - lower < grid
+        let decided = 0
+        let fell_back = 0
+      else
+        if iteration > -1
+          let mid = lower + (upper - lower)/4
+          alter vt dc = $&mid
+          op
+          let applied = v(vt)
+          let out_mid = v(cmp_out)
+          let fell_back = v(fallback)
+          destroy
+          if fell_back < 0.5
+            let anchor = applied
+          end
+        end
+      end
+    end
+    if fell_back > 0.5
+      let confirmed = 0
+      echo trip search: the decision at iteration $&iteration stays unconfirmed
+    end
   else
-    let upper = mid
+    let anchor = applied
   end
-  let iteration = iteration + 1
+  if decided < 1
+    echo trip search: ends at iteration $&iteration with a bracket narrower than one sweep step
+    let iteration = 16
+  else
+    if iteration < 0
+      let out_lower = out_mid
+    else
+      let side = (out_mid - half)*(out_lower - half)
+      if side > 0
+        let lower = mid
+      else
+        let upper = mid
+      end
+    end
+    let iteration = iteration + 1
+  end
 end
 let coarse = (lower + upper)/2
 
+* sweep across the bracket
+* The first point of a sweep is a cold operating point. If it needed the
+* transient fallback, it is left out of the measures, and the points after it
+* converge from their neighbours. A later point that needed the fallback sits
+* where the comparator balances, so the sweep is run again half a step over,
+* and the offset is withheld if that one needs the fallback too.
 let flo = coarse - 200u
 let fhi = coarse + 200u
 let below = coarse - 190u
 let above = coarse + 190u
 set below = "$&below"
 set above = "$&above"
-dc vt $&flo $&fhi 5u
-meas dc trip when v(cmp_out)=$halfv cross=1
+let sweep_from = flo
+let sweep_to = fhi
+dc vt $&flo $&fhi $&grid
+let last = length(v(fallback)) - 1
+let fell_back = vecmax(v(fallback)[1,$&last])
+if fell_back > 0.5
+  let trip_fallbacks = trip_fallbacks + 1
+  destroy
+  let sweep_from = flo + grid/2
+  let sweep_to = fhi + grid/2
+  dc vt $&sweep_from $&sweep_to $&grid
+  let last = length(v(fallback)) - 1
+  let fell_back = vecmax(v(fallback)[1,$&last])
+  if fell_back > 0.5
+    let confirmed = 0
+    echo trip sweep: a point past the first needed the transient fallback on both grids
+  end
+end
+let fell_back = v(fallback)[0]
+if fell_back > 0.5
+  let trip_fallbacks = trip_fallbacks + 1
+  let sweep_from = sweep_from + grid
+end
+meas dc trip when v(cmp_out)=$halfv cross=1 from=$&sweep_from to=$&sweep_to
 meas dc vref_trip find v(vref) at=$&trip
 meas dc vtrim_trip find v(vtrim) at=$&trip
 meas dc out_below find v(cmp_out) at=$below
 meas dc out_above find v(cmp_out) at=$above
+
+* A macro that the fallback left in another state, such as a bias that has
+* not started, shows as a vref far from the first operating point. Points
+* that converged directly agree with it to tens of microvolts.
+if abs(vref_trip - vref_op) > 100u
+  let confirmed = 0
+  echo trip sweep: vref at the trip point is more than 0.1 mV from the first operating point
+end
 let offset_mv = 1000*(vtrim_trip - vref_trip)
 let vref_v = vref_trip
 set vrefdc = "$&vref_trip"
-print offset_mv vref_v
+print trip_fallbacks
+if confirmed > 0
+  print offset_mv vref_v
+else
+  echo offset_mv withheld: the trip point is unconfirmed for the reason printed above
+end
 
 * polarity +1 means cmp_out is high while vtrim is above vref
 let polarity = 1
 if out_below > $halfv
   let polarity = -1
 end
-print polarity
+if confirmed > 0
+  print polarity
+end
 
 * output levels 0.1 mV either side of the trip point
 let odn = trip - 100u
@@ -111,7 +241,9 @@ meas dc out_odn find v(cmp_out) at=$&odn
 meas dc out_odp find v(cmp_out) at=$&odp
 let out_high_v = max(out_odn, out_odp)
 let out_low_v = min(out_odn, out_odp)
-print out_high_v out_low_v
+if confirmed > 0
+  print out_high_v out_low_v
+end
 
 * ----------------------------------------------------------------------------
 * Tail headroom at the trip point
@@ -126,7 +258,9 @@ let tail_vsd_mv = 1000*vsd_trip
 let tail_vdsat_mv = 1000*vdsat_trip
 let tail_margin_mv = tail_vsd_mv - tail_vdsat_mv
 let tail_ua = 1e6*abs(itail_trip)
-print tail_vsd_mv tail_vdsat_mv tail_margin_mv tail_ua
+if confirmed > 0
+  print tail_vsd_mv tail_vdsat_mv tail_margin_mv tail_ua
+end
 
 * ----------------------------------------------------------------------------
 * Enable, currents and 0.1 mV decisions
@@ -143,6 +277,11 @@ let sath = 10m*polarity
 let satl = -sath
 alter @vstep[pwl] = [ 0 0 0.5u 0 0.6u $&odh 22.5u $&odh 22.6u $&sath 25u $&sath 25.1u $&satl 35u $&satl 35.1u $&odh 60u $&odh 60.1u $&sath 70u $&sath 70.1u $&odl 90u $&odl 90.1u $&satl ]
 tran 20n 95u 0 100n
+
+* A transient takes the sentinel's waveform from its first point, so the
+* sentinel cannot mark this run's own operating point. Its figures ask for
+* vref within 0.1 mV of the first operating point instead.
+let tran_settled = confirmed*(abs(v(vref)[0] - vref_op) lt 100u)
 
 * supply current, averaged over trapezoidal ringing
 meas tran ioff avg i(vdd) from=1u to=1.9u
@@ -177,7 +316,11 @@ let vref_settle_us = 1e6*max(vref_last - 2u, 0)
 let vref_error_uv = 1e6*(vref_22 - $vrefdc)
 let resolve_en_us = 1e6*(t_enable - 2u)
 let resolve_us = 1e6*max(t_rise - 35.05u, t_fall - 70.05u)
-print out_off_v cmp_on_ua cmp_off_na pgate_kick_mv vref_kick_mv vref_settle_us vref_error_uv
-print resolve_en_us resolve_us
+if tran_settled > 0
+  print out_off_v cmp_on_ua cmp_off_na pgate_kick_mv vref_kick_mv vref_settle_us vref_error_uv
+  print resolve_en_us resolve_us
+else
+  echo transient figures withheld: the trip point is unconfirmed or vref starts the transient more than 0.1 mV from its operating point
+end
 .endc
 .end

@@ -18,11 +18,11 @@ module maavr_corner_models (
   real vref_ff_hot;
 
   maavr_model #(`MAAVR_MODEL_TT) model_tt (
-    .code (code), .vdd (vdd), .temp (temp), .vref (vref_tt));
+    .code (code), .vdd (vdd), .temp (temp), .iload (0.0), .vref (vref_tt), .vref_buf ());
   maavr_model #(`MAAVR_MODEL_SS_COLD) model_ss_cold (
-    .code (code), .vdd (vdd), .temp (temp), .vref (vref_ss_cold));
+    .code (code), .vdd (vdd), .temp (temp), .iload (0.0), .vref (vref_ss_cold), .vref_buf ());
   maavr_model #(`MAAVR_MODEL_FF_HOT) model_ff_hot (
-    .code (code), .vdd (vdd), .temp (temp), .vref (vref_ff_hot));
+    .code (code), .vdd (vdd), .temp (temp), .iload (0.0), .vref (vref_ff_hot), .vref_buf ());
 
   // corners in the order tt, ss_cold, ff_hot
   always @* begin

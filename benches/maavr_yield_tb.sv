@@ -27,10 +27,14 @@ module maavr_yield_tb;
   real        offset;
   real        vtarget;
   real        untrimmed;
+  real        buffer_offset;
   real        sigma_mismatch;
   real        sigma_offset;
   real        sigma_global;
+  real        buffer_mean;
+  real        sigma_buffer;
   integer     seed;
+  integer     buffer_seed;
   int         draws;
   int         corner;
   int         clocks;
@@ -74,8 +78,11 @@ module maavr_yield_tb;
         !$value$plusargs("corner=%d", corner) || !$value$plusargs("target=%f", vtarget) ||
         !$value$plusargs("sigma_mismatch=%f", sigma_mismatch) ||
         !$value$plusargs("sigma_offset=%f", sigma_offset) ||
-        !$value$plusargs("sigma_global=%f", sigma_global))
-      $fatal(1, "plusargs draws, seed, corner, target and the three sigmas are needed");
+        !$value$plusargs("sigma_global=%f", sigma_global) ||
+        !$value$plusargs("buffer_seed=%d", buffer_seed) ||
+        !$value$plusargs("buffer_mean=%f", buffer_mean) ||
+        !$value$plusargs("sigma_buffer=%f", sigma_buffer))
+      $fatal(1, "plusargs draws, seed, corner, target, the three sigmas and the buffer's seed, mean and sigma are needed");
     if (corner < 0 || corner >= CORNERS || draws < 1)
       $fatal(1, "corner %0d or draws %0d out of range", corner, draws);
 
@@ -85,6 +92,10 @@ module maavr_yield_tb;
     for (int draw = 0; draw < draws; draw++) begin
       shift  = normal(sigma_global) + normal(sigma_mismatch);
       offset = normal(sigma_offset);
+
+      // The buffer's offset comes from a stream of its own, so the draws of
+      // the unbuffered record stay those of its earlier runs.
+      buffer_offset = buffer_mean + sigma_buffer * $dist_normal(buffer_seed, 0, NORMAL_SCALE) / NORMAL_SCALE;
 
       // power-on reset, one clock with start low, one search
       #1000 rst_n = 1'b0;
@@ -101,8 +112,8 @@ module maavr_yield_tb;
       end
       if (!done)
         $fatal(1, "draw %0d: search did not finish", draw);
-      $display("draw %0d code %0d shift_mv %.4f offset_mv %.4f untrimmed_v %.6f trimmed_v %.6f",
-               draw, code, shift * 1e3, offset * 1e3, untrimmed, vref);
+      $display("draw %0d code %0d shift_mv %.4f offset_mv %.4f untrimmed_v %.6f trimmed_v %.6f buffer_mv %.4f buffered_v %.6f",
+               draw, code, shift * 1e3, offset * 1e3, untrimmed, vref, buffer_offset * 1e3, vref + buffer_offset);
     end
     $finish;
   end

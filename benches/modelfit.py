@@ -5,9 +5,11 @@
 
     VREF = V0 + m*UT*ln(Weff(code)/Weff(20)) + a1*(T-27) + a2*(T-27)^2 + s*(VDD-1.6)
     Weff(code) = W(code) + e*(Wall - W(code))
+    VREF_BUF = VREF + Vos - Rout*Iload
 
-The unit counts are the drawn ones and are never fitted. Each function has
-its own tests in tests/test_modelfit.py."""
+The unit counts are the drawn ones and are never fitted. Iload is the current
+that VREF_BUF sources. Each function has its own tests in
+tests/test_modelfit.py."""
 
 import math
 
@@ -23,6 +25,7 @@ FIT_VDD = 1.6
 CODE_FIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 OFF_SHARE_MAX = 0.05
 GOLDEN_STEPS = 60
+BUFFER_LIMIT_V = 20e-3
 
 
 class FitError(Exception):
@@ -127,6 +130,21 @@ def fit_supply(supplies, outputs):
     if supplies[0] == supplies[1]:
         raise FitError("the supply fit needs two different supplies")
     return (outputs[1] - outputs[0]) / (supplies[1] - supplies[0])
+
+
+def fit_buffer(loads, vref, vref_buf):
+    """Buffer offset Vos in V and output resistance Rout in ohm from VREF and VREF_BUF at two sourced loads in A."""
+    if not len(loads) == len(vref) == len(vref_buf) == 2:
+        raise FitError("the buffer fit takes exactly two loads")
+    finite(list(loads) + list(vref) + list(vref_buf), "buffer points")
+    if loads[0] == loads[1]:
+        raise FitError("the buffer fit needs two different loads")
+    offsets = [out - ref for ref, out in zip(vref, vref_buf)]
+    worst = max(offsets, key=abs)
+    if abs(worst) > BUFFER_LIMIT_V:
+        raise FitError(f"VREF_BUF is {1000 * worst:.1f} mV from VREF, so the buffer is not running")
+    rout = (offsets[0] - offsets[1]) / (loads[1] - loads[0])
+    return offsets[0] + rout * loads[0], rout
 
 
 # ----------------------------------------------------------------------------

@@ -1,21 +1,25 @@
 // ============================================================================
-// maavr_model.sv : real-number output of the reference
+// maavr_model.sv : real-number outputs of the reference and its buffer
 // ============================================================================
 
 `timescale 1ns / 1ps
 
 module maavr_model #(
-  parameter real V0 = 0.447,  // V, code 20 at 27 C and 1.6 V
-  parameter real M  = 1.0,    // slope of the code term
-  parameter real E  = 0.0,    // share of an off unit's current
-  parameter real A1 = 0.0,    // V/C
-  parameter real A2 = 0.0,    // V/C^2
-  parameter real S  = 0.0     // V/V
+  parameter real V0   = 0.447,  // V, code 20 at 27 C and 1.6 V
+  parameter real M    = 1.0,    // slope of the code term
+  parameter real E    = 0.0,    // share of an off unit's current
+  parameter real A1   = 0.0,    // V/C
+  parameter real A2   = 0.0,    // V/C^2
+  parameter real S    = 0.0,    // V/V
+  parameter real VOS  = 0.0,    // V, buffer offset
+  parameter real ROUT = 0.0     // ohm, buffer output resistance
 ) (
   input  logic [5:0] code,
   input  real        vdd,
   input  real        temp,
-  output real        vref
+  input  real        iload,   // A, sourced by VREF_BUF
+  output real        vref,
+  output real        vref_buf
 );
 
   // drawn native units
@@ -44,6 +48,7 @@ module maavr_model #(
          + M * thermal_voltage * $ln(effective_units(code) / effective_units(CENTRE_CODE))
          + A1 * (temp - 27.0) + A2 * (temp - 27.0) ** 2
          + S * (vdd - 1.6);
+    vref_buf = vref + VOS - ROUT * iload;
   end
 
 endmodule

@@ -22,11 +22,13 @@ PARAMETERS = (
     ("A1", "model_a1_uv_per_c", 1e-6),
     ("A2", "model_a2_nv_per_c2", 1e-9),
     ("S", "model_s_mv_per_v", 1e-3),
+    ("VOS", "buf_vos_mv", 1e-3),
+    ("ROUT", "buf_rout_ohm", 1.0),
 )
 
 
 def corner_parameters(log_path):
-    """The six model parameters, in SI units, from one model bench log."""
+    """The model parameters, in SI units, from one model bench log."""
     if not os.path.isfile(log_path):
         raise trimrun.BenchError(f"no model bench log at {log_path}")
     with open(log_path) as handle:

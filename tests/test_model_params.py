@@ -19,6 +19,8 @@ model_e = 2.500000e-03
 model_a1_uv_per_c = -15.4713
 model_a2_nv_per_c2 = 380.3495
 model_s_mv_per_v = 1.5500
+buf_vos_mv = -0.2666
+buf_rout_ohm = 8.46
 error_mv = 0.1248
 """
 
@@ -37,12 +39,15 @@ def test_units_and_signs(tmp_path):
     assert found["A1"] == pytest.approx(-15.4713e-6)
     assert found["A2"] == pytest.approx(380.3495e-9)
     assert found["S"] == pytest.approx(1.55e-3)
+    assert found["VOS"] == pytest.approx(-0.2666e-3)
+    assert found["ROUT"] == pytest.approx(8.46)
 
 
 def test_header_holds_each_corner(tmp_path):
     found = model_params.corner_parameters(write(tmp_path, LOG))
     text = model_params.header({corner: found for corner in model_params.CORNERS})
     assert "`define MAAVR_MODEL_SS_COLD  .V0(0.435503), .M(0.91726), .E(0.0025), .A1(-1.54713e-05)" in text
+    assert ".S(0.00155), .VOS(-0.0002666), .ROUT(8.46)\n" in text
     assert text.count("`define MAAVR_MODEL_") == 3
 
 
@@ -56,3 +61,7 @@ def test_missing_or_garbled_figure_fails(tmp_path):
         model_params.corner_parameters(write(tmp_path, LOG.replace("model_s_mv_per_v = 1.5500\n", "")))
     with pytest.raises(trimrun.BenchError):
         model_params.corner_parameters(write(tmp_path, LOG + "model_m = 0.9\n"))
+    with pytest.raises(trimrun.BenchError):
+        model_params.corner_parameters(write(tmp_path, LOG.replace("buf_rout_ohm = 8.46\n", "")))
+    with pytest.raises(trimrun.BenchError):
+        model_params.corner_parameters(write(tmp_path, LOG.replace("buf_vos_mv = -0.2666", "buf_vos_mv = -0.2666 mV")))

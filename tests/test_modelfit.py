@@ -20,6 +20,10 @@ def equation(code, vdd, temp, v0, m, e, a1, a2, s):
             + s * (vdd - 1.6))
 
 
+def values(*pairs):
+    return {name: value for name, value in pairs}
+
+
 # ----------------------------------------------------------------------------
 # known answers
 # ----------------------------------------------------------------------------
@@ -66,6 +70,26 @@ def test_supply_fit_sign():
     assert modelfit.fit_supply([1.4, 1.8], [0.4476, 0.4470]) == pytest.approx(-1.5e-3)
 
 
+def test_buffer_fit_by_hand():
+    # 0.3 mV of offset, and 150 ohm take 0.15 mV off at 1 uA
+    vos, rout = modelfit.fit_buffer([0.0, 1e-6], [0.447, 0.447], [0.4473, 0.44715])
+    assert vos == pytest.approx(0.3e-3, abs=1e-12)
+    assert rout == pytest.approx(150.0, rel=1e-6)
+
+
+def test_buffer_fit_in_either_order_and_away_from_no_load():
+    vos, rout = modelfit.fit_buffer([1e-6, 0.0], [0.4469, 0.447], [0.44705, 0.4473])
+    assert (vos, rout) == (pytest.approx(0.3e-3, abs=1e-12), pytest.approx(150.0, rel=1e-6))
+    vos, rout = modelfit.fit_buffer([0.5e-6, 1e-6], [0.447, 0.447], [0.447 - 0.2e-3 - 100e-6, 0.447 - 0.2e-3 - 200e-6])
+    assert (vos, rout) == (pytest.approx(-0.2e-3, abs=1e-12), pytest.approx(200.0, rel=1e-6))
+
+
+def test_buffer_fit_keeps_the_sign_of_a_rising_output():
+    vos, rout = modelfit.fit_buffer([0.0, 1e-6], [0.447, 0.447], [0.4468, 0.44685])
+    assert vos == pytest.approx(-0.2e-3, abs=1e-12)
+    assert rout == pytest.approx(-50.0, rel=1e-6)
+
+
 def test_largest_difference_in_both_orders():
     assert modelfit.largest_difference_mv([0.4, 0.5, 0.6], [0.401, 0.497, 0.6]) == pytest.approx(3.0)
     assert modelfit.largest_difference_mv([0.6, 0.5, 0.4], [0.6, 0.497, 0.401]) == pytest.approx(3.0)
@@ -101,6 +125,17 @@ def test_supply_fit_needs_two_supplies():
         modelfit.fit_supply([1.4], [0.447])
 
 
+def test_buffer_fit_needs_two_loads_and_a_running_buffer():
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer([0.0], [0.447], [0.4473])
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer([1e-6, 1e-6], [0.447, 0.447], [0.4473, 0.4472])
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer([0.0, 1e-6], [0.447, float("nan")], [0.4473, 0.4472])
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer([0.0, 1e-6], [0.447, 0.447], [0.0, 0.0])
+
+
 def test_comparison_needs_equal_lists():
     with pytest.raises(modelfit.FitError):
         modelfit.largest_difference_mv([0.4, 0.5], [0.4])
@@ -115,19 +150,57 @@ def test_comparison_needs_equal_lists():
 # ----------------------------------------------------------------------------
 
 def test_model_in_icarus_follows_its_equation(tmp_path):
-    parameters = {"V0": 0.4466, "M": 0.916, "E": 0.003, "A1": -1.6e-6, "A2": 335e-9, "S": 1.57e-3}
-    points = [(20, 1.6, 27.0), (0, 1.6, 27.0), (63, 1.8, 70.0), (5, 1.4, 0.0), (37, 1.7, 45.0)]
-    values = model.run_model(str(tmp_path), ROOT, parameters, points)
-    expected = [equation(code, vdd, temp, 0.4466, 0.916, 0.003, -1.6e-6, 335e-9, 1.57e-3) for code, vdd, temp in points]
-    assert values == pytest.approx(expected, abs=2e-9)
-    # by hand: code 0 at 27 C and 1.6 V with e = 0 and m = 1 lies 20.115 mV below V0
-    values = model.run_model(str(tmp_path), ROOT, {"V0": 0.447, "M": 1.0, "E": 0.0, "A1": 0.0, "A2": 0.0, "S": 0.0},
-                             [(0, 1.6, 27.0)])
-    assert values[0] == pytest.approx(0.447 - 0.0201153, abs=2e-7)
+    parameters = {"V0": 0.4466, "M": 0.916, "E": 0.003, "A1": -1.6e-6, "A2": 335e-9, "S": 1.57e-3,
+                  "VOS": 0.25e-3, "ROUT": 120.0}
+    points = [(20, 1.6, 27.0, 0.0), (0, 1.6, 27.0, 1e-6), (63, 1.8, 70.0, 0.5e-6), (5, 1.4, 0.0, 0.0), (37, 1.7, 45.0, 2e-6)]
+    vref, vref_buf = model.run_model(str(tmp_path), ROOT, parameters, points)
+    expected = [equation(code, vdd, temp, 0.4466, 0.916, 0.003, -1.6e-6, 335e-9, 1.57e-3) for code, vdd, temp, _ in points]
+    assert vref == pytest.approx(expected, abs=2e-9)
+    assert vref_buf == pytest.approx([value + 0.25e-3 - 120.0 * load for value, (*_, load) in zip(expected, points)], abs=2e-9)
+
+
+def test_model_in_icarus_by_hand(tmp_path):
+    # code 0 at 27 C and 1.6 V with e = 0 and m = 1 lies 20.115 mV below V0
+    parameters = {"V0": 0.447, "M": 1.0, "E": 0.0, "A1": 0.0, "A2": 0.0, "S": 0.0, "VOS": 0.3e-3, "ROUT": 200.0}
+    vref, vref_buf = model.run_model(str(tmp_path), ROOT, parameters, [(0, 1.6, 27.0, 0.0), (20, 1.6, 27.0, 1e-6)])
+    assert vref[0] == pytest.approx(0.447 - 0.0201153, abs=2e-7)
+    assert vref_buf[0] == pytest.approx(0.447 - 0.0201153 + 0.3e-3, abs=2e-7)
+    # 1 uA through 200 ohm takes 0.2 mV off the 0.3 mV offset
+    assert vref_buf[1] == pytest.approx(0.4471, abs=1e-9)
 
 
 def test_model_run_fails_on_garbled_points(tmp_path):
     with pytest.raises(trimrun.BenchError):
-        model.run_model(str(tmp_path), ROOT, {"V0": 0.447}, [(64, 1.6, 27.0)])
+        model.run_model(str(tmp_path), ROOT, {"V0": 0.447}, [(64, 1.6, 27.0, 0.0)])
     with pytest.raises(trimrun.BenchError):
-        model.run_model(str(tmp_path), ROOT, {"V0": 0.447}, [("x", 1.6, 27.0)])
+        model.run_model(str(tmp_path), ROOT, {"V0": 0.447}, [("x", 1.6, 27.0, 0.0)])
+    with pytest.raises(trimrun.BenchError):
+        model.run_model(str(tmp_path), ROOT, {"V0": 0.447}, [(20, 1.6, 27.0, "load")])
+
+
+# ----------------------------------------------------------------------------
+# decks and operating points
+# ----------------------------------------------------------------------------
+
+def test_buffer_points_fit_at_two_loads_and_check_elsewhere():
+    assert model.buffer_fit_points() == [(1.6, 27.0, 0.0), (1.6, 27.0, 1e-6)]
+    checks = model.buffer_check_points(1.4, 0.0)
+    assert checks == [(1.4, 0.0, 0.5e-6), (1.4, 0.0, 0.0), (1.4, 70.0, 0.0)]
+    assert not set(checks) & set(model.buffer_fit_points())
+
+
+def test_buffer_deck_sources_the_load_from_vref_buf():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    text = model.buffer_deck(env, ROOT, [(1.6, 27.0, 0.0), (1.4, 0.0, 1e-6)])
+    assert "\niload vref_buf 0 0 " in text
+    assert "\nrbuf_en buf_en vdd 1k " in text
+    assert text.index("alter iload dc = 0.0") < text.index("alter iload dc = 1e-06")
+    assert "alter vb2 dc = 1.4" in text and "alter vb4 dc = 1.4" in text and "alter vb0 dc = 0" in text
+
+
+def test_operating_points_must_converge_directly():
+    model.direct(values(("fallback_point0", 0.0), ("fallback_point1", 0.0)), 2)
+    with pytest.raises(trimrun.BenchError):
+        model.direct(values(("fallback_point0", 0.0), ("fallback_point1", 1.0)), 2)
+    with pytest.raises(trimrun.BenchError):
+        model.direct(values(("fallback_point0", 0.0)), 2)
