@@ -103,6 +103,10 @@ plots: build
 	  || test $$? -eq 1
 	signoff sim signoff/maavr.toml model --corner tt,ss_cold,ff_hot --at vdd=1.6 --at temp=27 --out build/plots/codes -j 3 \
 	  || test $$? -eq 1
+	signoff sim signoff/maavr.toml buf_loop --corner tt --at cload=2p,50p --at iload=0 --out build/plots/buf_loop -j 2 \
+	  || test $$? -eq 1
+	signoff sim signoff/maavr.toml buf_step --corner tt --at cload=2p,50p --out build/plots/buf_step -j 2 \
+	  || test $$? -eq 1
 	python3 scripts/plot_curves.py build/plots
 
 clean:

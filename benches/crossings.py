@@ -3,6 +3,7 @@
 # crossings.py : benches at the passive and skew crossings
 # ============================================================================
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -11,26 +12,39 @@ import sys
 CONFIG = "benches/crossings.toml"
 OUTPUT = "build/crossings"
 CORES = 4
-CELLS = ["maavr_bias", "maavr_core", "maavr_cmp"]
+CELLS = ["maavr_bias", "maavr_core", "maavr_cmp", "maavr_buf"]
+LOOP_50P = {"cload": "50p", "iload": "0"}
+LOOP_2P = {"cload": "2p", "iload": "0"}
+STEP_50P = {"cload": "50p"}
 
-# bench, corner, samples
+# bench, corner, samples, parameters given to --at
 RUNS = [
-    ("dac", "ss_low", 0),
-    ("dac", "ss_low", 20),
-    ("startup", "ss_low", 0),
-    ("cmp", "ss_low", 0),
-    ("dac", "ff_high", 0),
-    ("dac", "ff_high", 20),
-    ("startup", "ff_high", 0),
-    ("cmp", "ff_high", 0),
-    ("dac", "sf", 0),
-    ("dac", "sf", 20),
-    ("system", "sf", 0),
-    ("mission", "sf", 0),
-    ("dac", "fs", 0),
-    ("dac", "fs", 20),
-    ("system", "fs", 0),
-    ("mission", "fs", 0),
+    ("dac",      "ss_low",  0,  {}),
+    ("dac",      "ss_low",  20, {}),
+    ("startup",  "ss_low",  0,  {}),
+    ("cmp",      "ss_low",  0,  {}),
+    ("buf_loop", "ss_low",  0,  LOOP_50P),
+    ("buf_loop", "ss_low",  0,  LOOP_2P),
+    ("buf_step", "ss_low",  0,  STEP_50P),
+    ("dac",      "ff_high", 0,  {}),
+    ("dac",      "ff_high", 20, {}),
+    ("startup",  "ff_high", 0,  {}),
+    ("cmp",      "ff_high", 0,  {}),
+    ("buf_loop", "ff_high", 0,  LOOP_50P),
+    ("buf_loop", "ff_high", 0,  LOOP_2P),
+    ("buf_step", "ff_high", 0,  STEP_50P),
+    ("dac",      "sf",      0,  {}),
+    ("dac",      "sf",      20, {}),
+    ("system",   "sf",      0,  {}),
+    ("mission",  "sf",      0,  {}),
+    ("buf_loop", "sf",      0,  LOOP_50P),
+    ("buf_loop", "sf",      0,  LOOP_2P),
+    ("dac",      "fs",      0,  {}),
+    ("dac",      "fs",      20, {}),
+    ("system",   "fs",      0,  {}),
+    ("mission",  "fs",      0,  {}),
+    ("buf_loop", "fs",      0,  LOOP_50P),
+    ("buf_loop", "fs",      0,  LOOP_2P),
 ]
 
 # figures in the summary, with the direction that is worse
@@ -40,6 +54,8 @@ REPORT = {
     "cmp": [("offset_mv", None), ("tail_margin_mv", "low"), ("resolve_us", "high"), ("vref_kick_mv", "high")],
     "system": [("code", None), ("code_error", "high"), ("error_pct", "high"), ("overdrive_min_mv", "low")],
     "mission": [("code", None), ("tc_ppm", "high"), ("ls_pct_per_v", "high")],
+    "buf_loop": [("pm_deg", "low"), ("gm_db", "low"), ("ugf_hz", None)],
+    "buf_step": [("settle_us", "high"), ("reg_mv", "high")],
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -47,6 +63,8 @@ ITEM = re.compile(rf"([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER})(?:\(sigma {NUMBE
 MORE = re.compile(r"\s+and \d+ more$")
 LOG_VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (.*)$")
+SPICE_VALUE = re.compile(rf"({NUMBER})(meg|[fpnumkg])?")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class CrossingError(Exception):
@@ -57,7 +75,24 @@ class CrossingError(Exception):
 # parsing
 # ----------------------------------------------------------------------------
 
-def parse_figures(text, bench, corner):
+def spice_value(text):
+    match = SPICE_VALUE.fullmatch(text.strip().lower())
+    if not match:
+        raise CrossingError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def check_conditions(conditions, at, where):
+    """Every parameter given to --at must stand in the printed conditions with the same value."""
+    printed = dict(word.split("=", 1) for word in conditions.split() if "=" in word)
+    for name, value in at.items():
+        if name not in printed:
+            raise CrossingError(f"{where}: no {name} in the conditions {conditions!r}")
+        if not math.isclose(spice_value(printed[name]), spice_value(value), rel_tol=1e-9):
+            raise CrossingError(f"{where}: ran at {name}={printed[name]}, not {value}")
+
+
+def parse_figures(text, bench, corner, at=None):
     """Conditions and figures of the line that signoff sim printed for bench at corner.
 
     Each figure is a (least, greatest) pair, equal for a single run. Returns
@@ -67,6 +102,7 @@ def parse_figures(text, bench, corner):
     if len(lines) != 1:
         raise CrossingError(f"{bench} {corner}: {len(lines)} figure lines, not one")
     conditions, body = lines[0].group(1).strip(), lines[0].group(2).strip()
+    check_conditions(conditions, at or {}, f"{bench} {corner}")
     body, cut = MORE.subn("", body)
     figures = {}
     for item in body.split(", "):
@@ -139,17 +175,26 @@ def worst(values, worse):
 # runs
 # ----------------------------------------------------------------------------
 
-def run(bench, corner, samples, schematic):
-    folder = os.path.join(OUTPUT, f"{bench}_{corner}_samples{samples}")
+def invocation(bench, corner, samples, at, schematic):
+    """Run folder and signoff sim command of one entry of RUNS."""
+    folder = os.path.join(OUTPUT, f"{bench}_{corner}_samples{samples}"
+                          + "".join(f"_{name}_{value}" for name, value in at.items()))
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
                "-j", str(CORES), "--out", folder] + (["--schematic"] if schematic else [])
+    for name, value in at.items():
+        command += ["--at", f"{name}={value}"]
+    return folder, command
+
+
+def run(bench, corner, samples, at, schematic):
+    folder, command = invocation(bench, corner, samples, at, schematic)
     done = subprocess.run(command, capture_output=True, text=True)
     with open(folder + ".log", "w") as handle:
         handle.write(done.stdout + done.stderr)
     rows = parse_rows(done.stdout)
     if failed(done.returncode, rows):
         raise CrossingError(f"{bench} {corner}: signoff sim exit {done.returncode}")
-    conditions, figures, cut = parse_figures(done.stdout, bench, corner)
+    conditions, figures, cut = parse_figures(done.stdout, bench, corner, at)
 
     # A long line is cut short by signoff, so the rest comes from the run logs.
     if cut:
@@ -182,7 +227,7 @@ def summary(results, failures, schematic):
     lines += ["", "Rows judged by signoff"]
     for result in results:
         for row, verdict, netlist, detail in result["rows"]:
-            lines.append(f"{result['bench']:<9}{result['corner']:<10}{row:<18}{verdict:<8}{netlist:<11}{detail}")
+            lines.append(f"{result['bench']:<9}{result['corner']:<10}{row:<21}{verdict:<8}{netlist:<11}{detail}")
     missed = [(result["corner"], row) for result in results for row, verdict, _, _ in result["rows"] if verdict == "missed"]
     lines += ["", "Missed rows: " + (", ".join(f"{row} at {corner}" for corner, row in missed) if missed else "none")]
 
@@ -200,12 +245,13 @@ def main():
     schematic = parser.parse_args().schematic
     os.makedirs(OUTPUT, exist_ok=True)
     results, failures = [], []
-    for bench, corner, samples in RUNS:
-        print(f"crossings: {bench} at {corner}, {samples} samples", flush=True)
+    for bench, corner, samples, at in RUNS:
+        given = " ".join(f"{name}={value}" for name, value in at.items())
+        print(f"crossings: {bench} at {corner}, {samples} samples" + (f", {given}" if given else ""), flush=True)
         try:
-            results.append(run(bench, corner, samples, schematic))
+            results.append(run(bench, corner, samples, at, schematic))
         except (CrossingError, OSError) as problem:
-            failures.append(str(problem))
+            failures.append(f"{problem} ({given})" if given else str(problem))
             print(f"error: {problem}", file=sys.stderr)
 
     text = summary(results, failures, schematic)

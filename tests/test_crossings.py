@@ -12,7 +12,12 @@ import crossings  # noqa: E402
 DAC_SAMPLES = """\
 dac sf temp=27 mismatch: step_max_mv=1.3185..1.469(sigma 0.0433), step_min_mv=0.23352..0.29524(sigma 0.0173), cover_mv=-8.2742..-6.1131(sigma 0.664)
 row trim_range, missed on the schematic: -8.27418 mV (at least 0) at sf temp=27 sample 14; 20 values from -8.2742 to -6.1131, 20 outside
-Not a sign-off. Schematic of maavr_bias, maavr_core, maavr_cmp; runs in build/crossings/dac_sf_samples20/spec
+Not a sign-off. Schematic of maavr_bias, maavr_core, maavr_cmp, maavr_buf; runs in build/crossings/dac_sf_samples20/spec
+"""
+
+LOOP_LINES = """\
+buf_loop ss_low cload=50p iload=0.0: vref_v=0.43817, dc_gain_db=80.1, unity_crossings=1, ugf_hz=3580, pm_deg=62.862, gm_db=73.011
+row buf_phase_margin, met on the schematic: 62.8618 deg (at least 45) at ss_low cload=50p iload=0.0
 """
 
 
@@ -60,6 +65,39 @@ def test_garbled_lines_fail():
             crossings.parse_figures(text, "dac", "sf")
 
 
+def test_line_with_at_conditions():
+    conditions, figures, cut = crossings.parse_figures(LOOP_LINES, "buf_loop", "ss_low", crossings.LOOP_50P)
+    assert conditions == "cload=50p iload=0.0"
+    assert figures["pm_deg"] == (62.862, 62.862)
+    assert figures["gm_db"] == (73.011, 73.011)
+    assert figures["ugf_hz"] == (3580.0, 3580.0)
+    assert not cut
+    _, figures, _ = crossings.parse_figures(LOOP_LINES, "buf_loop", "ss_low", {"cload": "5e-11"})
+    assert figures["pm_deg"] == (62.862, 62.862)
+
+
+def test_conditions_other_than_asked_fail():
+    for at in (crossings.LOOP_2P, {"cload": "50p", "iload": "1u"}, {"cload": "50p", "temp": "27"}, {"cload": "50x"}):
+        with pytest.raises(crossings.CrossingError):
+            crossings.parse_figures(LOOP_LINES, "buf_loop", "ss_low", at)
+
+
+def test_two_loads_on_one_corner_fail():
+    both = LOOP_LINES + LOOP_LINES.replace("cload=50p", "cload=2p").replace("62.862", "97.759")
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures(both, "buf_loop", "ss_low", crossings.LOOP_50P)
+
+
+def test_spice_values():
+    assert crossings.spice_value("50p") == pytest.approx(50e-12)
+    assert crossings.spice_value("1u") == pytest.approx(1e-6)
+    assert crossings.spice_value("2meg") == pytest.approx(2e6)
+    assert crossings.spice_value("0.0") == 0.0
+    for text in ("", "p", "1.2.3", "5e"):
+        with pytest.raises(crossings.CrossingError):
+            crossings.spice_value(text)
+
+
 def test_repeated_line_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.parse_figures("dac sf: cover_mv=1\ndac sf: cover_mv=2\n", "dac", "sf")
@@ -71,9 +109,9 @@ def test_rows_and_netlists():
     rows = crossings.parse_rows(DAC_SAMPLES)
     assert rows == [("trim_range", "missed", "schematic",
                      "-8.27418 mV (at least 0) at sf temp=27 sample 14; 20 values from -8.2742 to -6.1131, 20 outside")]
-    assert crossings.netlists(DAC_SAMPLES) == "schematic maavr_bias, maavr_core, maavr_cmp; layout none"
-    drawn = "Not a sign-off. Schematic of maavr_bias, maavr_cmp; runs in build/crossings/dac_fs_samples0/spec\n"
-    assert crossings.netlists(drawn) == "schematic maavr_bias, maavr_cmp; layout maavr_core"
+    assert crossings.netlists(DAC_SAMPLES) == "schematic maavr_bias, maavr_core, maavr_cmp, maavr_buf; layout none"
+    drawn = "Not a sign-off. Schematic of maavr_bias, maavr_cmp, maavr_buf; runs in build/crossings/dac_fs_samples0/spec\n"
+    assert crossings.netlists(drawn) == "schematic maavr_bias, maavr_cmp, maavr_buf; layout maavr_core"
     with pytest.raises(crossings.CrossingError):
         crossings.netlists("dac sf: cover_mv=1\n")
 
@@ -110,3 +148,34 @@ def test_worst_needs_values_and_direction():
         crossings.worst([], "high")
     with pytest.raises(crossings.CrossingError):
         crossings.worst([1.0], "up")
+
+
+# runs
+
+def test_invocation_passes_at_conditions():
+    folder, command = crossings.invocation("buf_loop", "ss_low", 0, crossings.LOOP_50P, False)
+    assert folder == "build/crossings/buf_loop_ss_low_samples0_cload_50p_iload_0"
+    assert command[-4:] == ["--at", "cload=50p", "--at", "iload=0"]
+    assert command[command.index("--corner") + 1] == "ss_low"
+    folder, command = crossings.invocation("dac", "sf", 20, {}, True)
+    assert folder == "build/crossings/dac_sf_samples20"
+    assert "--at" not in command and "--schematic" in command
+
+
+def test_runs_have_own_folders_and_report():
+    folders = [crossings.invocation(*entry, False)[0] for entry in crossings.RUNS]
+    assert len(set(folders)) == len(folders)
+    assert all(bench in crossings.REPORT for bench, _, _, _ in crossings.RUNS)
+    loops = {(corner, at["cload"]) for bench, corner, _, at in crossings.RUNS if bench == "buf_loop"}
+    assert loops == {(corner, cload) for corner in ("ss_low", "ff_high", "sf", "fs") for cload in ("2p", "50p")}
+
+
+def test_summary_of_a_buffer_run():
+    result = {"bench": "buf_loop", "corner": "ss_low", "samples": 0, "conditions": "cload=50p iload=0.0",
+              "figures": {"pm_deg": (62.862, 62.862), "gm_db": (73.011, 73.011), "ugf_hz": (3580.0, 3580.0)},
+              "rows": crossings.parse_rows(LOOP_LINES), "netlists": "schematic maavr_bias; layout maavr_core"}
+    text = crossings.summary([result], [], False)
+    assert "cload=50p iload=0.0" in text
+    assert [line.split()[-1] for line in text.splitlines() if " pm_deg " in line] == ["62.862"]
+    assert "buf_phase_margin     met" in text
+    assert "Missed rows: none" in text
