@@ -42,11 +42,15 @@ The code is found once on the tester by a successive-approximation search of
 maavr_trim against a target that the tester forces on VTRIM, and the chip
 loads it from fuses at every power-up.
 
+Loads that draw current take the reference from VREF_BUF, the output of
+the buffer maavr_buf, which BUF_EN enables (section 12). The trim still
+runs on VREF.
+
 Every figure in this datasheet names the run that made it and whether it
-comes from the schematic, the extracted layout of maavr_core (section 16) or
-the real-number model (section 13). Since the core is drawn, every bench of
-signoff/maavr.toml simulates its extraction, while maavr_bias and maavr_cmp
-stay schematic with estimated wire loads between the blocks.
+comes from the schematic, the extracted layout of maavr_core (section 17) or
+the real-number model (section 14). Since the core is drawn, every bench of
+signoff/maavr.toml simulates its extraction, while maavr_bias, maavr_cmp
+and maavr_buf stay schematic with estimated wire loads between the blocks.
 
 2 Pins
 ======
@@ -68,6 +72,10 @@ TRIM_DONE     output     Search finished
 CODE[5:0]     output     Code to program into fuses
 CODE_IN[5:0]  input      Fused code
 CODE_LOAD     input      Loads CODE_IN on its rising edge, without CLK
+BUF_EN        input      Enables the output buffer, static in mission mode
+                         (section 12)
+VREF_BUF      output     Buffered reference, 0 to 1 uA sourced into 2 pF to
+                         50 pF, at VSS while BUF_EN is low (section 12)
 ============  =========  ====================================================
 
 3 Blocks
@@ -84,6 +92,10 @@ maavr_core  PMOS mirror bank, M2 (3 x 800/1.5 um), M3, native follower
             array, native cascode and its bias, segment switches
 maavr_cmp   Two-stage comparator, pfet_01v8_lvt pair of 40/4.5 um, local
             bias chain from one copy of the core's PMOS diode
+maavr_buf   Output buffer: pfet_01v8_lvt pair of 2 x 20/10 um a side over
+            an NMOS mirror, common-source second stage, two natives of
+            20/0.9 um in series as the follower, 5.6 pF MIM Cc with a
+            32-leg res_high_po Rz, output sink driven from the first stage
 maavr_trim  Successive-approximation search and fused-code register
             (SystemVerilog, sky130_fd_sc_hd through the stock OpenROAD flow)
 ==========  =================================================================
@@ -93,12 +105,13 @@ maavr_trim  Successive-approximation search and fused-code register
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing (``.ci/run``,
-951 s on 8 cores). "Extracted" means the extracted core of maavr_core with
-maavr_bias and maavr_cmp as schematics, "model" the real-number model
-against that netlist, and "Icarus" and "flow" the trim logic alone. Rows
-with samples use 20 fixed-seed mismatch samples at 27 C at each corner
-(30 at tt for the comparator). Rows marked (project) are the project's own,
-and stretch rows gate nothing.
+549 s on 8 cores). "Extracted" means the extracted core of maavr_core with
+maavr_bias, maavr_cmp and maavr_buf as schematics, "model" the real-number
+model against that netlist, and "Icarus" and "flow" the trim logic alone.
+Rows with samples use 20 fixed-seed mismatch samples at 27 C at each corner
+(30 at tt for the comparator, 30 at each corner for the buffer's offset).
+Rows marked (project) are the project's own, and stretch rows gate
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +189,7 @@ and stretch rows gate nothing.
      - extracted, logic in d_cosim
    * - startup, 10 us ramp into 2 pF
      - at most 500 us
-     - 78.3 us
+     - 85.8 us
      - ss_cold
      - extracted
    * - model_agreement, 64 codes
@@ -221,7 +234,7 @@ and stretch rows gate nothing.
      - extracted, logic in d_cosim
    * - startup_zero (project)
      - at most 500 us
-     - 56.3 us
+     - 59.3 us
      - ss_cold
      - extracted
    * - startup_bias (project)
@@ -256,16 +269,88 @@ and stretch rows gate nothing.
      - extracted
    * - node_a_budget (project, stretch)
      - at most 10 pF
-     - 12.86 pF, missed
+     - 12.92 pF, missed
      - ss_cold
      - extracted
+   * - buf_trim_error, VREF_BUF after trim, 27 C (project)
+     - at most 2 %
+     - 0.91 %
+     - tt, sample 10
+     - extracted, logic in d_cosim
+   * - buf_tempco, VREF_BUF (project)
+     - at most 180 ppm/C
+     - 53.3 ppm/C
+     - ss_cold
+     - extracted
+   * - buf_line, VREF_BUF (project)
+     - at most 6 %/V
+     - 0.349 %/V
+     - tt
+     - extracted
+   * - buf_phase_margin (project)
+     - at least 45 deg
+     - 66.0 deg
+     - ff_hot, 50 pF, no load
+     - extracted
+   * - buf_gain_margin (project)
+     - at least 10 dB
+     - 22.5 dB
+     - ff_hot, 2 pF, 1 uA
+     - extracted
+   * - buf_offset, sigma (project)
+     - at most 1.2 mV
+     - 0.86 mV
+     - ss_cold, 30 samples
+     - extracted
+   * - buf_load_regulation, 0 to 1 uA (project)
+     - at most 0.22 mV
+     - 0.008 mV
+     - ff_hot
+     - extracted
+   * - buf_settle, load step to 0.45 mV (project)
+     - at most 500 us
+     - 363 us
+     - ss_cold, 50 pF
+     - extracted
+   * - buf_enable, 50 pF (project)
+     - at most 500 us
+     - 105 us
+     - tt
+     - extracted
+   * - buf_startup, 2 pF (project)
+     - at most 500 us
+     - 198 us
+     - ss_cold
+     - extracted
+   * - buf_off_current (project)
+     - at most 1 nA
+     - 0.048 nA
+     - ff_hot
+     - extracted
+   * - buf_noise, 0.1 Hz to 10 Hz (project)
+     - at most 33 uV
+     - 6.67 uV
+     - ff_hot
+     - extracted, .noise
+   * - buf_psrr, 1 kHz (project)
+     - at most -40 dB
+     - -50.5 dB
+     - ss_cold
+     - extracted
+   * - power_buffered, 1.8 V, 27 C (project)
+     - at most 1 uW
+     - 0.937 uW
+     - tt
+     - extracted, logic in d_cosim
 
-In the same run the core's own configuration (section 16) passed with its
-row core_step, and the four planted faults were caught: the start-up
+In the same run the core's own configuration (section 17) passed with its
+row core_step, and the five planted faults were caught: the start-up
 device's gate on ngate (startup_bias), the power-on reset missing cmp_en
 (logic_reset), code bits 4 and 5 driving each other's gate lines
-(model_agreement) and a native unit on its neighbour's gate line (LVS of
-the core).
+(model_agreement), the buffer's Rz and Cc run from VREF_BUF instead of from
+its second stage (buf_phase_margin, not measured at 50 pF with no load,
+because the open loop then has a pole in the right half plane) and a
+native unit on its neighbour's gate line (LVS of the core).
 
 5 Operation
 ===========
@@ -305,7 +390,7 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
 5. Give thirteen more clocks and wait for TRIM_DONE.
 6. Read CODE[5:0]. A code of 0 or 63 means that the target lay outside the
    trim range. Such a part is a trim failure and is rejected, even where its
-   output after trim happens to lie within 2 % of the target (section 18).
+   output after trim happens to lie within 2 % of the target (section 19).
 7. Program CODE into the fuses and release VTRIM.
 
 7 Output error before and after trim
@@ -334,7 +419,7 @@ of the clean-clone CI run is given in section 4.
 ----------------------------
 
 ``make trim-yield`` runs 10,000 seeded draws of the model at each corner's
-fit (section 13), each trimmed by maavr_trim in Icarus at 27 C and 1.6 V.
+fit (section 14), each trimmed by maavr_trim in Icarus at 27 C and 1.6 V.
 Each draw moves the model's output by a normal shift with the sigma of the
 untrimmed output over the system bench's 20 samples, and gives the
 comparator a normal offset with the sigma of those samples' trip points. The
@@ -363,9 +448,30 @@ offset together about 5.7 mV high, 3.8 sigma. The dac bench's cover at
 ff_hot (section 4) leaves out the comparator's offset, which is why it has
 no such failure. Under the kit's global spread 8.3 % of parts fall outside
 the trim range and are rejected at trim, in line with the estimate in
-section 18. The worst error after trim in the model's record is larger than
+section 19. The worst error after trim in the model's record is larger than
 in the system bench, because 10,000 draws reach further into the tails of
 the comparator's offset than 20 samples do.
+
+The same record gives the buffered output after trim. Each draw adds an
+offset of the buffer, drawn from its own seeds with the mean and the sigma
+of VREF_BUF - VREF over the same 20 system samples, which ran their search
+with BUF_EN high. The results are given below, from the run of
+``make trim-yield`` of this landing (7.5 minutes on 6 cores).
+
+==========  ===========  ============  ============  =========
+Record      Buffer       Buffer        Worst error   Buffered
+            offset,      offset,       on VREF_BUF   yield
+            mean         sigma         after trim
+==========  ===========  ============  ============  =========
+tt          0.186 mV     0.893 mV      1.43 %        100 %
+ss_cold     0.063 mV     0.888 mV      1.77 %        100 %
+ff_hot      0.205 mV     0.882 mV      1.50 %        99.99 %
+tt, global  0.186 mV     0.893 mV      1.40 %        91.69 %
+==========  ===========  ============  ============  =========
+
+No draw that the tester accepts leaves 2 % on VREF_BUF, so the buffered
+yield equals the yield on VREF. The buffer's offset is not trimmed, and it
+takes up 0.2 % to 0.6 % of the margin that VREF leaves.
 
 8 Main curves
 =============
@@ -402,9 +508,9 @@ bench.
 .. image:: startup.png
 
 VREF follows the supply during the ramp and then rises without ringing to
-its final value, which it reaches within 1 % after 44 us at tt, 78 us at
-ss_cold and 26 us at ff_hot. The bias current overshoots to 126 nA at tt
-and 162 nA at ff_hot near the end of the ramp, and at ss_cold it rises
+its final value, which it reaches within 1 % after 46 us at tt, 86 us at
+ss_cold and 27 us at ff_hot. The bias current overshoots to 118 nA at tt
+and 161 nA at ff_hot near the end of the ramp, and at ss_cold it rises
 steadily to 79.8 nA.
 
 9 Output level and temperature coefficient
@@ -485,7 +591,153 @@ reference input, a capacitive DAC of about 1 pF converting at up to
 by about 3 mV, more than one trim step, so loads that draw current need the
 output buffer that later work adds.
 
-12 Power
+12 Buffered output
+==================
+
+VREF is a weak-inversion follower of about 300 kOhm, so a load that draws
+current must take the reference from VREF_BUF. maavr_buf is a unity-gain
+buffer from VREF to VREF_BUF, enabled by BUF_EN, for the always-on
+domain's wake-up threshold ladders, the slow ADC's reference input and
+local bias generators. Its input sees VREF through gates only, and the
+trim path is unchanged: the comparator compares VTRIM with VREF, and the
+buffer's offset is not trimmed.
+
+12.1 Design
+-----------
+
+An lvt PMOS pair of 2 x 20/10 um a side, its wells on VDD, drives an NMOS
+mirror of 20/10 um. A common-source NMOS stage with a PMOS current-source
+load follows, and two natives of 20/0.9 um in series, their drain on VDD
+through a PMOS switch, form the follower into VREF_BUF. The follower's
+current rises with the load, so 1 uA of drive costs no quiescent current.
+The output sink is a copy of the second stage, 1.5 times its size, driven
+from the first stage's output, so it sinks more while VREF_BUF sits above
+VREF. A 5.6 pF MIM capacitor in series with 32 res_high_po legs (about
+2.7 MOhm) is placed around the second stage. The loop is closed in
+maavr_top, which ties the buffer's fb input to its output, so a bench can
+open it in the block's own netlist. The bias comes from pgate through one
+1/20 um device and a local chain, as in the comparator. The design
+decisions and their runs are kept in the design failures (notes 20 to 26).
+
+The buffer draws 104 nA at tt (buf_enable bench), 75 nA at ss_cold and
+150 nA at ff_hot, of which the follower and the sink carry 42 nA at tt.
+The loop's speed is set by the follower's pole at 50 pF and no load, near
+4 kHz, and its unity-gain frequency sits at about that pole. While BUF_EN
+is low the buffer draws under 0.05 nA, every internal node is held at a
+rail, and VREF_BUF is pulled to VSS.
+
+12.2 Use
+--------
+
+BUF_EN is static in mission mode. It may be high from power-up, and the
+search may run with it high, because the buffer loads VREF with gates only.
+The system and mission benches run that way and print both outputs. The
+load on VREF_BUF may be 2 pF to 50 pF and may source 0 to 1 uA. A short of
+VREF_BUF to VSS draws 41 uA at ss_cold, 106 uA at tt and 194 uA at ff_hot,
+and does not move VREF.
+
+12.3 Loop and load steps
+------------------------
+
+The buf_loop bench opens the loop between VREF_BUF and fb with a voltage
+and then a current injection and combines the two by Middlebrook's general
+formula, at 2 pF and 50 pF and at 0 and 1 uA. The loop gain and phase at
+tt and no load are shown below.
+
+.. image:: buf_loop.png
+
+The phase margin is least at 50 pF and no load, 66.0 deg at ff_hot, and
+the gain margin least at 2 pF and 1 uA, 22.5 dB at ff_hot. The loop gain at
+DC is 80.7 dB to 82.2 dB. The buf_step bench steps 1 uA out of VREF_BUF
+with 100 ns edges and back, which shows the same loop in time.
+
+.. image:: buf_step.png
+
+The step dips VREF_BUF by the follower's change of gate-source voltage,
+72 mV to 111 mV, because the loop cannot follow a 100 ns edge, and the
+release lifts it by 52 mV to 83 mV. The output then returns within
+0.45 mV along the loop's response, whose time constant is about 45 us at
+tt. At 50 pF the return after the release is first limited by the output
+sink, which grows only as far as n1 rises.
+
+12.4 Characteristics
+--------------------
+
+Every figure of the buffer at each corner is given below, from the
+clean-clone CI run on the extracted core with maavr_buf, maavr_bias and
+maavr_cmp as schematics. The loop figures are the least over the four
+loads, the load-step and start-up figures the larger of the two loads.
+
+=====================================  =============  ===========  ===========  ===========
+Figure (bench)                         Row limit      tt           ss_cold      ff_hot
+=====================================  =============  ===========  ===========  ===========
+Phase margin (buf_loop)                at least 45    67.0 deg     67.5 deg     66.0 deg
+Gain margin (buf_loop)                 at least 10    27.6 dB      33.0 dB      22.5 dB
+Unity-gain frequency, 50 pF, no load   printed        3.81 kHz     2.63 kHz     5.60 kHz
+Load regulation, 0 to 1 uA (buf_step)  at most 0.22   0.008 mV     0.008 mV     0.008 mV
+Load-step recovery to 0.45 mV          at most 500    256 us       363 us       178 us
+Offset at no mismatch (buf_offset)     printed        0.25 mV      0.26 mV      0.24 mV
+Offset sigma, 30 samples (buf_offset)  at most 1.2    0.85 mV      0.86 mV      0.84 mV
+Error after trim, 20 samples (system)  at most 2 %    0.91 %       0.88 %       0.86 %
+Tempco after trim (mission)            at most 180    17.3 ppm/C   53.3 ppm/C   48.5 ppm/C
+Line sensitivity after trim (mission)  at most 6      0.35 %/V     0.34 %/V     0.33 %/V
+Enable, 50 pF (buf_enable)             at most 500    105 us       51 us        83 us
+Start-up, 2 pF (buf_startup)           at most 500    106 us       198 us       55 us
+Start-up, 50 pF (buf_startup)          printed        75 us        140 us       97 us
+Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.57 uV      6.53 uV      6.67 uV
+Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  627 nV/rtHz  555 nV/rtHz
+Supply rejection at 1 kHz (buf_noise)  at most -40    -52.8 dB     -50.5 dB     -56.7 dB
+Current with BUF_EN low (buf_enable)   at most 1      0.031 nA     0.025 nA     0.048 nA
+Quiescent current (buf_enable)         printed        104 nA       75 nA        150 nA
+=====================================  =============  ===========  ===========  ===========
+
+The noise figures are estimates from .noise, because ngspice's devices are
+silent in a transient run, and the buffer's noise is led by its input pair
+and mirror. The offset at no mismatch is systematic and lies in the error
+after trim. power_buffered, the macro's power with BUF_EN high and no load
+at 1.8 V and 27 C, is 0.937 uW at tt (power bench), against 1 uW.
+
+12.5 Disturbance of VREF
+------------------------
+
+The buffer's input pair has its wells on VDD, so a step of its common
+source does not couple into VREF. The excursions of VREF are printed for
+the datasheet and hold no row. They are given below.
+
+=========================================  ========  ========  ========
+VREF's largest excursion                   tt        ss_cold   ff_hot
+=========================================  ========  ========  ========
+BUF_EN rising, 50 pF (buf_enable)          0.23 mV   0.13 mV   0.44 mV
+BUF_EN falling, 50 pF (buf_enable)         0.56 mV   0.38 mV   0.90 mV
+Load step, 2 pF on VREF_BUF (buf_step)     0.27 mV   0.19 mV   0.40 mV
+Load step, 50 pF on VREF_BUF (buf_step)    0.08 mV   0.07 mV   0.12 mV
+VREF_BUF shorted to VSS (buf_step)         0 mV      0 mV      0 mV
+=========================================  ========  ========  ========
+
+The wells on VDD put the pair's gate capacitance between VREF and the
+supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.5 dB
+at tt and -53.4 dB at ss_cold (buf_noise bench), against about -56 dB with
+the wells on the common source.
+
+12.6 Model
+----------
+
+The real-number model gives VREF_BUF = VREF + Vos - Rout Iload, with Vos
+and Rout from the model bench's own block simulations at 0 and 1 uA at each
+corner. Both terms are well under 0.5 mV, so no row holds them, and the
+model bench prints its difference from the transistors at 0.5 uA and at
+0 C and 70 C instead. The figures are given below.
+
+=======  ==========  ==========  ===============
+Corner   Vos         Rout        Largest
+                                 difference
+=======  ==========  ==========  ===============
+tt       0.246 mV    7.7 Ohm     0.015 mV
+ss_cold  0.244 mV    7.8 Ohm     0.040 mV
+ff_hot   0.249 mV    7.6 Ohm     0.070 mV
+=======  ==========  ==========  ===============
+
+13 Power
 ========
 
 The power bench runs the macro in mission mode at 1.8 V and 27 C, with the
@@ -498,7 +750,11 @@ of the same run) for the 105 cells of the routed netlist. The macro's
 mission-mode power with the logic is then at most 0.744 uW, against 1 uW
 at typical.
 
-13 Real-number model
+A second run of the same bench holds BUF_EN high from power-up with 2 pF
+and no load on VREF_BUF (project row power_buffered). The macro then draws
+0.937 uW, of which the buffer takes about 0.19 uW.
+
+14 Real-number model
 ====================
 
 model/maavr_model.sv gives VREF as a real number from the code, the supply
@@ -525,19 +781,22 @@ runs, are given below with the agreement of the clean-clone CI run.
 Corner   V0        m        e    a1            a2            s           Agreement,   Agreement,
                                                                          64 codes     sweeps
 =======  ========  =======  ===  ============  ============  ==========  ===========  ===========
-tt       0.4467 V  0.916    0    -1.6 uV/C     335 nV/C2     1.57 mV/V   0.073 mV     0.020 mV
-ss_cold  0.4355 V  0.917    0    -15.5 uV/C    380 nV/C2     1.55 mV/V   0.125 mV     0.027 mV
+tt       0.4467 V  0.916    0    -1.6 uV/C     334 nV/C2     1.57 mV/V   0.073 mV     0.020 mV
+ss_cold  0.4355 V  0.917    0    -15.5 uV/C    381 nV/C2     1.55 mV/V   0.127 mV     0.027 mV
 ff_hot   0.4584 V  0.916    0    10.2 uV/C     309 nV/C2     1.60 mV/V   0.621 mV     0.055 mV
 =======  ========  =======  ===  ============  ============  ==========  ===========  ===========
 
 The slope m lies 8 % under 1, in line with the span of the trim measured
-at the skew corners (section 18.1), and no off unit carries a share of
+at the skew corners (section 19.1), and no off unit carries a share of
 current that the fit can see. The planted fault that swaps the gate lines
 of code bits 4 and 5 in the schematic and the layout script moves the
 agreement to 20.4 mV at tt and is caught. Smaller slips that stay under
 2 mV are listed in the design review.
 
-14 Trim logic
+The model also gives VREF_BUF from VREF, the buffer's offset and its output
+resistance (section 12.6). The logic bench runs the model with no load.
+
+15 Trim logic
 =============
 
 maavr_trim is written in SystemVerilog and runs against the transistors
@@ -579,7 +838,7 @@ The routed logic holds 105 cells, 24 of them flip-flops, in a core of
 1328 um2 at 43 % utilization (``make flow``). Most of the repair buffers
 are hold delays on CODE_IN, whose minimum input delay is zero.
 
-15 Loops of the macro
+16 Loops of the macro
 =====================
 
 The macro's one loop is the self-biased beta multiplier of maavr_bias,
@@ -598,17 +857,25 @@ given below.
 Corner   Settling after  Settling from   Overshoot     Start-up
          the ramp        zero current    after ramp    device current
 =======  ==============  ==============  ============  =============
-tt       44.3 us         36.3 us         0.00 mV       0.0016 nA
-ss_cold  78.3 us         56.3 us         0.0007 mV     0.0014 nA
-ff_hot   26.3 us         17.8 us         0 mV          0.254 nA
+tt       46.3 us         37.8 us         0.00 mV       0.0016 nA
+ss_cold  85.8 us         59.3 us         0.0007 mV     0.0014 nA
+ff_hot   27.3 us         18.8 us         0 mV          0.254 nA
 =======  ==============  ==============  ============  =============
 
-The output settles without ringing at every corner (section 8). The
-comparator is an open-loop two-stage circuit, and the macro holds no
-feedback amplifier, so there is no other loop whose stability must be
-shown. An output buffer added later would be the first.
+The output settles without ringing at every corner (section 8). Since the
+buffer joined the macro, with its gates and wires on VREF and pgate, the
+settling after the ramp at ss_cold takes 85.8 us instead of 78.3 us.
 
-16 Drawn core
+The output buffer is the macro's one feedback amplifier. Its stability is
+shown by the buf_loop bench at every corner, at 2 pF and 50 pF and at 0 and
+1 uA (section 12.3, rows buf_phase_margin and buf_gain_margin), and in time
+by the buf_step bench. Its start-up is the macro's: with BUF_EN high from
+power-up, VREF_BUF follows VREF within 1 % of the steady VREF 198 us after
+the 10 us ramp into 2 pF at ss_cold (row buf_startup), judged only while
+the bias branch carries at least 45 nA. The comparator is an open-loop
+two-stage circuit.
+
+17 Drawn core
 =============
 
 maavr_core is drawn by layout/maavr_core.py, a klayout.db script that
@@ -676,9 +943,9 @@ comparator overdrive over the 21 runs at each corner.
 Corner   Node a,       Node a,       Smallest overdrive
          code 20       code 63       at a decision
 =======  ============  ============  ==================
-tt       11.32 pF      12.83 pF      0.010 mV
-ss_cold  11.32 pF      12.86 pF      0.007 mV
-ff_hot   11.34 pF      12.82 pF      0.028 mV
+tt       11.33 pF      12.89 pF      0.010 mV
+ss_cold  11.34 pF      12.92 pF      0.006 mV
+ff_hot   11.36 pF      12.88 pF      0.028 mV
 =======  ============  ============  ==================
 
 Node a exceeds the plan's budget of 10 pF, which the stretch row
@@ -689,7 +956,7 @@ comparator's 0.1 mV resolution may be decided either way, so the reference
 code of each system run admits both outcomes of such a decision, and every
 search of that run landed on an admitted code.
 
-17 Crossings
+18 Crossings
 ============
 
 Each block's shortest bench was run once outside CI at crossings of the
@@ -711,8 +978,9 @@ for each bench and corner and writes build/crossings/summary.txt. At ss_low
 and ff_high the dac bench runs once without mismatch at the corner's own
 temperature, and again with 20 mismatch samples at 27 C, where the trim rows
 are judged. The startup and cmp benches run without mismatch. The figures
-below come from one run of ``make crossings`` on the extracted core, with
-maavr_bias and maavr_cmp from their schematics and the target at 0.447 V.
+below come from one run of ``make crossings`` of this landing on the
+extracted core, with maavr_bias, maavr_cmp and maavr_buf from their
+schematics and the target at 0.447 V.
 
 ===================================  ==========  ==========
 Figure                               ss_low      ff_high
@@ -724,13 +992,13 @@ Cover, own temperature               8.1 mV      9.8 mV
 Largest step, 20 samples, 27 C       1.46 mV     1.45 mV
 Smallest step, 20 samples, 27 C      0.221 mV    0.219 mV
 Cover, 20 samples, 27 C              7.50 mV     7.71 mV
-Settling after the 10 us ramp        66.8 us     29.3 us
-Settling from zero current           44.3 us     20.3 us
+Settling after the 10 us ramp        73.1 us     30.8 us
+Settling from zero current           46.6 us     21.8 us
 Bias current at 2 ms                 107.8 nA    90.4 nA
 Start-up device current              0.0014 nA   0.61 nA
 Comparator tail margin               326 mV      1003 mV
-Comparator decision at 0.1 mV        11.9 us     9.1 us
-VREF kick at comparator enable       23.0 mV     28.6 mV
+Comparator decision at 0.1 mV        12.0 us     9.3 us
+VREF kick at comparator enable       20.9 mV     26.6 mV
 ===================================  ==========  ==========
 
 Every row that these benches hold was met at both crossings: trim_step,
@@ -741,7 +1009,25 @@ device was narrowed to 0.42 um (failure note 15). The system and mission
 benches and the comparator's offset over 30 samples were not run at these
 two crossings.
 
-18 Skew process corners
+The buffer's loop bench ran at 2 pF and 50 pF with no load at all four
+crossings, and its load-step bench at 50 pF at ss_low and ff_high, with the
+figures below. The loads of 1 uA were not run there.
+
+===============================  ===========  ===========  ===========  ===========
+Figure                           ss_low       ff_high      sf           fs
+===============================  ===========  ===========  ===========  ===========
+Phase margin, 50 pF              61.2 deg     72.9 deg     70.0 deg     64.4 deg
+Phase margin, 2 pF               99.2 deg     111.3 deg    109.3 deg    101.3 deg
+Gain margin, 2 pF                33.7 dB      27.6 dB      28.2 dB      33.4 dB
+Unity-gain frequency, 50 pF      4.08 kHz     3.61 kHz     4.51 kHz     3.22 kHz
+Load-step recovery, 50 pF        308 us       273 us       not run      not run
+Load regulation, 0 to 1 uA       0.007 mV     0.009 mV     not run      not run
+===============================  ===========  ===========  ===========  ===========
+
+Every buffer row run there was met. The gain margin at 50 pF is 50 dB or
+more at every crossing.
+
+19 Skew process corners
 =======================
 
 The kit's skew corners sf and fs move the thresholds of nfet_01v8 and the
@@ -774,7 +1060,7 @@ line sensitivity after trim meet their rows at both corners, but the tester
 procedure (section 6) rejects every such part as a trim failure, because
 its search ends at code 0 or 63.
 
-18.1 Width of the trim range
+19.1 Width of the trim range
 ----------------------------
 
 The trim switches native width in units, so for a base of b units the
@@ -811,7 +1097,7 @@ widened to take in sf and fs within the specification's trim. The design
 keeps its base of 17 units, and parts at those process points are rejected
 at trim.
 
-18.2 Yield under the kit's global spread
+19.2 Yield under the kit's global spread
 ----------------------------------------
 
 The kit's model files list a global threshold spread of 6 mV sigma for
@@ -821,31 +1107,45 @@ long record at tt with that spread added (section 7.1), 831 of 10,000 draws
 end on code 0 or 63 and are rejected at trim, a yield of 91.69 %. Every
 draw that the tester accepts lies within 1.14 % of the target after trim.
 
-19 Known limits
+20 Known limits
 ===============
 
 The limits of this landing that a user of the macro must know are listed
 below.
 
-- VREF is unbuffered. Its output resistance is about UT/I, near 300 kOhm,
-  so a load that draws more than about 0.5 nA moves it by more than half an
-  LSB of a 10-bit conversion. An output buffer is later work.
+- VREF itself is unbuffered. Its output resistance is about UT/I, near
+  300 kOhm, so a load that draws more than about 0.5 nA must use VREF_BUF
+  (section 12).
+- The buffer's offset is not trimmed. Its systematic part of about
+  0.25 mV and its mismatch, 0.86 mV sigma, add to the error after trim on
+  VREF_BUF.
+- The buffer draws 104 nA at tt, over the plan's budget of 100 nA, and the
+  macro with BUF_EN high draws 0.937 uW at tt, 1.8 V and 27 C, against the
+  1 uW headline.
+- A step of 1 uA on VREF_BUF with 100 ns edges dips it by 72 mV to 111 mV
+  for tens of microseconds, because the loop cannot follow the edge. It
+  returns within 0.45 mV in 363 us at worst (ss_cold, 50 pF).
+- With BUF_EN high, VREF takes the supply at 1 kHz at -53.4 dB at ss_cold,
+  against about -56 dB before the buffer's wells were put on VDD (section
+  12.5).
 - The kit's skew corners sf and fs put the untrimmed output outside the
-  trim range, and the tester rejects such parts (section 18). Under the
+  trim range, and the tester rejects such parts (section 19). Under the
   kit's listed global threshold spread about 8 % of parts are rejected.
 - Node a carries 11.3 pF to 12.9 pF on the extracted core, over the plan's
   budget of 10 pF (stretch row node_a_budget). The searches and start-up
   hold with it at every corner.
-- maavr_bias and maavr_cmp are not drawn. They are simulated as schematics
-  with estimated wire loads between the blocks, and the routed trim logic
-  is not joined to the drawn core.
+- maavr_bias, maavr_cmp and maavr_buf are not drawn. They are simulated as
+  schematics with estimated wire loads between the blocks, and the routed
+  trim logic is not joined to the drawn core.
 - The noise figures are estimates from .noise, because ngspice's devices
   are silent in a transient run.
 - A slip of the fine segments that moves the model by under 2 mV is not
-  caught by the model bench (design review, section 2).
+  caught by the model bench, and a buffer without its nulling resistor is
+  caught by only 2.2 deg of phase margin (design review, sections 2 and 3).
 - The comparator's offset puts one part in 10,000 at ff_hot outside the
   trim range in the model's long record (section 7.1).
-- In 2 of the 30 samples of the cmp bench at tt (clean-clone CI run), one
-  operating point of the trip-point bisection converged only through
-  ngspice's transient fallback, which signoff notes. The decision taken at
-  that point was not checked by a separate transient run.
+- Near its trip point the comparator can show two DC solutions a few
+  microvolts apart. The cmp bench confirms every decision taken at an
+  operating point that needed ngspice's transient fallback by a dc sweep
+  from the last point that converged directly, and withholds the offset of
+  a sample whose decision it cannot confirm.

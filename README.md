@@ -1,6 +1,6 @@
 # Maavr
 
-Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of a sensor chip. It gives about 0.447 V from the difference between the thresholds of the kit's native nfet_03v3_nvt and a standard nfet_01v8, draws 0.74 uW at 1.8 V, and works from 1.4 V to 1.8 V and from 0 C to 70 C. A 6-bit trim of the native width is found by a successive-approximation search against a target that the tester forces on VTRIM, in one insertion. The datasheet is doc/datasheet.rst.
+Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of a sensor chip. It gives about 0.447 V from the difference between the thresholds of the kit's native nfet_03v3_nvt and a standard nfet_01v8, draws 0.74 uW at 1.8 V, and works from 1.4 V to 1.8 V and from 0 C to 70 C. Loads that draw current take the reference from VREF_BUF, the output of a buffer that BUF_EN enables, which sources up to 1 uA into 2 pF to 50 pF and raises the macro's power to 0.94 uW. A 6-bit trim of the native width is found by a successive-approximation search against a target that the tester forces on VTRIM, in one insertion. The datasheet is doc/datasheet.rst.
 
 ```
  VDD ──┬──────────────────────┬──────────────────┐
@@ -9,18 +9,20 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
  │ maavr_bias     ├──────►│ maavr_core              │
  │ beta multiplier│ ngate │ PMOS mirrors, M2 diode, ├──► VREF ──► 2 pF
  │ res_high_po    │◄─────►│ native follower M1 with │      │
- │ start-up       │       │ 6 trim segments, M3     │      ▼
- └────────────────┘       └────────────▲────────────┘ ┌──────────┐
-                                       │ CODE[5:0]    │maavr_cmp │◄── VTRIM
-                          ┌────────────┴───────────┐  └────┬─────┘
- CLK, RST_N, TRIM_START ─►│ maavr_trim (SAR, SV)   │◄──────┘ cmp_out
- CODE_IN, CODE_LOAD ─────►│                        ├──► cmp_en, TRIM_DONE
-                          └────────────────────────┘
+ │ start-up       │       │ 6 trim segments, M3     │      ├──────────────┐
+ └────────────────┘       └────────────▲────────────┘      ▼              ▼
+                                       │ CODE[5:0]    ┌──────────┐  ┌──────────┐
+                          ┌────────────┴───────────┐  │maavr_cmp │  │maavr_buf │◄── BUF_EN
+ CLK, RST_N, TRIM_START ─►│ maavr_trim (SAR, SV)   │◄─┤          │  │ lvt pair,│
+ CODE_IN, CODE_LOAD ─────►│                        │  └────▲─────┘  │ native   ├──► VREF_BUF
+                          └───────────┬────────────┘       │        │ follower │    2 pF to 50 pF,
+                                      └─► cmp_en,       VTRIM       └──────────┘    0 to 1 uA
+                                          TRIM_DONE
 ```
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this landing with nothing beside it (951 s on 8 cores), with the worst corner in parentheses. Both configurations ended in SIGNOFF PASS, and signoff/pending holds no row. A second clean-clone run, with the locked files beside it and after a change to the plot script only, also passed (1059 s), with the lock compared. Every transistor bench of signoff/maavr.toml simulates the extracted layout of maavr_core (capacitance only), while maavr_bias and maavr_cmp are schematic transistor netlists with estimated wire loads between the blocks. The signoff tool labels these rows "met on the schematic"; its netlists folder of the same run holds maavr_core as extracted by Magic and the other two blocks as schematics. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. Rows with samples use fixed-seed mismatch at each corner.
+The figures below come from one run of `.ci/run` on a clean clone of this landing with the locked files beside it and an empty HOME (549 s on 8 cores), with the worst corner in parentheses. Both configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every transistor bench of signoff/maavr.toml simulates the extracted layout of maavr_core (capacitance only), while maavr_bias, maavr_cmp and maavr_buf are schematic transistor netlists with estimated wire loads between the blocks. The signoff tool labels these rows "met on the schematic"; its netlists folder of the same run holds maavr_core as extracted by Magic and the other three blocks as schematics. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. Rows with samples use fixed-seed mismatch at each corner.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
@@ -38,7 +40,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this landin
 | line_stretch | at most 2 %/V | 0.351 %/V (tt) | tt, ss_cold, ff_hot | extracted |
 | power at 1.8 V, 27 C | at most 2 uW | 0.743 uW | tt | extracted, logic in d_cosim |
 | power_typical | at most 1 uW | 0.743 uW | tt | extracted, logic in d_cosim |
-| startup, 10 us ramp into 2 pF | at most 500 us | 78 us (ss_cold) | tt, ss_cold, ff_hot | extracted |
+| startup, 10 us ramp into 2 pF | at most 500 us | 86 us (ss_cold) | tt, ss_cold, ff_hot | extracted |
 | model_agreement, 64 codes | at most 2 mV | 0.621 mV (ff_hot) | tt, ss_cold, ff_hot | model |
 | logic_bench | 0 failures | 0 of 2052 checks | once | Icarus, model |
 | logic_reset | 0 bits | 0 bits | once | Icarus |
@@ -52,7 +54,7 @@ The project's own rows were met in the same run, on the extracted core unless st
 | Row | Limit | Worst |
 |---|---|---|
 | random_start, random_start_code | at most 2 %, 0 codes | 0.069 %, 0 codes (tt) |
-| startup_zero, start from the zero-current state | at most 500 us | 56 us (ss_cold) |
+| startup_zero, start from the zero-current state | at most 500 us | 59 us (ss_cold) |
 | startup_bias, bias current at 2 ms | at least 45 nA | 79.8 nA (ss_cold) |
 | startup_device, start-up device once started | at most 1 nA | 0.25 nA (ff_hot) |
 | startup_overshoot | at most 1 mV | 0.0007 mV (ss_cold) |
@@ -60,11 +62,30 @@ The project's own rows were met in the same run, on the extracted core unless st
 | output_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 4.50 uV (ff_hot) |
 | output_resistance | at most 450 kOhm | 307 kOhm (ss_cold) |
 
-The stretch row node_a_budget is missed: node a carries 12.9 pF at code 63 (ss_cold) against the plan's budget of 10 pF, and the searches and start-up above hold with it. The routed trim logic leaks 0.58 nW at tt (flow bench), a bound beside power_uw, because the logic in d_cosim draws no current. All four planted faults were caught: three in signoff/maavr.toml (the start-up device's gate on ngate, the reset missing cmp_en, and code bits 4 and 5 swapped in the schematic and the layout script, which moves the model's figure) and one in signoff/maavr_core.toml.
+The buffered mode's rows are the project's own, each at every corner unless stated, and were met in the same run. Their figures at each corner are in the datasheet, section 12.
+
+| Row | Limit | Worst | Run |
+|---|---|---|---|
+| buf_phase_margin, 2 pF and 50 pF, 0 and 1 uA | at least 45 deg | 66.0 deg (ff_hot, 50 pF, no load) | extracted |
+| buf_gain_margin, the same loads | at least 10 dB | 22.5 dB (ff_hot, 2 pF, 1 uA) | extracted |
+| buf_load_regulation, 0 to 1 uA | at most 0.22 mV | 0.008 mV (ff_hot) | extracted |
+| buf_settle, 1 uA step and back to 0.45 mV | at most 500 us | 363 us (ss_cold, 50 pF) | extracted |
+| buf_offset, sigma of 30 samples | at most 1.2 mV | 0.862 mV (ss_cold) | extracted |
+| buf_trim_error, 20 samples at 27 C | at most 2 % | 0.91 % (tt) | extracted, logic in d_cosim |
+| buf_tempco, 0 C to 70 C at 1.6 V | at most 180 ppm/C | 53.3 ppm/C (ss_cold) | extracted |
+| buf_line, 1.4 V to 1.8 V | at most 6 %/V | 0.349 %/V (tt) | extracted |
+| power_buffered, 1.8 V, 27 C, no load | at most 1 uW | 0.937 uW (tt) | extracted, logic in d_cosim |
+| buf_off_current, BUF_EN low | at most 1 nA | 0.048 nA (ff_hot) | extracted |
+| buf_startup, 10 us ramp into 2 pF | at most 500 us | 198 us (ss_cold) | extracted |
+| buf_enable, 50 pF | at most 500 us | 105 us (tt) | extracted |
+| buf_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 6.67 uV (ff_hot) | extracted |
+| buf_psrr, 1 kHz | at most -40 dB | -50.5 dB (ss_cold) | extracted |
+
+The stretch row node_a_budget is missed: node a carries 12.9 pF at code 63 (ss_cold) against the plan's budget of 10 pF, and the searches and start-up above hold with it. The routed trim logic leaks 0.58 nW at tt (flow bench), a bound beside power_uw, because the logic in d_cosim draws no current. All five planted faults were caught: four in signoff/maavr.toml (the start-up device's gate on ngate, the reset missing cmp_en, code bits 4 and 5 swapped in the schematic and the layout script, which moves the model's figure, and the buffer's compensation run from its output pin instead of its second stage) and one in signoff/maavr_core.toml.
 
 The drawn core is signed off on its own by signoff/maavr_core.toml in the same run: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, the row core_step (largest step at code 0 on a bench bias, 20 samples at each corner) and its planted layout fault caught by LVS. The core measures 236.8 um by 88.5 um (layout area 20946 um2).
 
-Records too long for CI are make targets whose last runs are given in the datasheet: `make trim-yield` (10,000 seeded draws of the model at each corner; 91.69 % yield under the kit's global threshold spread) and `make crossings`.
+Records too long for CI are make targets whose last runs are given in the datasheet: `make trim-yield` (10,000 seeded draws of the model at each corner; 91.69 % yield under the kit's global threshold spread, on VREF and on VREF_BUF alike) and `make crossings`.
 
 ## Use
 
@@ -77,7 +98,7 @@ The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means t
 | `make test` | Builds the logic and the drawn core, runs the project's tests, `signoff run signoff/maavr.toml` and `signoff run signoff/maavr_core.toml` |
 | `make crossings` | Runs the shortest benches at the crossings of passives against transistors and at the kit's skew corners, outside CI |
 | `make level-sweep` | Sweeps the tempco against the output level for several M2 geometries |
-| `make plots` | Writes the datasheet's curves (doc/vref_temperature.png, vref_supply.png, vref_code.png, startup.png) from bench runs at the three corners (needs matplotlib) |
+| `make plots` | Writes the datasheet's curves (doc/vref_temperature.png, vref_supply.png, vref_code.png, startup.png) from bench runs at the three corners, and the buffer's loop gain and load step at tt (doc/buf_loop.png, buf_step.png) (needs matplotlib) |
 | `make model-params` | Runs the model bench at the three corners and writes the fitted parameters to model/maavr_corners.svh, which the logic bench reads |
 | `make trim-yield` | Runs 20 system samples at each corner, then 10,000 seeded draws of the model trimmed by the logic, and writes build/yield/summary.txt |
 | `make flow` | Takes the trim logic through the stock OpenROAD flow (flow/run.sh) and prints its violations, slack and leakage |
