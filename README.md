@@ -93,7 +93,7 @@ The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means t
 
 | Command | What it does |
 |---|---|
-| `make sim` | Trims the whole circuit at tt with its logic and prints the code and VREF |
+| `make sim` | Trims the whole circuit at tt with its logic, BUF_EN high, and prints the code, VREF and VREF_BUF |
 | `make layout` | Draws maavr_core into build/gds/maavr_core.gds and writes doc/maavr_core.png |
 | `make test` | Builds the logic and the drawn core, runs the project's tests, `signoff run signoff/maavr.toml` and `signoff run signoff/maavr_core.toml` |
 | `make crossings` | Runs the shortest benches at the crossings of passives against transistors and at the kit's skew corners, outside CI |
