@@ -46,17 +46,7 @@ rvt_50  vtrim_50   0    10k
 * ----------------------------------------------------------------------------
 * Measurement replica
 * ----------------------------------------------------------------------------
-* The degeneration string copied leg for leg, so v(nsrc) over its resistance
-* gives the bias branch current without a device probe.
-vstring  string  0  0.1
-xrs1  string  rs1  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs2  rs1     rs2  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs3  rs2     rs3  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs4  rs3     rs4  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs5  rs4     rs5  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs6  rs5     rs6  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs7  rs6     rs7  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs8  rs7     0    0  sky130_fd_pr__res_high_po w=0.35 l=90
+.include benches/bias_string.inc
 
 .tran 0.5u 2m
 
