@@ -22,7 +22,7 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this landing with the locked files beside it and an empty HOME (549 s on 8 cores), with the worst corner in parentheses. Both configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every transistor bench of signoff/maavr.toml simulates the extracted layout of maavr_core (capacitance only), while maavr_bias, maavr_cmp and maavr_buf are schematic transistor netlists with estimated wire loads between the blocks. The signoff tool labels these rows "met on the schematic"; its netlists folder of the same run holds maavr_core as extracted by Magic and the other three blocks as schematics. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. Rows with samples use fixed-seed mismatch at each corner.
+The figures below come from one run of `.ci/run` on a clean clone of this landing with the locked files beside it and an empty HOME (474 s on 8 cores), with the worst corner in parentheses. Both configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every transistor bench of signoff/maavr.toml simulates the extracted layout of maavr_core (capacitance only), while maavr_bias, maavr_cmp and maavr_buf are schematic transistor netlists with estimated wire loads between the blocks. The signoff tool labels these rows "met on the schematic"; its netlists folder of the same run holds maavr_core as extracted by Magic and the other three blocks as schematics. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. Rows with samples use fixed-seed mismatch at each corner.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
