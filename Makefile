@@ -15,6 +15,10 @@ RANDOM_LIB     := $(RANDOM_BUILD)/maavr_trim_cosim.so
 START_SEED     := 7
 PYTHON_EXE     ?= python3
 CORE_GDS       := build/gds/maavr_core.gds
+# every analog block that has a layout script is drawn, and gets a LEF view
+DRAWN          := $(patsubst layout/%.py,%,$(wildcard layout/maavr_*.py))
+DRAWN_GDS      := $(DRAWN:%=build/gds/%.gds)
+DRAWN_LEF      := $(DRAWN:%=build/lef/%.lef)
 MODEL_RUNS     := build/model_params
 MODEL_PARAMS   := model/maavr_corners.svh
 YIELD_RUNS     := build/yield
@@ -23,9 +27,9 @@ YIELD_RUNS     := build/yield
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build layout test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
+.PHONY: build layout lef test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
 
-build: $(LOGIC_LIB) $(RANDOM_LIB) $(CORE_GDS)
+build: $(LOGIC_LIB) $(RANDOM_LIB) $(DRAWN_GDS) $(DRAWN_LEF)
 
 # vlnggen names its library after the first source ending in .v and writes a
 # bare .so for .sv sources, so the wrapper is passed through a .v link. It
@@ -60,14 +64,25 @@ test-logic: $(LOGIC_LIB)
 	grep -q '^smoke = pass' $(LOGIC_TESTS)/smoke.log
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn analog blocks
 # ----------------------------------------------------------------------------
 
-$(CORE_GDS): layout/maavr_core.py
-	$(PYTHON_EXE) layout/maavr_core.py --gds $@
+# each block's script shares the kit's layers and device drawing in
+# layout/sky130_draw.py
+build/gds/%.gds: layout/%.py layout/sky130_draw.py
+	$(PYTHON_EXE) layout/$*.py --gds $@
 
+# Magic writes the LEF from the GDS, one pin per port of the schematic
+build/lef/%.lef: build/gds/%.gds spice/%.spice scripts/write_lef.sh
+	bash scripts/write_lef.sh $* $@
+
+lef: $(DRAWN_LEF)
+
+# the GDS again, with the pictures for the datasheet
 layout:
-	$(PYTHON_EXE) layout/maavr_core.py --gds $(CORE_GDS) --png doc/maavr_core.png
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/$$cell.py --gds build/gds/$$cell.gds --png doc/$$cell.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Benches and sign-off
@@ -78,9 +93,10 @@ test: build test-python test-logic signoff
 test-python:
 	python3 -m pytest -q tests
 
+# every drawn block is signed off alone too
 signoff: build
 	signoff run signoff/maavr.toml
-	signoff run signoff/maavr_core.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 sim: build
 	signoff sim signoff/maavr.toml system --corner tt --samples 0
