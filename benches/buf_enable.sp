@@ -2,7 +2,7 @@
 * ============================================================================
 * buf_enable.sp : enable time, VREF kicks, off and quiescent current
 * ============================================================================
-.include benches/maavr_split.inc
+.include spice/maavr_top.spice
 
 * ----------------------------------------------------------------------------
 * Supply, macro and loads
@@ -11,7 +11,7 @@
 vdd     vdd      0        pwl(0 0 10u {vdd})
 vbuf    vdd      vdd_buf  0
 xtop    vdd vdd_buf 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out
-+       buf_en vref_buf vref_buf maavr_split
++       buf_en vref_buf vref_buf maavr_macro
 cl      vref     0        2p
 cl_buf  vref_buf 0        50p
 

@@ -2,7 +2,7 @@
 * ============================================================================
 * buf_loop.sp : buffer phase margin, gain margin and unity-gain frequency
 * ============================================================================
-.include benches/maavr_split.inc
+.include spice/maavr_top.spice
 
 .param cload = 50p
 .param iload = 0
@@ -10,7 +10,7 @@
 * supply and macro
 vdd    vdd      0  {vdd}
 xtop   vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out
-+      buf_en vref_buf fb maavr_split
++      buf_en vref_buf fb maavr_macro
 
 * code 20, cmp_en low and BUF_EN high from logic-level sources
 vhi    hi       0   {vdd}

@@ -10,6 +10,9 @@ xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_e
 cvref  vref     0   2p
 cl     vref_buf 0   2p
 
+* the string's thermal noise, which its model leaves out
+.include benches/bias_noise.inc
+
 * code 20, cmp_en low and BUF_EN high from logic-level sources
 vhi    hi       0   {vdd}
 rc0    code0    0   1k
@@ -64,8 +67,8 @@ let band_uv = 1e6 * onoise_total
 
 * poly resistor share
 foreach leg 1 2 3 4 5 6 7 8
-  let res_power = res_power + onoise_total_r.xtop.xbias.xr{$leg}.rbody^2
-  let res_power = res_power + onoise_total_r.xtop.xbias.xr{$leg}.rhead^2
+  let res_power = res_power + onoise_total_r.xrn{$leg}.rbody^2
+  let res_power = res_power + onoise_total_r.xrn{$leg}.rhead^2
 end
 let noise_res_pct = 100 * res_power / onoise_total^2
 echo noise_res_pct = $&noise_res_pct

@@ -51,14 +51,14 @@ rvt_50  vtrim_50   0    10k
 .tran 0.5u 2m
 
 .control
-save v(vref) v(vref_buf) v(vref_50) v(vref_buf_50) v(xtop.xbias.nsrc) v(x50.xbias.nsrc) i(vstring)
+save v(vref) v(vref_buf) v(vref_50) v(vref_buf_50) v(xtop.xm.xbias.nsrc) v(x50.xm.xbias.nsrc) i(vstring)
 run
 
 * end-of-run levels
 let last             = length(time) - 1
 let string_ohm       = 0.1 / (0 - i(vstring)[last])
-let bias_na          = 1e9 * v(xtop.xbias.nsrc)[last] / string_ohm
-let bias_50p_na      = 1e9 * v(x50.xbias.nsrc)[last] / string_ohm
+let bias_na          = 1e9 * v(xtop.xm.xbias.nsrc)[last] / string_ohm
+let bias_50p_na      = 1e9 * v(x50.xm.xbias.nsrc)[last] / string_ohm
 let vref_v           = v(vref)[last]
 let vref_50p_v       = v(vref_50)[last]
 let vref_buf_v       = v(vref_buf)[last]

@@ -32,6 +32,24 @@ rvt   vs      vtrim 10k
 * next stage
 xload cmp_out 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_1
 
+* device replicas
+* An extraction keeps no device names, so the tail, stage-2 and bias figures
+* come from copies of one tail finger, one stage-2 source and xb0. Their
+* gates and drains are driven by ideal followers of the comparator's own
+* labelled nets, so the copies load nothing, and each draws its own mismatch
+* in a sample. They draw from their own copy of the supply, which keeps
+* them out of the supply currents below.
+erep   rep   0 vdd 0 1
+egtail gtail 0 xtop.xm.xcmp.pb   0 1
+edtail dtail 0 xtop.xm.xcmp.cs   0 1
+xrtail dtail gtail rep rep sky130_fd_pr__pfet_01v8     w=4 l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+egsrc  gsrc  0 xtop.xm.xcmp.pc   0 1
+edsrc  dsrc  0 xtop.xm.xcmp.out2 0 1
+xrsrc  dsrc  gsrc  rep rep sky130_fd_pr__pfet_01v8_lvt w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+egb    gb    0 xtop.xm.pgate     0 1
+edb    db    0 xtop.xm.xcmp.bd   0 1
+xrb    db    gb    rep rep sky130_fd_pr__pfet_01v8     w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * fallback sentinel
 * Operating points and dc sweeps take its dc value of 0, but ngspice's
 * transient fallback takes its waveform, so a point reads 1 here only when it
@@ -39,7 +57,7 @@ xload cmp_out 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_1
 vfallback fallback 0 dc 0 pwl(0 1 1 1)
 
 .control
-save all @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[vdsat] @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id] @m.xtop.xcmp.xsrc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcmp.xb0.msky130_fd_pr__pfet_01v8[id]
+save all @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xrtail.msky130_fd_pr__pfet_01v8[id] @m.xrsrc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrb.msky130_fd_pr__pfet_01v8[id]
 
 * ----------------------------------------------------------------------------
 * Trip point
@@ -248,9 +266,9 @@ end
 * ----------------------------------------------------------------------------
 * Tail headroom at the trip point
 * ----------------------------------------------------------------------------
-let vsd = v(vdd) - v(xtop.xcmp.cs)
-let vdsat = @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[vdsat]
-let itail = 32*@m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id]
+let vsd = v(vdd) - v(xtop.xm.xcmp.cs)
+let vdsat = @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]
+let itail = 32*@m.xrtail.msky130_fd_pr__pfet_01v8[id]
 meas dc vsd_trip find vsd at=$&trip
 meas dc vdsat_trip find vdsat at=$&trip
 meas dc itail_trip find itail at=$&trip
@@ -287,9 +305,9 @@ let tran_settled = confirmed*(abs(v(vref)[0] - vref_op) lt 100u)
 meas tran ioff avg i(vdd) from=1u to=1.9u
 meas tran ion avg i(vdd) from=18u to=22u
 meas tran out_off find v(cmp_out) at=1.9u
-meas tran leak_tail find @m.xtop.xcmp.xtail0.msky130_fd_pr__pfet_01v8[id] at=1.9u
-meas tran leak_stage2 find @m.xtop.xcmp.xsrc0.msky130_fd_pr__pfet_01v8_lvt[id] at=1.9u
-meas tran leak_bias find @m.xtop.xcmp.xb0.msky130_fd_pr__pfet_01v8[id] at=1.9u
+meas tran leak_tail find @m.xrtail.msky130_fd_pr__pfet_01v8[id] at=1.9u
+meas tran leak_stage2 find @m.xrsrc.msky130_fd_pr__pfet_01v8_lvt[id] at=1.9u
+meas tran leak_bias find @m.xrb.msky130_fd_pr__pfet_01v8[id] at=1.9u
 
 * disturbance of pgate and vref at enable
 let late = (abs(v(vref) - $vrefdc) gt 100u)*time
@@ -298,9 +316,9 @@ meas tran vref_off find v(vref) at=1.9u
 meas tran vref_top max v(vref) from=2u to=22u
 meas tran vref_bottom min v(vref) from=2u to=22u
 meas tran vref_22 find v(vref) at=22u
-meas tran pgate_off find v(xtop.pgate) at=1.9u
-meas tran pgate_top max v(xtop.pgate) from=2u to=22u
-meas tran pgate_bottom min v(xtop.pgate) from=2u to=22u
+meas tran pgate_off find v(xtop.xm.pgate) at=1.9u
+meas tran pgate_top max v(xtop.xm.pgate) from=2u to=22u
+meas tran pgate_bottom min v(xtop.xm.pgate) from=2u to=22u
 
 * decisions
 meas tran t_enable when v(cmp_out)=$halfv rise=last from=2u to=24.9u

@@ -28,7 +28,7 @@ rvt   vtrim  0 10k
 * AC test current into node a
 * The source reaches node a by its hierarchical name, because the core has no
 * port there. Its DC value is zero, so the operating point is left alone.
-iprobe 0 xtop.xcore.a dc 0 ac 1
+iprobe 0 xtop.xm.xcore.a dc 0 ac 1
 
 .control
 let level = 0
@@ -48,7 +48,7 @@ destroy
 alter vb2 dc = $&level
 alter vb4 dc = $&level
 ac lin 1 1meg 1meg
-let admittance = 1 / v(xtop.xcore.a)
+let admittance = 1 / v(xtop.xm.xcore.a)
 let cap_a_pf = 1e12 * imag(admittance) / (2 * pi * 1e6)
 let ratio_a = imag(admittance) / real(admittance)
 echo ratio_a = $&ratio_a
@@ -67,7 +67,7 @@ alter vb1 dc = $&level
 alter vb3 dc = $&level
 alter vb5 dc = $&level
 ac lin 1 1meg 1meg
-let admittance = 1 / v(xtop.xcore.a)
+let admittance = 1 / v(xtop.xm.xcore.a)
 let cap_a63_pf = 1e12 * imag(admittance) / (2 * pi * 1e6)
 let ratio_a63 = imag(admittance) / real(admittance)
 echo ratio_a63 = $&ratio_a63

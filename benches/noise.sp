@@ -9,6 +9,9 @@ xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 
+* the string's thermal noise, which its model leaves out
+.include benches/bias_noise.inc
+
 * code 20 through the logic's output impedance
 vlow  low  0 0
 vhigh high 0 {vdd}
@@ -53,8 +56,8 @@ let band_uv = 1e6 * onoise_total
 * poly resistor share
 let res_power = 0
 foreach leg 1 2 3 4 5 6 7 8
-  let res_power = res_power + onoise_total_r.xtop.xbias.xr{$leg}.rbody^2
-  let res_power = res_power + onoise_total_r.xtop.xbias.xr{$leg}.rhead^2
+  let res_power = res_power + onoise_total_r.xrn{$leg}.rbody^2
+  let res_power = res_power + onoise_total_r.xrn{$leg}.rhead^2
 end
 let noise_res_uv = 1e6 * sqrt(res_power)
 let noise_res_pct = 100 * res_power / onoise_total^2

@@ -44,7 +44,7 @@ rvt_zero   vtrim_zero   0         10k
 
 * The operating point holds these nodes, and the transient releases them at
 * t = 0, so the run starts from the beta multiplier's stable zero state.
-.ic v(xzero.pgate)={vdd} v(xzero.ngate)=0 v(vref_zero)=0
+.ic v(xzero.xm.pgate)={vdd} v(xzero.xm.ngate)=0 v(vref_zero)=0
 
 * ----------------------------------------------------------------------------
 * Measurement replicas
@@ -62,19 +62,19 @@ xbias_run    run_vdd 0 run_pgate run_ngate maavr_bias
 .tran 0.5u 2m
 
 .control
-save v(vdd) v(vref) v(vref_zero) v(xtop.pgate) v(xtop.ngate) v(xtop.xbias.nsrc) v(xzero.xbias.nsrc) i(vstring) i(vrun_vdd)
+save v(vdd) v(vref) v(vref_zero) v(xtop.xm.pgate) v(xtop.xm.ngate) v(xtop.xm.xbias.nsrc) v(xzero.xm.xbias.nsrc) i(vstring) i(vrun_vdd)
 run
 
 * end-of-run levels
 let last           = length(time) - 1
 let string_ohm     = 0.1 / (0 - i(vstring)[last])
-let bias_na        = 1e9 * v(xtop.xbias.nsrc)[last] / string_ohm
-let bias_zero_na   = 1e9 * v(xzero.xbias.nsrc)[last] / string_ohm
+let bias_na        = 1e9 * v(xtop.xm.xbias.nsrc)[last] / string_ohm
+let bias_zero_na   = 1e9 * v(xzero.xm.xbias.nsrc)[last] / string_ohm
 let vref_v         = v(vref)[last]
 let vref_zero_v    = v(vref_zero)[last]
 let vdd_v          = v(vdd)[last]
-let pgate_v        = v(xtop.pgate)[last]
-let ngate_v        = v(xtop.ngate)[last]
+let pgate_v        = v(xtop.xm.pgate)[last]
+let ngate_v        = v(xtop.xm.ngate)[last]
 
 * settling, to the sample after the last one outside 1%
 let outside        = abs(v(vref) - vref_v) gt (0.01 * vref_v)
@@ -95,7 +95,7 @@ let after_ramp     = time ge 10e-6
 let overshoot_mv   = 1000 * (vecmax(v(vref) * after_ramp) - vref_v)
 
 * waveforms for the datasheet plot
-let bias_branch_na = 1e9 * v(xtop.xbias.nsrc) / string_ohm
+let bias_branch_na = 1e9 * v(xtop.xm.xbias.nsrc) / string_ohm
 set wr_singlescale
 set wr_vecnames
 wrdata startup_wave.txt v(vref) bias_branch_na
