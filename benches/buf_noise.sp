@@ -10,7 +10,7 @@ xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_e
 cvref  vref     0   2p
 cl     vref_buf 0   2p
 
-* the string's thermal noise, which its model leaves out
+* copy of the bias string
 .include benches/bias_noise.inc
 
 * code 20, cmp_en low and BUF_EN high from logic-level sources
@@ -65,13 +65,16 @@ let noise_1khz_nv = 1e9 * onoise_spectrum[0]
 noise v(vref_buf) vdd dec 20 0.1 10 1
 let band_uv = 1e6 * onoise_total
 
-* poly resistor share
+* poly resistor part, from the copy of the string
+alter @fnoise[gain] = 1
+noise v(vref_buf) vdd dec 20 0.1 10 1
 foreach leg 1 2 3 4 5 6 7 8
   let res_power = res_power + onoise_total_r.xrn{$leg}.rbody^2
   let res_power = res_power + onoise_total_r.xrn{$leg}.rhead^2
 end
-let noise_res_pct = 100 * res_power / onoise_total^2
+let noise_res_pct = 100 * res_power / (1e-12 * band_uv^2)
 echo noise_res_pct = $&noise_res_pct
+alter @fnoise[gain] = 0
 
 * ----------------------------------------------------------------------------
 * Supply rejection at 1 kHz

@@ -9,7 +9,7 @@ xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 
-* the string's thermal noise, which its model leaves out
+* copy of the bias string
 .include benches/bias_noise.inc
 
 * code 20 through the logic's output impedance
@@ -52,22 +52,25 @@ echo noise_1khz_nv = $&noise_1khz_nv
 * ----------------------------------------------------------------------------
 noise v(vref) vdd dec 20 0.1 10 1
 let band_uv = 1e6 * onoise_total
+set band = "$&band_uv"
 
-* poly resistor share
+* poly resistor part, from the copy of the string
+alter @fnoise[gain] = 1
+noise v(vref) vdd dec 20 0.1 10 1
 let res_power = 0
 foreach leg 1 2 3 4 5 6 7 8
   let res_power = res_power + onoise_total_r.xrn{$leg}.rbody^2
   let res_power = res_power + onoise_total_r.xrn{$leg}.rhead^2
 end
 let noise_res_uv = 1e6 * sqrt(res_power)
-let noise_res_pct = 100 * res_power / onoise_total^2
+let noise_res_pct = 100 * res_power / (1e-12 * $band^2)
 echo noise_res_uv = $&noise_res_uv
 echo noise_res_pct = $&noise_res_pct
 
 * The band figure is withheld when the poly resistors are silent, because a
 * resistor model that drops its noise would make the figure read low.
 if res_power > 0
-  echo noise_int_uv = $&band_uv
+  echo noise_int_uv = $band
 else
   echo no noise_int_uv: the poly resistors make no noise
 end
