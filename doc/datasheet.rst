@@ -386,7 +386,11 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    the supply settles, so that a slow part has started before the first
    decision.
 4. Drive TRIM_START high across a rising CLK edge. It may stay high until
-   the part is released.
+   the part is released. BUF_EN must be held at one level from here until
+   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 0.9 mV for a few
+   microseconds (buf_enable bench), which is more than the overdrive of a
+   marginal decision, so an edge just before a decision can change the
+   code.
 5. Give thirteen more clocks and wait for TRIM_DONE.
 6. Read CODE[5:0]. A code of 0 or 63 means that the target lay outside the
    trim range. Such a part is a trim failure and is rejected, even where its

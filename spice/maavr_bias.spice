@@ -22,7 +22,9 @@ xr8  nr7   vss   vss sky130_fd_pr__res_high_po w=0.35 l=90
 * At zero current pgate sits near vdd and ngate at vss, so xs lifts ngate and
 * xn2 pulls pgate down. Once running, pgate sits about 0.4 V above ngate at
 * ff, 70 C, 1.8 V and below it at ss, 0 C, 1.4 V, which leaves xs in
-* subthreshold. The width is the kit's least, because 2 um drew 2.2 nA at ff
-* with high resistors on the extracted core.
-xs   vdd   pgate ngate  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard threshold, least width for low leakage once running
+* subthreshold. 2 um drew 2.2 nA at ff with high resistors on the extracted
+* core. The kit's least width, 0.42 um, started the drawn bias so late at
+* ff_hot that VREF still stood 4.4 mV above its final value when a 10 us
+* supply ramp ended, so the width is twice that.
+xs   vdd   pgate ngate  vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ standard threshold, narrow for low leakage once running
 .ends maavr_bias

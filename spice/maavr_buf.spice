@@ -70,6 +70,15 @@ xlda   mir  mir   vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=10  ad=5.8  as=
 xldb   n1   mir   vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
 xn1d   n1   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the second stage off
 
+* dummies
+* The drawn pair and load each end in a dummy on both sides, with its gate
+* off and both diffusions on mir, so none carries current. LVS keeps a
+* device whose source and drain are one net, so they are listed here.
+xdin0  mir  vdd   mir  vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ pair ends, beside the fb devices
+xdin1  mir  vdd   mir  vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdld0  mir  vss   mir  vss  sky130_fd_pr__nfet_01v8     w=10   l=10  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ load, drawn in fingers of 10 um
+xdld1  mir  vss   mir  vss  sky130_fd_pr__nfet_01v8     w=10   l=10  ad=2.9  as=2.9  pd=20.58 ps=20.58
+
 * second stage
 xld20  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 28 nA, above the tail so n2 never follows n1 down
 xld21  n2   pb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -79,6 +79,15 @@ xtail31 cs    pb     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=2    ad=1.
 xinp    mir   inp    cs    cs   sky130_fd_pr__pfet_01v8_lvt w=40    l=4.5  ad=11.6   as=11.6   pd=80.58   ps=80.58 $ 180 um2 each, 1.15 mV offset sigma for the pair
 xinn    out1  inn    cs    cs   sky130_fd_pr__pfet_01v8_lvt w=40    l=4.5  ad=11.6   as=11.6   pd=80.58   ps=80.58
 
+* dummies
+* The drawn pair and load rows end in a dummy finger each, with both
+* diffusions on mir and the gate held off. LVS keeps such a device, so the
+* schematic lists them.
+xdp0    mir   cs     mir   cs   sky130_fd_pr__pfet_01v8_lvt w=20    l=4.5  ad=5.8    as=5.8    pd=40.58   ps=40.58 $ ends of the pair row
+xdp1    mir   cs     mir   cs   sky130_fd_pr__pfet_01v8_lvt w=20    l=4.5  ad=5.8    as=5.8    pd=40.58   ps=40.58
+xdl0    mir   vss    mir   vss  sky130_fd_pr__nfet_01v8     w=5     l=10   ad=1.45   as=1.45   pd=10.58   ps=10.58 $ ends of the load row
+xdl1    mir   vss    mir   vss  sky130_fd_pr__nfet_01v8     w=5     l=10   ad=1.45   as=1.45   pd=10.58   ps=10.58
+
 * NMOS mirror load
 xlda    mir   mir    vss   vss  sky130_fd_pr__nfet_01v8     w=10    l=10   ad=2.9    as=2.9    pd=20.58   ps=20.58 $ 100 um2, adds about 0.5 mV of offset sigma
 xldb    out1  mir    vss   vss  sky130_fd_pr__nfet_01v8     w=10    l=10   ad=2.9    as=2.9    pd=20.58   ps=20.58
@@ -97,10 +106,4 @@ xi2n    o2    o1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.
 xi2p    o2    o1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.24   as=0.24   pd=2.26    ps=2.26
 xi3n    out   o2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.24   as=0.24   pd=2.26    ps=2.26  $ drives a standard-cell input and its wire
 xi3p    out   o2     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.49   as=0.49   pd=3.94    ps=3.94
-
-* estimated wire loads
-cw_cs   cs   vss 20f
-cw_mir  mir  vss 10f
-cw_out1 out1 vss 10f
-cw_out2 out2 vss 5f
 .ends maavr_cmp
