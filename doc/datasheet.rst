@@ -879,15 +879,56 @@ the 10 us ramp into 2 pF at ss_cold (row buf_startup), judged only while
 the bias branch carries at least 45 nA. The comparator is an open-loop
 two-stage circuit.
 
-17 Drawn core
-=============
+17 Drawn blocks
+===============
 
-maavr_core is drawn by layout/maavr_core.py, a klayout.db script that
-``make layout`` runs. It draws every device from the kit's layers and
-places it by coordinates that it computes itself, and it writes
-build/gds/maavr_core.gds and the picture below. The core measures
-236.8 um by 88.5 um inside its boundary, and its layout area in
-signoff/maavr_core.toml is 20946 um2.
+Every analog block is drawn by its own klayout.db script in layout/, which
+``make layout`` runs: maavr_core.py, maavr_bias.py, maavr_cmp.py and
+maavr_buf.py. The kit's layer table, contacts, MOS finger rows, taps, the
+res_high_po leg and the routing helpers sit in one shared module,
+layout/sky130_draw.py. Each script places its devices by coordinates that
+it computes itself and writes build/gds/CELL.gds and the block's picture.
+``make lef`` writes a LEF view of each block with Magic from its GDS, with
+one pin for every port of the block's schematic. Every bench of
+signoff/maavr.toml simulates the four extractions (capacitance only), and
+only the wires between the blocks remain estimated capacitors in
+spice/maavr_top.spice.
+
+Each block is also signed off on its own by a configuration of kind analog
+(signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml and
+maavr_buf.toml): DRC with the kit's KLayout deck and Magic's full rules,
+LVS against the block's schematic, extraction, its LEF and one row on the
+block alone. The sizes and the rows of those configurations are given in
+the following table, from the clean-clone CI run.
+
+==========  ===============  ========  =====  ==============================  ==========================
+Block       Size             Area      Pins   Own row                         Worst over tt, ss_cold,
+                                                                              ff_hot
+==========  ===============  ========  =====  ==============================  ==========================
+maavr_core  236.8 x 88.5 um  20946 um2  11    core_step, 20 samples,          BENCH_CORE
+                                              at most 2 mV
+maavr_bias  132.1 x 33.5 um  4425 um2   4     bias_current on the core's      BENCH_BIAS
+                                              PMOS half, at least 45 nA
+maavr_cmp   67.8 x 86.0 um   5829 um2   7     cmp_offset, sigma of 30         BENCH_CMP
+                                              samples, at most 2 mV
+maavr_buf   165.5 x 100.3 um 16590 um2  7     buf_block_phase_margin,         BENCH_BUF
+                                              50 pF, no load, at least 45 deg
+==========  ===============  ========  =====  ==============================  ==========================
+
+Every port is labelled on metal in the top cell of its block, and so are the
+inner nets that a bench reads (node a of the core, nsrc of the bias, and cs,
+mir, out1, out2, pb, pc and bd of the comparator). A label that is no port
+does not become a pin of the LEF. Each block's configuration carries planted
+faults where a slip of its script is likely: a unit of segment 3 on the
+gate line of segment 5 in the core and a resistor leg bypassed at its heads
+in the bias, which LVS catches, and the start-up gate on ngate and the
+buffer's compensation run from its output, which are made in the schematic
+and the script alike and caught by the bias and phase-margin rows.
+
+17.1 Core
+---------
+
+The core measures 236.8 um by 88.5 um inside its boundary.
 
 .. image:: maavr_core.png
 
@@ -959,6 +1000,100 @@ and trim_search hold with it at every corner. An overdrive under the
 comparator's 0.1 mV resolution may be decided either way, so the reference
 code of each system run admits both outcomes of such a decision, and every
 search of that run landed on an admitted code.
+
+17.2 Bias
+---------
+
+.. image:: maavr_bias.png
+
+maavr_bias is one row of eleven 10/10 um units in the order D B B B B A B
+B B B D, where A is xn1 at the centre, B the eight units of xn2 and D a
+dummy with its source, drain and gate on VSS. Every unit is its own
+diffusion with its source on the same side, so the nine active units see
+the same surroundings. Netgen merges the eight units into the 80 um device
+of the schematic. The eight res_high_po legs of the degeneration string
+stand side by side under the row, with a dummy leg at each end whose heads
+sit on VSS, and the start-up device stands beside the string, apart from
+the pair. One p+ ring surrounds the block.
+
+The bias row of maavr_bias.toml runs the block alone on two pfet_01v8 of
+4/10 um, the core's mirror devices, after a 10 us supply ramp from zero,
+and reads the current into xn2's drain at the pgate pin after 2 ms. The
+drawn block carries about 1 % less current than the schematic, because
+eight units of 10 um simulate slightly less than one device of 80 um. Its
+extraction holds 13 fF between ngate and pgate, which xn2 multiplies by its
+gain. That coupling made the start at ff_hot late enough that VREF stood
+4.4 mV above its final value when a 10 us ramp ended, and the start-up
+device was widened from 0.42 um to 0.84 um (failure note 27).
+
+17.3 Comparator
+---------------
+
+.. image:: maavr_cmp.png
+
+The input pair is one row of four 20/4.5 um lvt fingers in the order A B B
+A, with a dummy at each end, in its own n-well whose n+ ring is tied to cs.
+The load mirror is one row of 5/10 um fingers in the same order with end
+dummies. The tail's 32 fingers of 4/2 um stand in two rows of 16, one
+above and one below the pair, each in its own well on VDD. The bias chain,
+the second stage and the output inverters sit in the NMOS and PMOS rows at
+the top and bottom, and every met2 line runs only as far as its
+connections, which keeps the bias nets away from the logic nets (failure
+note 30).
+
+The comparator's own row, cmp_offset, finds the trip point of the drawn
+block alone on a bench bias by operating points and then a dc sweep of
+1 uV steps, and withholds the figure if any point came from ngspice's
+transient fallback. The offset's sigma is the same on the extraction as on
+the schematic within sampling noise (1.089 mV and 1.080 mV at tt over 300
+samples), and the offset without mismatch moved by -0.03 mV to -0.06 mV,
+because the load mirror is drawn in fingers of 5 um. The extraction puts
+188 fF on cs, mostly the pair's own well, against the 20 fF that the
+schematic estimated.
+
+17.4 Buffer
+-----------
+
+.. image:: maavr_buf.png
+
+The buffer's input pair is one row in the order D A B B A D in one n-well
+on VDD, with A the fb side and B the inp side, and its mirror load the same
+order in 10 um fingers. The 32 res_high_po legs of Rz stand side by side at
+the left with a dummy leg at each end, and the 53 by 53 um MIM capacitor
+sits between them and the second stage, so n1 and n2 stay short. n1 is on
+the capacitor's met3 plate and the string's end on its met4 plate. out and
+fb are separate pins, which maavr_top joins. The natives of the follower
+carry the core's native layers and HVI cover.
+
+The buffer's own row, buf_block_phase_margin, opens the loop of the drawn
+buffer alone between out and fb at 50 pF and no load on a bench bias. The
+extraction adds 238 fF between n1 and the capacitor's far plate beside its
+5.6 pF, which lowers the unity-gain frequency by about 2.5 % and raises the
+margin by about half a degree against the schematic. Magic counts the met4
+over the met3 plate through the capacitor's top plate, so the extracted
+margin may read slightly high.
+
+17.5 Views
+----------
+
+The macro ships the views below. The GDS and LEF files are build output,
+written by ``make build`` from the committed scripts, and are not kept in
+the repository.
+
+==========================  ====================================================
+View                        Files
+==========================  ====================================================
+SPICE                       spice/maavr_bias.spice, maavr_core.spice,
+                            maavr_cmp.spice, maavr_buf.spice and
+                            maavr_top.spice (maavr_macro and maavr_top)
+GDS                         build/gds/CELL.gds of each analog block, from
+                            layout/CELL.py
+LEF                         build/lef/CELL.lef of each analog block, from
+                            scripts/write_lef.sh
+Logic                       rtl/maavr_trim.sv, and its routed result from the
+                            stock OpenROAD flow (``make flow``)
+Model                       model/maavr_model.sv with model/maavr_corners.svh
+==========================  ====================================================
 
 18 Crossings
 ============

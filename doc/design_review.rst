@@ -10,8 +10,9 @@ block was designed. The table below keeps each finding with its failing case,
 its severity, the fix that the design carries and the bench or run that covers
 it. Cases R1 and R2 came from a second reading of the plan, RV1 to RV8
 from a review of the first landing and of the plan for the layout, the model
-and the flow, and RV9 to RV14 from a review of the plan for the output
-buffer and the drawn blocks.
+and the flow, RV9 to RV14 from a review of the plan for the output
+buffer and the drawn blocks, and RV19 from a review of the buffer's
+landing.
 
 .. list-table::
    :header-rows: 1
@@ -200,10 +201,13 @@ buffer and the drawn blocks.
      - Faults that edit only a schematic go blind once their blocks are
        drawn.
      - medium
-     - Plant the start-up and compensation faults in the layout scripts as
-       well when those blocks are drawn. maavr_buf is a schematic in this
-       landing, so its compensation fault edits spice/maavr_buf.spice.
-     - the compensation fault of signoff/maavr.toml (buf_phase_margin).
+     - The start-up and compensation faults edit the layout scripts as well
+       as the schematics, and rebuild the block's GDS before the run. They
+       keep their rows and are never moved to LVS.
+     - the start-up fault (startup_bias) and the compensation fault
+       (buf_phase_margin) of signoff/maavr.toml, and the same two in
+       signoff/maavr_bias.toml (bias_current) and signoff/maavr_buf.toml
+       (buf_block_phase_margin).
    * - RV13
      - The buffer's offset is not trimmed, and a pair of the comparator's
        size with its mirror load gives about 1.24 mV against a budget of
@@ -221,6 +225,20 @@ buffer and the drawn blocks.
        at 0.5 uA and at 0 C and 70 C.
      - model bench figures buf_error_mv, buf_vos_mv and buf_rout_ohm,
        quoted in the datasheet; model_agreement on VREF unchanged.
+   * - RV19
+     - Benches read device names and inner nets that an extraction does
+       not keep: the comparator bench's tail, stage-2 and bias devices, the
+       noise benches' sums over the bias resistors' noise and the start-up
+       bench's nsrc.
+     - high
+     - The comparator bench reads copies of one tail finger, one stage-2
+       source and xb0, driven by ideal followers of the labelled nets cs,
+       pb, pc, out2, bd and pgate. The noise benches read the resistors'
+       part from a copy of the bias string that puts its noise current into
+       nsrc in a run of its own. nsrc is labelled in maavr_bias. Every row
+       read the same figure before and after the change on the schematic.
+     - comparator_offset, output_noise, buf_noise, buf_psrr and
+       startup_bias on the extracted blocks.
 
 2 Known misses of the model bench
 =================================

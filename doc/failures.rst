@@ -297,3 +297,88 @@ moves its zero down and the phase margin at 50 pF from 63 deg to 66 deg,
 and the step takes 363 us (``signoff sim`` of the buf_step, buf_enable and
 buf_loop benches, extracted core).
 
+
+27 Start-up of the drawn bias at ff_hot
+=======================================
+
+Once maavr_bias was drawn, its extraction held 13 fF between ngate and
+pgate, mostly the drain contacts of xn2 beside their gates and the lines
+that cross the other net's bus. xn2 multiplies that coupling by its gain,
+and the start at ff_hot came late: the bias current peaked at the very end
+of the 10 us ramp, and VREF stood 4.4 mV above its final value when the
+ramp ended (startup_overshoot, 1 mV). Moving the coupling to VSS in a copy
+of the extracted netlist removed it. Redrawing the buses and the contacts
+cut the coupling to 6.8 fF, but the figure then read 21.9 mV, so the margin
+lay in the timing of the start and not in the coupling alone. The start-up
+device was widened from 0.42 um to 0.84 um, which ends the start about
+1.5 us before the ramp does, and the figure reads zero. The start-up
+device then carries about 0.42 nA at ff_hot once running, against 1 nA
+(``signoff sim`` of the startup bench at ff_hot and ss_cold, extracted
+blocks, and runs of hand-edited copies of that netlist).
+
+28 Dummies that LVS keeps
+=========================
+
+The comparator's and the buffer's input pairs and load mirrors end in a
+dummy finger, whose diffusions both sit on mir and whose gate is held off.
+Netgen keeps such a device, so LVS first counted one more nfet and one more
+lvt pfet in each layout than in its schematic. Both schematics now list
+the dummies, as maavr_core's does (``signoff run`` of signoff/maavr_cmp.toml
+and signoff/maavr_buf.toml).
+
+29 Local interconnect at the gate heads
+=======================================
+
+fet_row of the shared layout module draws the li over a gate head only as
+wide as the gate, which leaves 0.055 um to 0.075 um of li beyond the last
+contact of a 1 um or 2 um gate, under the 0.08 um of rule li.5, and a
+0.15 um gate gets a contact wider than its poly. The first DRC of the
+comparator showed 112 KLayout and 448 Magic li.5 errors, and the buffer the
+same. Both scripts widen the head's li by 0.03 um on each side and grow the
+poly and li around the contact of a 0.15 um gate. maavr_core's gates are
+0.5 um and longer, and its DRC passes as it stands, so fet_row itself is
+left as it is and the core's GDS is unchanged.
+
+30 Coupling from full-width lines in the comparator
+===================================================
+
+The comparator's met2 lines first ran across the whole block, which put
+16.9 fF between bd and o1 and 11 fF between bd and enb, and 18.8 fF on
+pgate. Every line is now drawn only as far as its connections reach, and the
+lines and met3 risers are ordered so that the bias nets and out1 sit away
+from the logic nets. bd's coupling to the logic is gone, and pgate carries
+4.6 fF (``signoff extract`` of maavr_cmp).
+
+31 Latch-up spacing in the buffer
+=================================
+
+The 13 met2 lines under the buffer's input pair first put the lower part of
+the pair's n-well more than 15 um from an n+ tap (LU.3), and the load row's
+n+ diffusion as far from a p+ tap (LU.2). An n+ tap bar now runs across the
+well between the lines and the pair, and a p+ tap bar under the load. Their
+end contacts first came within 0.16 um of the ring's (licon.2) and now start
+0.25 um inside the ring. The MIM capacitor needs unrelated met3 1.34 um from
+its capm in Magic's rules, so the via stacks and trunks beside it stand
+1.9 um away (``signoff run`` of signoff/maavr_buf.toml).
+
+32 Ringing on pin currents in the bias bench
+============================================
+
+With the trapezoidal rule, the current into the bias block's pgate pin
+alternated between 95.83 nA and 94.88 nA from one time point to the next,
+and the start-up device's current read 0.16 nA instead of 0.0016 nA. The
+bias bench integrates with Gear's method, and the figures settle (``signoff
+sim`` of the bias bench at tt).
+
+33 Noise of the extracted resistors
+===================================
+
+A first look at the extraction's res_high_po_0p35 was run on the plain
+ngspice library of the kit, which gives that model 14 % more resistance
+than res_high_po of w = 0.35 and no noise. The noise benches were then given
+a noisy copy of the bias string that put its noise into nsrc in every run.
+signoff simulates with the kit's combined models, in which the two models
+give the same 90.5 kOhm and 38.7 nV/rtHz for a 90 um leg at tt, so that copy
+counted the string twice. It now puts in its noise only in a run of its own,
+which reads the resistors' part of the band (``signoff sim`` of the noise
+and buf_noise benches at tt, before and after).

@@ -53,8 +53,12 @@ PMOS_LOW = [
     ("pfet", 4, 0.5, ["fd", "vdd"], ["enb"]),
 ]
 PMOS_LOW_LINES = ["vdd", "fd", "n2", "cs", "pb", "bd", "pgate", "enb", "en"]
+# Each side of the pair is four fingers of 10 um with their drains between
+# two of their own gates, so the end dummies sit on cs. Dummies on mir
+# coupled it alone to VDD and cost 4 dB of supply rejection.
 PAIR = [
-    ("lvt", 20, 10, ["mir", "mir", "cs", "n1", "cs", "mir", "mir"], ["vdd", "fb", "inp", "inp", "fb", "vdd"]),
+    ("lvt", 10, 10, ["cs", "cs", "mir", "cs", "n1", "cs", "n1", "cs", "mir", "cs", "cs"],
+     ["vdd", "fb", "fb", "inp", "inp", "inp", "inp", "fb", "fb", "vdd"]),
 ]
 PAIR_LINES = ["fb", "inp", "cs", "n1", "mir", "vdd"]
 SHARED = ["en", "enb", "bd", "pb", "fd", "n2", "cs", "n1", "mir"]

@@ -72,10 +72,12 @@ xn1d   n1   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=
 
 * dummies
 * The drawn pair and load each end in a dummy on both sides, with its gate
-* off and both diffusions on mir, so none carries current. LVS keeps a
-* device whose source and drain are one net, so they are listed here.
-xdin0  mir  vdd   mir  vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ pair ends, beside the fb devices
-xdin1  mir  vdd   mir  vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=10  ad=5.8  as=5.8  pd=40.58 ps=40.58
+* off and both diffusions on one net, so none carries current. LVS keeps a
+* device whose source and drain are one net, so they are listed here. The
+* pair's dummies sit on cs, which both sides share, because on mir they
+* coupled one side alone to VDD.
+xdin0  cs   vdd   cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=10  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ pair ends, beside the fb fingers
+xdin1  cs   vdd   cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=10  ad=2.9  as=2.9  pd=20.58 ps=20.58
 xdld0  mir  vss   mir  vss  sky130_fd_pr__nfet_01v8     w=10   l=10  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ load, drawn in fingers of 10 um
 xdld1  mir  vss   mir  vss  sky130_fd_pr__nfet_01v8     w=10   l=10  ad=2.9  as=2.9  pd=20.58 ps=20.58
 

@@ -87,6 +87,20 @@ The drawn core is signed off on its own by signoff/maavr_core.toml in the same r
 
 Records too long for CI are make targets whose last runs are given in the datasheet: `make trim-yield` (10,000 seeded draws of the model at each corner; 91.69 % yield under the kit's global threshold spread, on VREF and on VREF_BUF alike) and `make crossings`.
 
+## Views
+
+The macro ships the views below. GDS and LEF are build output of `make build`, written from the committed scripts; they are not kept in the repository.
+
+| View | Files |
+|---|---|
+| SPICE | spice/maavr_bias.spice, maavr_core.spice, maavr_cmp.spice and maavr_buf.spice, hand-written, and spice/maavr_top.spice, which joins them (maavr_macro with the buffer's supply and fb as ports, and maavr_top) |
+| GDS | build/gds/CELL.gds of each of the four analog blocks, drawn by layout/CELL.py with the shared module layout/sky130_draw.py |
+| LEF | build/lef/CELL.lef of each of the four analog blocks, written by Magic from its GDS (scripts/write_lef.sh) |
+| Logic | rtl/maavr_trim.sv (synthesisable SystemVerilog) and its routed result from the stock OpenROAD flow (`make flow`) |
+| Model | model/maavr_model.sv with the fitted parameters of model/maavr_corners.svh |
+
+The blocks are placed and joined by the chip team; the wires between them are estimated capacitors in spice/maavr_top.spice.
+
 ## Use
 
 The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means that the design is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending.
@@ -94,8 +108,9 @@ The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means t
 | Command | What it does |
 |---|---|
 | `make sim` | Trims the whole circuit at tt with its logic, BUF_EN high, and prints the code, VREF and VREF_BUF |
-| `make layout` | Draws maavr_core into build/gds/maavr_core.gds and writes doc/maavr_core.png |
-| `make test` | Builds the logic and the drawn core, runs the project's tests, `signoff run signoff/maavr.toml` and `signoff run signoff/maavr_core.toml` |
+| `make layout` | Draws every analog block into build/gds/CELL.gds and writes doc/CELL.png (maavr_core, maavr_bias, maavr_cmp, maavr_buf) |
+| `make lef` | Writes the LEF view of every drawn block into build/lef/CELL.lef with Magic |
+| `make test` | Builds the logic, the drawn blocks and their LEF views, runs the project's tests, `signoff run signoff/maavr.toml` and the own configuration of every drawn block (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml, maavr_buf.toml) |
 | `make crossings` | Runs the shortest benches at the crossings of passives against transistors and at the kit's skew corners, outside CI |
 | `make level-sweep` | Sweeps the tempco against the output level for several M2 geometries |
 | `make plots` | Writes the datasheet's curves (doc/vref_temperature.png, vref_supply.png, vref_code.png, startup.png) from bench runs at the three corners, and the buffer's loop gain and load step at tt (doc/buf_loop.png, buf_step.png) (needs matplotlib) |
