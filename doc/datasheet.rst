@@ -911,7 +911,7 @@ maavr_bias  132.1 x 33.5 um  4425 um2   4     bias_current on the core's      BE
                                               PMOS half, at least 45 nA
 maavr_cmp   67.8 x 86.0 um   5829 um2   7     cmp_offset, sigma of 30         BENCH_CMP
                                               samples, at most 2 mV
-maavr_buf   165.5 x 100.3 um 16590 um2  7     buf_block_phase_margin,         BENCH_BUF
+maavr_buf   207.1 x 100.3 um 20765 um2  7     buf_block_phase_margin,         BENCH_BUF
                                               50 pF, no load, at least 45 deg
 ==========  ===============  ========  =====  ==============================  ==========================
 
@@ -1056,9 +1056,11 @@ schematic estimated.
 
 .. image:: maavr_buf.png
 
-The buffer's input pair is one row in the order D A B B A D in one n-well
-on VDD, with A the fb side and B the inp side, and its mirror load the same
-order in 10 um fingers. The 32 res_high_po legs of Rz stand side by side at
+The buffer's input pair is one row of 10/10 um lvt fingers in the order D
+A A B B B B A A D in one n-well on VDD, with A the fb side and B the inp
+side. Each side's drains lie between two of its own gates, so the end
+dummies sit on cs, which both sides share (failure note 34). The mirror
+load is one row in the order D A B B A D in 10 um fingers. The 32 res_high_po legs of Rz stand side by side at
 the left with a dummy leg at each end, and the 53 by 53 um MIM capacitor
 sits between them and the second stage, so n1 and n2 stay short. n1 is on
 the capacitor's met3 plate and the string's end on its met4 plate. out and

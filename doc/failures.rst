@@ -382,3 +382,18 @@ give the same 90.5 kOhm and 38.7 nV/rtHz for a 90 um leg at tt, so that copy
 counted the string twice. It now puts in its noise only in a run of its own,
 which reads the resistors' part of the band (``signoff sim`` of the noise
 and buf_noise benches at tt, before and after).
+
+34 Supply rejection of the drawn buffer
+=======================================
+
+The drawn buffer's input pair first stood in the order D A B B A D in
+fingers of 20 um. A's outer diffusion is its drain, so the end dummies
+shared it and sat on mir, with their gates and wells on VDD. That coupled
+one side of the first stage alone to the supply, and buf_psrr read
+-45.0 dB at ss_cold against -50.5 dB on the schematic. Removing the two
+dummies from a copy of the extracted netlist gave -49.1 dB, and moving every
+wiring capacitor of the buffer from VDD to VSS only 1.2 dB. Each side is now
+four fingers of 10 um in the order A A B B B B A A, with every drain between
+two gates of its own side, so the dummies sit on cs, and buf_psrr reads
+-50.3 dB (``signoff sim`` of the buf_noise bench at the three corners,
+extracted blocks). The block grew from 165.5 um to 207.1 um in width.
