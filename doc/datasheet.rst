@@ -47,10 +47,10 @@ the buffer maavr_buf, which BUF_EN enables (section 12). The trim still
 runs on VREF.
 
 Every figure in this datasheet names the run that made it and whether it
-comes from the schematic, the extracted layout of maavr_core (section 17) or
-the real-number model (section 14). Since the core is drawn, every bench of
-signoff/maavr.toml simulates its extraction, while maavr_bias, maavr_cmp
-and maavr_buf stay schematic with estimated wire loads between the blocks.
+comes from the schematic, the extracted layouts of the blocks (section 17)
+or the real-number model (section 14). Every analog block is drawn, and
+every bench of signoff/maavr.toml simulates the four extractions, with
+estimated wire loads only between the blocks.
 
 2 Pins
 ======
@@ -105,8 +105,8 @@ maavr_trim  Successive-approximation search and fused-code register
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing (``.ci/run``,
-474 s on 8 cores). "Extracted" means the extracted core of maavr_core with
-maavr_bias, maavr_cmp and maavr_buf as schematics, "model" the real-number
+CI_TIME on 8 cores). "Extracted" means the extracted layouts of maavr_core,
+maavr_bias, maavr_cmp and maavr_buf joined by maavr_top, "model" the real-number
 model against that netlist, and "Icarus" and "flow" the trim logic alone.
 Rows with samples use 20 fixed-seed mismatch samples at 27 C at each corner
 (30 at tt for the comparator, 30 at each corner for the buffer's offset).
@@ -668,8 +668,7 @@ sink, which grows only as far as n1 rises.
 --------------------
 
 Every figure of the buffer at each corner is given below, from the
-clean-clone CI run on the extracted core with maavr_buf, maavr_bias and
-maavr_cmp as schematics. The loop figures are the least over the four
+clean-clone CI run on the extracted blocks. The loop figures are the least over the four
 loads, the load-step and start-up figures the larger of the two loads.
 
 =====================================  =============  ===========  ===========  ===========
@@ -898,22 +897,33 @@ Each block is also signed off on its own by a configuration of kind analog
 (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml and
 maavr_buf.toml): DRC with the kit's KLayout deck and Magic's full rules,
 LVS against the block's schematic, extraction, its LEF and one row on the
-block alone. The sizes and the rows of those configurations are given in
-the following table, from the clean-clone CI run.
+block alone. The blocks' sizes are given in the following table. The area
+is the one that signoff prints, and the pins are those of the LEF.
 
-==========  ===============  ========  =====  ==============================  ==========================
-Block       Size             Area      Pins   Own row                         Worst over tt, ss_cold,
-                                                                              ff_hot
-==========  ===============  ========  =====  ==============================  ==========================
-maavr_core  236.8 x 88.5 um  20946 um2  11    core_step, 20 samples,          BENCH_CORE
-                                              at most 2 mV
-maavr_bias  132.1 x 33.5 um  4425 um2   4     bias_current on the core's      BENCH_BIAS
-                                              PMOS half, at least 45 nA
-maavr_cmp   67.8 x 86.0 um   5829 um2   7     cmp_offset, sigma of 30         BENCH_CMP
-                                              samples, at most 2 mV
-maavr_buf   207.1 x 100.3 um 20765 um2  7     buf_block_phase_margin,         BENCH_BUF
-                                              50 pF, no load, at least 45 deg
-==========  ===============  ========  =====  ==============================  ==========================
+==========  ===================  =========  ====
+Block       Size                 Area       Pins
+==========  ===================  =========  ====
+maavr_core  236.8 um x 88.5 um   20946 um2  11
+maavr_bias  132.1 um x 33.5 um   4425 um2   4
+maavr_cmp   67.8 um x 86.0 um    5829 um2   7
+maavr_buf   207.1 um x 100.3 um  20765 um2  7
+==========  ===================  =========  ====
+
+The rows of those configurations are given in the following table, from
+the clean-clone CI run, each on the block's extraction.
+
+======================  ===================================  ========  ========  ========
+Row                     Condition and limit                  tt        ss_cold   ff_hot
+======================  ===================================  ========  ========  ========
+core_step               step at code 0, 20 samples, bench    CORE_TT   CORE_SS   CORE_FF
+                        bias, at most 2 mV
+bias_current            after 2 ms on the core's PMOS        BIAS_TT   BIAS_SS   BIAS_FF
+                        half, at least 45 nA
+cmp_offset              sigma of 30 samples, bench bias,     CMP_TT    CMP_SS    CMP_FF
+                        at most 2 mV
+buf_block_phase_margin  50 pF, no load, bench bias, at       BUF_TT    BUF_SS    BUF_FF
+                        least 45 deg
+======================  ===================================  ========  ========  ========
 
 Every port is labelled on metal in the top cell of its block, and so are the
 inner nets that a bench reads (node a of the core, nsrc of the bias, and cs,
@@ -1024,7 +1034,7 @@ eight units of 10 um simulate slightly less than one device of 80 um. Its
 extraction holds 13 fF between ngate and pgate, which xn2 multiplies by its
 gain. That coupling made the start at ff_hot late enough that VREF stood
 4.4 mV above its final value when a 10 us ramp ended, and the start-up
-device was widened from 0.42 um to 0.84 um (failure note 27).
+device was widened from 0.42 um to 0.63 um (failure note 27).
 
 17.3 Comparator
 ---------------

@@ -26,7 +26,7 @@ BUSES = ["ngate", "pgate", "nsrc", "vss"]
 BUS_PITCH = 1.6
 LEGS = 8
 LEG_L = 90
-STARTUP_W, STARTUP_L = 0.84, 10
+STARTUP_W, STARTUP_L = 0.63, 10
 MARGIN = 2.0                    # devices to the p+ ring
 Y_BASE = 2.6
 

@@ -25,6 +25,6 @@ xr8  nr7   vss   vss sky130_fd_pr__res_high_po w=0.35 l=90
 * subthreshold. 2 um drew 2.2 nA at ff with high resistors on the extracted
 * core. The kit's least width, 0.42 um, started the drawn bias so late at
 * ff_hot that VREF still stood 4.4 mV above its final value when a 10 us
-* supply ramp ended, so the width is twice that.
-xs   vdd   pgate ngate  vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ standard threshold, narrow for low leakage once running
+* supply ramp ended, so the width is half as much again.
+xs   vdd   pgate ngate  vss sky130_fd_pr__nfet_01v8 w=0.63 l=10 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ standard threshold, narrow for low leakage once running
 .ends maavr_bias
