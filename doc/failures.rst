@@ -303,20 +303,21 @@ buf_loop benches, extracted core).
 
 Once maavr_bias was drawn, its extraction held 13 fF between ngate and
 pgate, about half of it from the drain contacts of xn2 beside their gates
-and the rest from lines that cross the other net's bus. xn2 multiplies that coupling by its gain,
-and the start at ff_hot came late: the bias current peaked at the very end
-of the 10 us ramp, and VREF stood 4.4 mV above its final value when the
-ramp ended (startup_overshoot, 1 mV). Moving the coupling to VSS in a copy
-of the extracted netlist removed it. Redrawing the buses and the contacts
-cut the coupling to 6.8 fF, but the figure then read 21.9 mV, so the margin
-lay in the timing of the start and not in the coupling alone. The start-up
-device was widened from 0.42 um to 0.63 um, which brings VREF's peak to
-8.9 us, and VREF stands 6.5 mV under its final value when the ramp ends;
-the figure reads zero at every corner. A width of 0.84 um gave 12.8 mV of
-margin but drew 0.97 nA at the crossing ff_high once running, against 1 nA,
-and 0.63 um draws 0.31 nA at ff_hot and 0.76 nA at ff_high (``signoff sim``
-of the startup bench at the three corners and at ss_low and ff_high,
-extracted blocks, and runs of hand-edited copies of that netlist).
+and the rest from lines that cross the other net's bus. xn2 multiplies that
+coupling by its gain, and the start at ff_hot came late: the bias current
+peaked at the very end of the 10 us ramp, and VREF stood 4.4 mV above its
+final value when the ramp ended (startup_overshoot, 1 mV). Moving the
+coupling to VSS in a copy of the extracted netlist removed it. Redrawing the
+buses and the contacts cut the coupling to 6.8 fF, but the figure then read
+21.9 mV, so the margin lay in the timing of the start and not in the
+coupling alone. The start-up device was widened from 0.42 um to 0.63 um,
+which brings VREF's peak to 8.9 us, and VREF stands 6.5 mV under its final
+value when the ramp ends; the figure reads zero at every corner. A width of
+0.84 um gave 12.8 mV of margin but drew 0.97 nA at the crossing ff_high once
+running, against 1 nA, and 0.63 um draws 0.31 nA at ff_hot and 0.76 nA at
+ff_high (``signoff sim`` of the startup bench at the three corners and at
+ss_low and ff_high, extracted blocks, and runs of hand-edited copies of that
+netlist).
 
 28 Dummies that LVS keeps
 =========================

@@ -2,11 +2,10 @@
 # ============================================================================
 # maavr_bias.py : layout of the beta multiplier's NMOS half
 # ============================================================================
-import argparse
 
 import klayout.db as db
-from sky130_draw import (RES_PITCH, TRUNK, VIA2_PAD_MET3, Canvas, fet_row, line, nm, pad_x, picture, res_leg,
-                         ring_tie, snap, tap_ring)
+from sky130_draw import (RES_PITCH, TRUNK, VIA2_PAD_MET3, Canvas, fet_row, line, nm, pad_x, res_leg, ring_tie,
+                         run, snap, tap_ring)
 
 # ----------------------------------------------------------------------------
 # plan
@@ -148,18 +147,5 @@ def build(name="maavr_bias"):
     return canvas
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/maavr_bias.gds")
-    parser.add_argument("--png", help="also write a picture of the drawn block")
-    arguments = parser.parse_args()
-    canvas = build()
-    canvas.write(arguments.gds)
-    left, bottom, right, top = canvas.bbox()
-    print(f"{arguments.gds}: {right - left:.2f} um by {top - bottom:.2f} um")
-    if arguments.png:
-        picture(arguments.gds, arguments.png, width=1400, height=360)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "maavr_bias", width=1400)

@@ -2,10 +2,9 @@
 # ============================================================================
 # maavr_buf.py : layout of the output buffer maavr_buf
 # ============================================================================
-import argparse
 
-from sky130_draw import (HEAD, LICON, LICON_PITCH, RES_PITCH, TAP, Canvas, cuts, fet_row, line, pad_x, picture,
-                         res_leg, ring_tie, snap, stub, tap_column, tap_ring, trunk)
+from sky130_draw import (HEAD, LICON, LICON_PITCH, RES_PITCH, TAP, Canvas, cuts, fet_row, line, pad_x, res_leg,
+                         ring_tie, run, snap, stub, tap_column, tap_ring, trunk)
 
 # ----------------------------------------------------------------------------
 # plan
@@ -291,18 +290,5 @@ def build(name="maavr_buf"):
     return canvas
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/maavr_buf.gds")
-    parser.add_argument("--png", help="also write a picture of the drawn buffer")
-    arguments = parser.parse_args()
-    canvas = build()
-    canvas.write(arguments.gds)
-    left, bottom, right, top = canvas.bbox()
-    print(f"{arguments.gds}: {right - left:.2f} um by {top - bottom:.2f} um")
-    if arguments.png:
-        picture(arguments.gds, arguments.png, 1000, int(1000 * (top - bottom) / (right - left)))
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "maavr_buf", width=1000)

@@ -2,10 +2,9 @@
 # ============================================================================
 # maavr_cmp.py : matched layout of the trim comparator
 # ============================================================================
-import argparse
 
-from sky130_draw import (LICON, LINE_PITCH, TAP, TRUNK, VIA2_PAD_MET3, Canvas, fet_row, line, pad_x, picture,
-                         ring_tie, snap, stub, tap_ring)
+from sky130_draw import (LICON, LINE_PITCH, TAP, TRUNK, VIA2_PAD_MET3, Canvas, fet_row, line, pad_x, ring_tie,
+                         run, snap, stub, tap_ring)
 
 # ----------------------------------------------------------------------------
 # rows and channels
@@ -257,18 +256,5 @@ def build(name="maavr_cmp"):
     return canvas
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/maavr_cmp.gds")
-    parser.add_argument("--png", help="also write a picture of the drawn comparator")
-    arguments = parser.parse_args()
-    canvas = build()
-    canvas.write(arguments.gds)
-    left, bottom, right, top = canvas.bbox()
-    print(f"{arguments.gds}: {right - left:.2f} um by {top - bottom:.2f} um")
-    if arguments.png:
-        picture(arguments.gds, arguments.png, 700, 890)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "maavr_cmp", width=700)

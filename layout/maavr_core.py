@@ -2,11 +2,10 @@
 # ============================================================================
 # maavr_core.py : common-centroid layout of maavr_core
 # ============================================================================
-import argparse
 
-from sky130_draw import (HEAD, LICON, LINE, LINE_PITCH, MCON, STRIP, STUB, TAP, TRUNK,
-                         VIA2_PAD_MET3, Canvas, fet_row, line, pad_x, picture, ring_tie, snap, strip_vias,
-                         stub, tap_column, tap_ring, trunk)
+from sky130_draw import (HEAD, LICON, LINE, LINE_PITCH, MCON, STRIP, STUB, TAP, TRUNK, VIA2_PAD_MET3, Canvas,
+                         fet_row, line, pad_x, ring_tie, run, snap, strip_vias, stub, tap_column, tap_ring,
+                         trunk)
 
 # ----------------------------------------------------------------------------
 # native array order
@@ -303,18 +302,5 @@ def build(name="maavr_core"):
     return canvas
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/maavr_core.gds")
-    parser.add_argument("--png", help="also write a picture of the drawn core")
-    arguments = parser.parse_args()
-    canvas = build()
-    canvas.write(arguments.gds)
-    left, bottom, right, top = canvas.bbox()
-    print(f"{arguments.gds}: {right - left:.2f} um by {top - bottom:.2f} um")
-    if arguments.png:
-        picture(arguments.gds, arguments.png)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "maavr_core", width=1400)

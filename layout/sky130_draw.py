@@ -5,6 +5,7 @@
 # ============================================================================
 # Every block script places these by coordinates that it computes itself;
 # the module holds no router and no generator library.
+import argparse
 import os
 
 import klayout.db as db
@@ -335,3 +336,22 @@ def res_leg(canvas, x, y0, length):
         canvas.box("met1", *pad)
         heads.append(pad)
     return heads
+
+
+# ----------------------------------------------------------------------------
+# command line of a block script
+# ----------------------------------------------------------------------------
+
+def run(build, cell, width=1400):
+    """Draws the block into --gds and, with --png, writes its picture
+    width pixels wide."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default=f"build/gds/{cell}.gds")
+    parser.add_argument("--png", help="also write a picture of the drawn block")
+    arguments = parser.parse_args()
+    canvas = build()
+    canvas.write(arguments.gds)
+    left, bottom, right, top = canvas.bbox()
+    print(f"{arguments.gds}: {right - left:.2f} um by {top - bottom:.2f} um")
+    if arguments.png:
+        picture(arguments.gds, arguments.png, width, int(width * (top - bottom) / (right - left)))
