@@ -18,6 +18,7 @@ CODES = 64
 BITS = 6
 CLOCK_PERIOD_US = 20.0
 CLOCK_FIRST_EDGE_US = 10.0
+CLOCK_RISE_US = 0.1
 RESET_RELEASE_US = 50.0
 START_EDGE = 26
 DECISION_EDGES = [START_EDGE + 2 + 2 * index for index in range(6)]
@@ -232,6 +233,11 @@ def edge_us(index):
     return CLOCK_FIRST_EDGE_US + index * CLOCK_PERIOD_US
 
 
+def sample_us(index):
+    """cmp_out as the flops take it: when the clock edge starts to rise."""
+    return round(edge_us(index) - CLOCK_RISE_US / 2, 6)
+
+
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOGIC_LIBRARIES = {"reset": "build/logic/maavr_trim_cosim.so", "random": "build/logic_random/maavr_trim_cosim.so"}
 
@@ -266,7 +272,11 @@ def trim_deck(env, root, vdd, temp, stop_us, start="reset"):
     period = CLOCK_PERIOD_US
     start_rise = edge_us(START_EDGE) - period / 2
     start_fall = edge_us(START_EDGE) + period / 2
-    samples = [edge_us(edge) for edge in DECISION_EDGES]
+    # The logic acts on an edge once the clock passes its input threshold,
+    # about 5 ns before the middle of the rise, and the code lines that it
+    # switches kick VREF and cmp_out at once. cmp_out is therefore read
+    # where the rise starts, before the logic can act on the edge.
+    samples = [sample_us(edge) for edge in DECISION_EDGES]
     measures = "\n".join(f"meas tran cmp_sample{index} find v(cmp_out) at={time}u" for index, time in enumerate(samples))
     end_from = stop_us - 20
     return f"""* system: whole circuit trimmed by its logic
@@ -289,7 +299,7 @@ vrst  rst_src 0 pwl(0 0 {RESET_RELEASE_US}u 0 {RESET_RELEASE_US + 0.1}u {vdd})
 rrst  rst_src rst_pin 1k
 
 * tester: clock, start pulse, target through its own source impedance
-vclk  clk_src 0 pulse(0 {vdd} {edge_us(0) - 0.05}u 100n 100n {period / 2 - 0.1}u {period}u)
+vclk  clk_src 0 pulse(0 {vdd} {sample_us(0)}u {CLOCK_RISE_US}u {CLOCK_RISE_US}u {period / 2 - CLOCK_RISE_US}u {period}u)
 rclk  clk_src clk_pin 1k
 vst   start_src 0 pwl(0 0 {start_rise}u 0 {start_rise + 0.1}u {vdd} {start_fall}u {vdd} {start_fall + 0.1}u 0)
 rst   start_src start_pin 1k

@@ -400,3 +400,17 @@ four fingers of 10 um in the order A A B B B B A A, with every drain between
 two gates of its own side, so the dummies sit on cs, and buf_psrr reads
 -50.3 dB (``signoff sim`` of the buf_noise bench at the three corners,
 extracted blocks). The block grew from 165.5 um to 207.1 um in width.
+
+35 Comparator read after the logic had acted
+============================================
+
+A system run at tt, sample 5, stopped with "cmp_out unknown at sampling
+edges [5]": cmp_out read 0.56 V at the last decision. The bench read cmp_out
+at the middle of the clock's rise, but the logic's input bridge passes its
+threshold about 6 ns earlier, and the code lines that it switched kicked
+VREF by 0.3 mV and then 0.6 mV, which turned the comparator within those
+6 ns. The decision itself had been high since 752 us and was taken high by
+the logic. The bench now reads cmp_out where the clock's rise starts,
+50 ns before the middle of the edge, as the flops take it, and that sample's
+six readings are 0, 1.6, 0, 1.6, 0 and 1.6 V (``make trim-yield``, system
+bench at tt, sample 5, extracted blocks).

@@ -78,6 +78,13 @@ def test_bits_to_code_rejects_mid_rail_and_wrong_count():
         trimrun.bits_to_code([1.6] * 5, 1.6)
 
 
+def test_sample_at_the_start_of_the_rise():
+    # edge 3 is at 70 us and its rise starts 50 ns before
+    assert trimrun.sample_us(3) == pytest.approx(69.95)
+    assert trimrun.sample_us(3) < trimrun.edge_us(3)
+    assert trimrun.sample_us(4) - trimrun.sample_us(3) == pytest.approx(trimrun.CLOCK_PERIOD_US)
+
+
 def test_unknown_samples():
     assert trimrun.unknown_samples([0.0, 1.6, 0.8, 0.05], 1.6) == [2]
     assert trimrun.unknown_samples([0.0, 1.6], 1.6) == []
