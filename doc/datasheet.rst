@@ -105,7 +105,7 @@ maavr_trim  Successive-approximation search and fused-code register
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing (``.ci/run``,
-CI_TIME on 8 cores). "Extracted" means the extracted layouts of maavr_core,
+584 s on 8 cores). "Extracted" means the extracted layouts of maavr_core,
 maavr_bias, maavr_cmp and maavr_buf joined by maavr_top, "model" the real-number
 model against that netlist, and "Icarus" and "flow" the trim logic alone.
 Rows with samples use 20 fixed-seed mismatch samples at 27 C at each corner
@@ -124,18 +124,18 @@ nothing.
      - Run
    * - function_tt, error after trim
      - at most 2 %
-     - 0.069 %
+     - 0.084 %
      - tt
      - extracted, logic in d_cosim
    * - function, error after trim
      - at most 2 %
-     - 0.238 %
+     - 0.245 %
      - ff_hot
      - extracted, logic in d_cosim
    * - trim_error, 27 C
      - at most 2 %
-     - 0.819 %
-     - ff_hot, sample 19
+     - 0.886 %
+     - tt, sample 19
      - extracted, logic in d_cosim
    * - trim_search
      - 0 codes
@@ -144,57 +144,57 @@ nothing.
      - extracted, logic in d_cosim
    * - trim_step
      - at most 2 mV
-     - 1.454 mV
-     - ss_cold, sample 4
+     - 1.495 mV
+     - ss_cold, sample 1
      - extracted
    * - trim_monotone
      - at least 0 mV
-     - 0.219 mV
-     - ff_hot, sample 20
+     - 0.233 mV
+     - ff_hot, sample 19
      - extracted
    * - trim_range (cover)
      - at least 0 mV
-     - 5.06 mV
-     - ss_cold, sample 15
+     - 5.24 mV
+     - ss_cold, sample 12
      - extracted
    * - comparator_offset, sigma
      - at most 2 mV
-     - 1.377 mV
+     - 1.383 mV
      - tt, 30 samples
      - extracted
    * - tempco, 0 C to 70 C at 1.6 V
      - at most 180 ppm/C
-     - 54.0 ppm/C
+     - 57.0 ppm/C
      - ss_cold
      - extracted
    * - tempco_stretch
      - at most 100 ppm/C
-     - 17.6 ppm/C
+     - 17.8 ppm/C
      - tt
      - extracted
    * - line, 1.4 V to 1.8 V
      - at most 6 %/V
-     - 0.351 %/V
+     - 0.353 %/V
      - tt
      - extracted
    * - line_stretch
      - at most 2 %/V
-     - 0.351 %/V
+     - 0.353 %/V
      - tt
      - extracted
    * - power and power_typical, 1.8 V, 27 C
      - at most 2 uW and 1 uW
-     - 0.743 uW
+     - 0.737 uW
      - tt
      - extracted, logic in d_cosim
    * - startup, 10 us ramp into 2 pF
      - at most 500 us
-     - 85.8 us
+     - 101.6 us
      - ss_cold
      - extracted
    * - model_agreement, 64 codes
      - at most 2 mV
-     - 0.621 mV
+     - 0.610 mV
      - ff_hot
      - model
    * - logic_bench
@@ -229,32 +229,32 @@ nothing.
      - flow
    * - random_start and random_start_code (project)
      - at most 2 %, 0 codes
-     - 0.069 %, 0 codes
+     - 0.084 %, 0 codes
      - tt
      - extracted, logic in d_cosim
    * - startup_zero (project)
      - at most 500 us
-     - 59.3 us
+     - 62.1 us
      - ss_cold
      - extracted
    * - startup_bias (project)
      - at least 45 nA
-     - 79.8 nA
+     - 78.5 nA
      - ss_cold
      - extracted
    * - startup_device (project)
      - at most 1 nA
-     - 0.254 nA
+     - 0.313 nA
      - ff_hot
      - extracted
    * - startup_overshoot (project)
      - at most 1 mV
-     - 0.0007 mV
+     - 0.0004 mV
      - ss_cold
      - extracted
    * - model_sweep (project)
      - at most 2 mV
-     - 0.055 mV
+     - 0.066 mV
      - ff_hot
      - model
    * - output_noise, 0.1 Hz to 10 Hz (project)
@@ -264,7 +264,7 @@ nothing.
      - extracted, .noise
    * - output_resistance (project)
      - at most 450 kOhm
-     - 307 kOhm
+     - 313 kOhm
      - ss_cold
      - extracted
    * - node_a_budget (project, stretch)
@@ -274,32 +274,32 @@ nothing.
      - extracted
    * - buf_trim_error, VREF_BUF after trim, 27 C (project)
      - at most 2 %
-     - 0.91 %
-     - tt, sample 10
+     - 1.05 %
+     - tt, sample 19
      - extracted, logic in d_cosim
    * - buf_tempco, VREF_BUF (project)
      - at most 180 ppm/C
-     - 53.3 ppm/C
+     - 54.7 ppm/C
      - ss_cold
      - extracted
    * - buf_line, VREF_BUF (project)
      - at most 6 %/V
-     - 0.349 %/V
+     - 0.350 %/V
      - tt
      - extracted
-   * - buf_phase_margin (project)
+   * - buf_phase_margin
      - at least 45 deg
-     - 66.0 deg
+     - 66.5 deg
      - ff_hot, 50 pF, no load
      - extracted
-   * - buf_gain_margin (project)
+   * - buf_gain_margin
      - at least 10 dB
-     - 22.5 dB
-     - ff_hot, 2 pF, 1 uA
+     - 27.2 dB
+     - ff_hot, 2 pF, no load
      - extracted
    * - buf_offset, sigma (project)
      - at most 1.2 mV
-     - 0.86 mV
+     - 0.85 mV
      - ss_cold, 30 samples
      - extracted
    * - buf_load_regulation, 0 to 1 uA (project)
@@ -309,22 +309,22 @@ nothing.
      - extracted
    * - buf_settle, load step to 0.45 mV (project)
      - at most 500 us
-     - 363 us
+     - 376 us
      - ss_cold, 50 pF
      - extracted
    * - buf_enable, 50 pF (project)
      - at most 500 us
-     - 105 us
+     - 128 us
      - tt
      - extracted
    * - buf_startup, 2 pF (project)
      - at most 500 us
-     - 198 us
+     - 235 us
      - ss_cold
      - extracted
    * - buf_off_current (project)
      - at most 1 nA
-     - 0.048 nA
+     - 0.069 nA
      - ff_hot
      - extracted
    * - buf_noise, 0.1 Hz to 10 Hz (project)
@@ -334,23 +334,32 @@ nothing.
      - extracted, .noise
    * - buf_psrr, 1 kHz (project)
      - at most -40 dB
-     - -50.5 dB
+     - -50.3 dB
      - ss_cold
      - extracted
    * - power_buffered, 1.8 V, 27 C (project)
      - at most 1 uW
-     - 0.937 uW
+     - 0.929 uW
      - tt
      - extracted, logic in d_cosim
 
-In the same run the core's own configuration (section 17) passed with its
-row core_step, and the five planted faults were caught: the start-up
-device's gate on ngate (startup_bias), the power-on reset missing cmp_en
-(logic_reset), code bits 4 and 5 driving each other's gate lines
-(model_agreement), the buffer's Rz and Cc run from VREF_BUF instead of from
-its second stage (buf_phase_margin, not measured at 50 pF with no load,
-because the open loop then has a pole in the right half plane) and a
-native unit on its neighbour's gate line (LVS of the core).
+In the same run the own configurations of the four drawn blocks (section
+17) passed with their rows, and every planted fault was caught. Four faults
+sit in signoff/maavr.toml: the start-up device's gate on ngate
+(startup_bias), the power-on reset missing cmp_en (logic_reset), code bits 4
+and 5 driving each other's gate lines (model_agreement, 18.7 mV to
+23.1 mV), and the buffer's Rz and Cc run from VREF_BUF instead of from its
+second stage (buf_phase_margin, -39.7 deg to -51.2 deg at 50 pF, and not
+measured at 2 pF with no load, because the open loop then has a pole in the
+right half plane). The start-up fault leaves the bias at under 0.01 nA at
+tt and ss_cold, while at ff_hot leakage alone starts it within the 2 ms
+run. The three that touch a drawn block
+are made in its schematic and its layout script alike and rebuild its GDS.
+The blocks' own configurations catch a native unit on its neighbour's gate
+line (LVS of the core), a resistor leg bypassed at its heads (LVS of the
+bias), the start-up gate on ngate again (bias_current) and the
+compensation fault again (buf_block_phase_margin).
+
 
 5 Operation
 ===========
@@ -387,7 +396,7 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    decision.
 4. Drive TRIM_START high across a rising CLK edge. It may stay high until
    the part is released. BUF_EN must be held at one level from here until
-   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 0.9 mV for a few
+   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.9 mV for a few
    microseconds (buf_enable bench), which is more than the overdrive of a
    marginal decision, so an edge just before a decision can change the
    code.
@@ -440,37 +449,41 @@ Record      Mismatch  Offset    Global    Error before  Error before  Trim      
                                                                                 after
                                                                                 trim
 ==========  ========  ========  ========  ============  ============  ========  ========  =======
-tt          0.87 mV   1.25 mV   0         -0.06 %       0.19 %        0         1.19 %    100 %
-ss_cold     0.88 mV   1.25 mV   0         -2.57 %       0.20 %        0         1.21 %    100 %
-ff_hot      0.85 mV   1.25 mV   0         +2.54 %       0.19 %        1         1.19 %    99.99 %
-tt, global  0.87 mV   1.25 mV   10.2 mV   -0.05 %       2.28 %        831       1.14 %    91.69 %
+tt          0.65 mV   1.31 mV   0         -0.08 %       0.15 %        0         1.16 %    100 %
+ss_cold     0.65 mV   1.31 mV   0         -2.60 %       0.15 %        0         1.24 %    100 %
+ff_hot      0.64 mV   1.30 mV   0         +2.54 %       0.14 %        0         1.34 %    100 %
+tt, global  0.65 mV   1.31 mV   10.2 mV   -0.06 %       2.28 %        829       1.20 %    91.71 %
 ==========  ========  ========  ========  ============  ============  ========  ========  =======
 
-One draw in 10,000 at ff_hot ends on code 0. Its output at code 1 plus its
-comparator offset lies above the target, which needs the shift and the
-offset together about 5.7 mV high, 3.8 sigma. The dac bench's cover at
-ff_hot (section 4) leaves out the comparator's offset, which is why it has
-no such failure. Under the kit's global spread 8.3 % of parts fall outside
-the trim range and are rejected at trim, in line with the estimate in
-section 19. The worst error after trim in the model's record is larger than
-in the system bench, because 10,000 draws reach further into the tails of
-the comparator's offset than 20 samples do.
+No draw without the global spread ends on code 0 or 63. The run of the
+previous landing, on the schematic bias, comparator and buffer, had one
+such draw in 10,000 at ff_hot, whose output at code 1 plus its comparator
+offset lay above the target. The mismatch sigma of the untrimmed output
+reads 0.65 mV against 0.87 mV in that run. Both come from 20 system
+samples, whose estimate of a sigma spreads by about 16 %, and the extracted
+blocks hold more devices than the schematics, so the same seeds give every
+device another draw. Under the kit's global spread 8.3 % of parts fall
+outside the trim range and are rejected at trim, in line with the estimate
+in section 19. The worst error after trim in the model's record is larger
+than in the system bench, because 10,000 draws reach further into the
+tails of the comparator's offset than 20 samples do.
 
 The same record gives the buffered output after trim. Each draw adds an
 offset of the buffer, drawn from its own seeds with the mean and the sigma
 of VREF_BUF - VREF over the same 20 system samples, which ran their search
 with BUF_EN high. The results are given below, from the run of
-``make trim-yield`` of this landing (7.5 minutes on 6 cores).
+``make trim-yield`` of this landing on the extracted blocks (7 minutes on
+6 cores).
 
 ==========  ===========  ============  ============  =========
 Record      Buffer       Buffer        Worst error   Buffered
             offset,      offset,       on VREF_BUF   yield
             mean         sigma         after trim
 ==========  ===========  ============  ============  =========
-tt          0.186 mV     0.893 mV      1.43 %        100 %
-ss_cold     0.063 mV     0.888 mV      1.77 %        100 %
-ff_hot      0.205 mV     0.882 mV      1.50 %        99.99 %
-tt, global  0.186 mV     0.893 mV      1.40 %        91.69 %
+tt          0.223 mV     0.805 mV      1.46 %        100 %
+ss_cold     0.115 mV     0.814 mV      1.76 %        100 %
+ff_hot      0.262 mV     0.827 mV      1.51 %        100 %
+tt, global  0.223 mV     0.805 mV      1.36 %        91.71 %
 ==========  ===========  ============  ============  =========
 
 No draw that the tester accepts leaves 2 % on VREF_BUF, so the buffered
@@ -482,13 +495,13 @@ takes up 0.2 % to 0.6 % of the margin that VREF leaves.
 
 The curves below are written by ``make plots`` (scripts/plot_curves.py)
 from ``signoff sim`` runs of the mission, startup and model benches at the
-three corners, on the extracted core without mismatch. The trimmed output
+three corners, on the extracted blocks without mismatch. The trimmed output
 over temperature is swept at 1.6 V after the search has run at 27 C and
-1.6 V, and it ends on code 20 at tt, 41 at ss_cold and 5 at ff_hot.
+1.6 V, and it ends on code 20 at tt, 42 at ss_cold and 5 at ff_hot.
 
 .. image:: vref_temperature.png
 
-From 0 C to 70 C the trimmed output spans 0.55 mV at tt, 1.69 mV at ss_cold
+From 0 C to 70 C the trimmed output spans 0.56 mV at tt, 1.78 mV at ss_cold
 and 1.49 mV at ff_hot. At tt it is bowl-shaped with its lowest point near
 30 C, at ss_cold it rises with temperature and at ff_hot it falls to its
 lowest point near 55 C. The same run swept the trimmed output over the
@@ -496,7 +509,7 @@ supply at each corner's own temperature.
 
 .. image:: vref_supply.png
 
-From 1.4 V to 1.8 V the output moves by 0.60 mV to 0.63 mV at every
+From 1.4 V to 1.8 V the output moves by 0.58 mV to 0.63 mV at every
 corner, nearly in a straight line. The output against the code at 27 C and
 1.6 V comes from the model bench's block simulations.
 
@@ -504,18 +517,21 @@ corner, nearly in a straight line. The output against the code at 27 C and
 
 Every corner is monotone, and the dashed target of 0.447 V crosses each
 curve. The larger step at the 31-to-32 carry comes from the extra unit in
-the 33-unit segment. The output runs from 428.3 mV to 465.2 mV at tt, from
-417.0 mV to 454.0 mV at ss_cold and from 439.9 mV to 476.8 mV at ff_hot.
+the 33-unit segment. The output runs from 428.2 mV to 465.2 mV at tt, from
+416.9 mV to 453.9 mV at ss_cold and from 439.9 mV to 476.8 mV at ff_hot.
 The start-up after a 10 us supply ramp into 2 pF comes from the startup
 bench.
 
 .. image:: startup.png
 
 VREF follows the supply during the ramp and then rises without ringing to
-its final value, which it reaches within 1 % after 46 us at tt, 86 us at
-ss_cold and 27 us at ff_hot. The bias current overshoots to 118 nA at tt
-and 161 nA at ff_hot near the end of the ramp, and at ss_cold it rises
-steadily to 79.8 nA.
+its final value, which it reaches within 1 % after 48 us at tt, 102 us at
+ss_cold and 28 us at ff_hot. The bias current overshoots to 108 nA at tt
+and 158 nA at ff_hot near the end of the ramp, and at ss_cold it rises
+steadily to 78.5 nA. With the drawn bias the start at ss_cold is 16 us
+slower than on the schematic bias (86 us in the previous landing), because
+the extraction adds capacitance on pgate and ngate and couples the two
+(failure note 27).
 
 9 Output level and temperature coefficient
 ==========================================
@@ -541,7 +557,7 @@ fingers, which fall in other model bins than the schematic's 800 um and
 100 um devices, and its output at code 20 and tt is 0.4467 V, 2.0 mV lower
 (dac bench, extracted core). The target VTRIM was taken again from that
 figure and is 0.447 V. At code 20 the trimmed output at tt changes by
-0.55 mV from 0 C to 70 C (section 8), a box tempco of 17.6 ppm/C
+0.56 mV from 0 C to 70 C (section 8), a box tempco of 17.8 ppm/C
 (mission bench, row tempco_stretch, section 4).
 
 10 Noise
@@ -551,18 +567,19 @@ The noise bench runs .noise at VREF with the macro at code 20, the
 comparator off and KLU turned off, because ngspice refuses .noise under
 KLU. ngspice's devices make no noise in a transient run, so every figure
 here is an estimate from the small-signal noise analysis around the
-operating point. The bench also adds up the noise of the sixteen poly
-resistor elements of maavr_bias from ngspice's per-device output, and it
-withholds its band figure if they make none, so a resistor model that has
-lost its noise cannot pass. The figures of the clean-clone CI run are given
-below.
+operating point. An extraction keeps no device names, so the bench reads
+the bias resistors' part of the band from a copy of the degeneration string
+in the bench, held at 0 V, whose noise current a controlled source puts
+into nsrc in a second .noise run of its own. It withholds its band figure
+if the copy makes no noise, so a resistor model that has lost its noise
+cannot pass. The figures of the clean-clone CI run are given below.
 
 =======  ===============  ==================  ==================
 Corner   Spot noise at    0.1 Hz to 10 Hz,    Resistors' part of
          1 kHz            rms                 the band
 =======  ===============  ==================  ==================
-tt       170 nV/rtHz      4.40 uV             0.039 uV
-ss_cold  168 nV/rtHz      4.33 uV             0.043 uV
+tt       171 nV/rtHz      4.40 uV             0.039 uV
+ss_cold  169 nV/rtHz      4.34 uV             0.043 uV
 ff_hot   173 nV/rtHz      4.50 uV             0.037 uV
 =======  ===============  ==================  ==================
 
@@ -583,9 +600,9 @@ resistances. The figures of the clean-clone CI run are given below.
 =======  ==================  ===========================
 Corner   Output resistance   Shift under 10 nA, larger
 =======  ==================  ===========================
-tt       275 kOhm            2.75 mV
-ss_cold  307 kOhm            3.07 mV
-ff_hot   241 kOhm            2.41 mV
+tt       278 kOhm            2.78 mV
+ss_cold  313 kOhm            3.13 mV
+ff_hot   242 kOhm            2.42 mV
 =======  ==================  ===========================
 
 The project row output_resistance holds it to 450 kOhm. The slow ADC's
@@ -623,8 +640,8 @@ open it in the block's own netlist. The bias comes from pgate through one
 1/20 um device and a local chain, as in the comparator. The design
 decisions and their runs are kept in the design failures (notes 20 to 26).
 
-The buffer draws 104 nA at tt (buf_enable bench), 75 nA at ss_cold and
-150 nA at ff_hot, of which the follower and the sink carry 42 nA at tt.
+The buffer draws 103 nA at tt (buf_enable bench), 74 nA at ss_cold and
+149 nA at ff_hot, of which the follower and the sink carry 42 nA at tt.
 The loop's speed is set by the follower's pole at 50 pF and no load, near
 4 kHz, and its unity-gain frequency sits at about that pole. While BUF_EN
 is low the buffer draws under 0.05 nA, every internal node is held at a
@@ -650,16 +667,20 @@ tt and no load are shown below.
 
 .. image:: buf_loop.png
 
-The phase margin is least at 50 pF and no load, 66.0 deg at ff_hot, and
-the gain margin least at 2 pF and 1 uA, 22.5 dB at ff_hot. The loop gain at
-DC is 80.7 dB to 82.2 dB. The buf_step bench steps 1 uA out of VREF_BUF
+The phase margin is least at 50 pF and no load, 66.5 deg at ff_hot, and
+the gain margin least at 2 pF and no load, 27.2 dB at ff_hot. The loop gain
+at DC is 80.7 dB to 82.2 dB. On the schematic buffer the previous landing
+read 66.0 deg and 22.5 dB (at 2 pF and 1 uA). The drawn buffer adds about
+4 % of wiring beside its 5.6 pF capacitor, which lowers the unity-gain
+frequency slightly, and its second-stage and output nets carry more
+capacitance, which moves the gain margin's crossing. The buf_step bench steps 1 uA out of VREF_BUF
 with 100 ns edges and back, which shows the same loop in time.
 
 .. image:: buf_step.png
 
 The step dips VREF_BUF by the follower's change of gate-source voltage,
-72 mV to 111 mV, because the loop cannot follow a 100 ns edge, and the
-release lifts it by 52 mV to 83 mV. The output then returns within
+73 mV to 111 mV, because the loop cannot follow a 100 ns edge, and the
+release lifts it by 53 mV to 85 mV. The output then returns within
 0.45 mV along the loop's response, whose time constant is about 45 us at
 tt. At 50 pF the return after the release is first limited by the output
 sink, which grows only as far as n1 rises.
@@ -674,31 +695,39 @@ loads, the load-step and start-up figures the larger of the two loads.
 =====================================  =============  ===========  ===========  ===========
 Figure (bench)                         Row limit      tt           ss_cold      ff_hot
 =====================================  =============  ===========  ===========  ===========
-Phase margin (buf_loop)                at least 45    67.0 deg     67.5 deg     66.0 deg
-Gain margin (buf_loop)                 at least 10    27.6 dB      33.0 dB      22.5 dB
-Unity-gain frequency, 50 pF, no load   printed        3.81 kHz     2.63 kHz     5.60 kHz
+Phase margin (buf_loop)                at least 45    67.2 deg     67.6 deg     66.5 deg
+Gain margin (buf_loop)                 at least 10    29.9 dB      32.6 dB      27.2 dB
+Unity-gain frequency, 50 pF, no load   printed        3.66 kHz     2.51 kHz     5.39 kHz
 Load regulation, 0 to 1 uA (buf_step)  at most 0.22   0.008 mV     0.008 mV     0.008 mV
-Load-step recovery to 0.45 mV          at most 500    256 us       363 us       178 us
-Offset at no mismatch (buf_offset)     printed        0.25 mV      0.26 mV      0.24 mV
-Offset sigma, 30 samples (buf_offset)  at most 1.2    0.85 mV      0.86 mV      0.84 mV
-Error after trim, 20 samples (system)  at most 2 %    0.91 %       0.88 %       0.86 %
-Tempco after trim (mission)            at most 180    17.3 ppm/C   53.3 ppm/C   48.5 ppm/C
+Load-step recovery to 0.45 mV          at most 500    264 us       376 us       183 us
+Offset at no mismatch (buf_step)       printed        0.23 mV      0.24 mV      0.20 mV
+Offset sigma, 30 samples (buf_offset)  at most 1.2    0.83 mV      0.85 mV      0.81 mV
+Error after trim, 20 samples (system)  at most 2 %    1.05 %       1.01 %       1.02 %
+Tempco after trim (mission)            at most 180    16.2 ppm/C   54.7 ppm/C   48.6 ppm/C
 Line sensitivity after trim (mission)  at most 6      0.35 %/V     0.34 %/V     0.33 %/V
-Enable, 50 pF (buf_enable)             at most 500    105 us       51 us        83 us
-Start-up, 2 pF (buf_startup)           at most 500    106 us       198 us       55 us
-Start-up, 50 pF (buf_startup)          printed        75 us        140 us       97 us
-Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.57 uV      6.53 uV      6.67 uV
-Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  627 nV/rtHz  555 nV/rtHz
-Supply rejection at 1 kHz (buf_noise)  at most -40    -52.8 dB     -50.5 dB     -56.7 dB
-Current with BUF_EN low (buf_enable)   at most 1      0.031 nA     0.025 nA     0.048 nA
-Quiescent current (buf_enable)         printed        104 nA       75 nA        150 nA
+Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        87 us
+Start-up, 2 pF (buf_startup)           at most 500    124 us       235 us       66 us
+Start-up, 50 pF (buf_startup)          printed        82 us        174 us       91 us
+Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.58 uV      6.54 uV      6.67 uV
+Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  629 nV/rtHz  554 nV/rtHz
+Supply rejection at 1 kHz (buf_noise)  at most -40    -52.5 dB     -50.3 dB     -56.4 dB
+Current with BUF_EN low (buf_enable)   at most 1      0.048 nA     0.039 nA     0.069 nA
+Quiescent current (buf_enable)         printed        103 nA       74 nA        149 nA
 =====================================  =============  ===========  ===========  ===========
 
 The noise figures are estimates from .noise, because ngspice's devices are
 silent in a transient run, and the buffer's noise is led by its input pair
 and mirror. The offset at no mismatch is systematic and lies in the error
 after trim. power_buffered, the macro's power with BUF_EN high and no load
-at 1.8 V and 27 C, is 0.937 uW at tt (power bench), against 1 uW.
+at 1.8 V and 27 C, is 0.929 uW at tt (power bench), against 1 uW.
+
+Once drawn, the buffer's start-up into 2 pF at ss_cold went from 198 us to
+235 us and its enable at tt from 105 us to 128 us, because the extraction
+puts 41 fF on cs, 77 fF on mir and 60 fF on n2 that the schematic did not
+hold, and the enable at 50 pF waits on those nodes at the start. The drawn
+pair's first order, with its end dummies on mir, read -45.0 dB of supply
+rejection at ss_cold; the order of section 17.4 restores -50.3 dB (failure
+note 34).
 
 12.5 Disturbance of VREF
 ------------------------
@@ -710,16 +739,23 @@ the datasheet and hold no row. They are given below.
 =========================================  ========  ========  ========
 VREF's largest excursion                   tt        ss_cold   ff_hot
 =========================================  ========  ========  ========
-BUF_EN rising, 50 pF (buf_enable)          0.23 mV   0.13 mV   0.44 mV
-BUF_EN falling, 50 pF (buf_enable)         0.56 mV   0.38 mV   0.90 mV
-Load step, 2 pF on VREF_BUF (buf_step)     0.27 mV   0.19 mV   0.40 mV
-Load step, 50 pF on VREF_BUF (buf_step)    0.08 mV   0.07 mV   0.12 mV
+BUF_EN rising, 50 pF (buf_enable)          0.43 mV   0.28 mV   0.69 mV
+BUF_EN falling, 50 pF (buf_enable)         1.55 mV   1.32 mV   1.92 mV
+Load step, 2 pF on VREF_BUF (buf_step)     0.43 mV   0.37 mV   0.56 mV
+Load step, 50 pF on VREF_BUF (buf_step)    0.15 mV   0.14 mV   0.17 mV
 VREF_BUF shorted to VSS (buf_step)         0 mV      0 mV      0 mV
 =========================================  ========  ========  ========
 
+The excursions grew once the buffer was drawn: the schematic buffer moved
+VREF by 0.90 mV at most, at BUF_EN falling at ff_hot. The extraction holds
+the wiring of the pair's inp gates, which is VREF, against the nets that
+swing at an edge: 12.7 fF to cs, 9.2 fF to fb, whose line runs beside the
+inp line under the pair, and 3.9 fF to n1. VREF recovers within 0.1 mV in
+3 us to 4 us after BUF_EN falls.
+
 The wells on VDD put the pair's gate capacitance between VREF and the
-supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.5 dB
-at tt and -53.4 dB at ss_cold (buf_noise bench), against about -56 dB with
+supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.3 dB
+at tt and -53.1 dB at ss_cold (buf_noise bench), against about -56 dB with
 the wells on the common source.
 
 12.6 Model
@@ -735,9 +771,9 @@ model bench prints its difference from the transistors at 0.5 uA and at
 Corner   Vos         Rout        Largest
                                  difference
 =======  ==========  ==========  ===============
-tt       0.246 mV    7.7 Ohm     0.015 mV
-ss_cold  0.244 mV    7.8 Ohm     0.040 mV
-ff_hot   0.249 mV    7.6 Ohm     0.070 mV
+tt       0.234 mV    7.8 Ohm     0.050 mV
+ss_cold  0.229 mV    7.9 Ohm     0.088 mV
+ff_hot   0.241 mV    7.6 Ohm     0.112 mV
 =======  ==========  ==========  ===============
 
 13 Power
@@ -746,16 +782,16 @@ ff_hot   0.249 mV    7.6 Ohm     0.070 mV
 The power bench runs the macro in mission mode at 1.8 V and 27 C, with the
 trim logic's standard-cell buffers as transistors and the logic itself in
 d_cosim, taken through its power-on reset with CLK static and the fused
-code loaded. It draws 0.743 uW (clean-clone CI run, row power). The
+code loaded. It draws 0.737 uW (clean-clone CI run, row power). The
 d_cosim logic draws no current, so the routed trim logic's leakage at tt
 from the kit's Liberty is given as a bound beside it: 0.58 nW (flow bench
 of the same run) for the 105 cells of the routed netlist. The macro's
-mission-mode power with the logic is then at most 0.744 uW, against 1 uW
+mission-mode power with the logic is then at most 0.738 uW, against 1 uW
 at typical.
 
 A second run of the same bench holds BUF_EN high from power-up with 2 pF
 and no load on VREF_BUF (project row power_buffered). The macro then draws
-0.937 uW, of which the buffer takes about 0.19 uW.
+0.929 uW, of which the buffer takes about 0.19 uW.
 
 14 Real-number model
 ====================
@@ -784,9 +820,9 @@ runs, are given below with the agreement of the clean-clone CI run.
 Corner   V0        m        e    a1            a2            s           Agreement,   Agreement,
                                                                          64 codes     sweeps
 =======  ========  =======  ===  ============  ============  ==========  ===========  ===========
-tt       0.4467 V  0.916    0    -1.6 uV/C     334 nV/C2     1.57 mV/V   0.073 mV     0.020 mV
-ss_cold  0.4355 V  0.917    0    -15.5 uV/C    381 nV/C2     1.55 mV/V   0.127 mV     0.027 mV
-ff_hot   0.4584 V  0.916    0    10.2 uV/C     309 nV/C2     1.60 mV/V   0.621 mV     0.055 mV
+tt       0.4467 V  0.916    0    -1.5 uV/C     335 nV/C2     1.58 mV/V   0.072 mV     0.019 mV
+ss_cold  0.4354 V  0.917    0    -15.3 uV/C    380 nV/C2     1.55 mV/V   0.126 mV     0.027 mV
+ff_hot   0.4583 V  0.916    0    10.2 uV/C     309 nV/C2     1.60 mV/V   0.610 mV     0.066 mV
 =======  ========  =======  ===  ============  ============  ==========  ===========  ===========
 
 The slope m lies 8 % under 1, in line with the span of the trim measured
@@ -860,20 +896,24 @@ given below.
 Corner   Settling after  Settling from   Overshoot     Start-up
          the ramp        zero current    after ramp    device current
 =======  ==============  ==============  ============  =============
-tt       46.3 us         37.8 us         0.00 mV       0.0016 nA
-ss_cold  85.8 us         59.3 us         0.0007 mV     0.0014 nA
-ff_hot   27.3 us         18.8 us         0 mV          0.254 nA
+tt       47.8 us         38.8 us         0 mV          0.0016 nA
+ss_cold  101.6 us        62.1 us         0.0004 mV     0.0014 nA
+ff_hot   27.8 us         19.3 us         0 mV          0.313 nA
 =======  ==============  ==============  ============  =============
 
-The output settles without ringing at every corner (section 8). Since the
-buffer joined the macro, with its gates and wires on VREF and pgate, the
-settling after the ramp at ss_cold takes 85.8 us instead of 78.3 us.
+The output settles without ringing at every corner (section 8). The
+settling after the ramp at ss_cold took 78.3 us before the buffer joined
+the macro, 85.8 us with the buffer's gates and wires on VREF and pgate, and
+takes 101.6 us with the drawn blocks, whose extraction adds capacitance on
+pgate and ngate and 13 fF between them (failure note 27). The start-up
+device is 0.63 um wide for the start at ff_hot and draws 0.31 nA there once
+running.
 
 The output buffer is the macro's one feedback amplifier. Its stability is
 shown by the buf_loop bench at every corner, at 2 pF and 50 pF and at 0 and
 1 uA (section 12.3, rows buf_phase_margin and buf_gain_margin), and in time
 by the buf_step bench. Its start-up is the macro's: with BUF_EN high from
-power-up, VREF_BUF follows VREF within 1 % of the steady VREF 198 us after
+power-up, VREF_BUF follows VREF within 1 % of the steady VREF 235 us after
 the 10 us ramp into 2 pF at ss_cold (row buf_startup), judged only while
 the bias branch carries at least 45 nA. The comparator is an open-loop
 two-stage circuit.
@@ -915,13 +955,14 @@ the clean-clone CI run, each on the block's extraction.
 ======================  ===================================  ========  ========  ========
 Row                     Condition and limit                  tt        ss_cold   ff_hot
 ======================  ===================================  ========  ========  ========
-core_step               step at code 0, 20 samples, bench    CORE_TT   CORE_SS   CORE_FF
-                        bias, at most 2 mV
-bias_current            after 2 ms on the core's PMOS        BIAS_TT   BIAS_SS   BIAS_FF
+core_step               largest step at code 0, 20 samples   1.58 mV
+                        at tt only, bench bias, at most
+                        2 mV
+bias_current            after 2 ms on the core's PMOS        94.5 nA   78.3 nA   120.6 nA
                         half, at least 45 nA
-cmp_offset              sigma of 30 samples, bench bias,     CMP_TT    CMP_SS    CMP_FF
+cmp_offset              sigma of 30 samples, bench bias,     1.07 mV   1.07 mV   1.12 mV
                         at most 2 mV
-buf_block_phase_margin  50 pF, no load, bench bias, at       BUF_TT    BUF_SS    BUF_FF
+buf_block_phase_margin  50 pF, no load, bench bias, at       87.4 deg  89.8 deg  82.8 deg
                         least 45 deg
 ======================  ===================================  ========  ========  ========
 
@@ -1254,9 +1295,9 @@ at trim.
 The kit's model files list a global threshold spread of 6 mV sigma for
 nfet_01v8 and 6 mV times 1.37 for the native, which ngspice leaves at zero.
 Taken as independent, they put 10.2 mV of sigma on VREF. In the model's
-long record at tt with that spread added (section 7.1), 831 of 10,000 draws
-end on code 0 or 63 and are rejected at trim, a yield of 91.69 %. Every
-draw that the tester accepts lies within 1.14 % of the target after trim.
+long record at tt with that spread added (section 7.1), 829 of 10,000 draws
+end on code 0 or 63 and are rejected at trim, a yield of 91.71 %. Every
+draw that the tester accepts lies within 1.20 % of the target after trim.
 
 20 Known limits
 ===============
@@ -1268,15 +1309,19 @@ below.
   300 kOhm, so a load that draws more than about 0.5 nA must use VREF_BUF
   (section 12).
 - The buffer's offset is not trimmed. Its systematic part of about
-  0.25 mV and its mismatch, 0.86 mV sigma, add to the error after trim on
+  0.23 mV and its mismatch, 0.85 mV sigma, add to the error after trim on
   VREF_BUF.
-- The buffer draws 104 nA at tt, over the plan's budget of 100 nA, and the
-  macro with BUF_EN high draws 0.937 uW at tt, 1.8 V and 27 C, against the
+- The buffer draws 103 nA at tt, over the plan's budget of 100 nA, and the
+  macro with BUF_EN high draws 0.929 uW at tt, 1.8 V and 27 C, against the
   1 uW headline.
 - A step of 1 uA on VREF_BUF with 100 ns edges dips it by 72 mV to 111 mV
   for tens of microseconds, because the loop cannot follow the edge. It
-  returns within 0.45 mV in 363 us at worst (ss_cold, 50 pF).
-- With BUF_EN high, VREF takes the supply at 1 kHz at -53.4 dB at ss_cold,
+  returns within 0.45 mV in 376 us at worst (ss_cold, 50 pF).
+- Each BUF_EN edge moves VREF by up to 1.9 mV (BUF_EN falling at ff_hot)
+  for 3 us to 4 us, through the drawn pair's wiring to cs and fb, so BUF_EN
+  must be held at one level during the trim (section 6) and should not
+  change while the slow ADC converts on VREF.
+- With BUF_EN high, VREF takes the supply at 1 kHz at -53.1 dB at ss_cold,
   against about -56 dB before the buffer's wells were put on VDD (section
   12.5).
 - The kit's skew corners sf and fs put the untrimmed output outside the
@@ -1285,9 +1330,13 @@ below.
 - Node a carries 11.3 pF to 12.9 pF on the extracted core, over the plan's
   budget of 10 pF (stretch row node_a_budget). The searches and start-up
   hold with it at every corner.
-- maavr_bias, maavr_cmp and maavr_buf are not drawn. They are simulated as
-  schematics with estimated wire loads between the blocks, and the routed
-  trim logic is not joined to the drawn core.
+- The four analog blocks are drawn and signed off one by one, but no
+  layout joins them: the wires between them are estimated capacitors in
+  spice/maavr_top.spice, the chip team places the blocks and routes VREF,
+  pgate and ngate, and the routed trim logic is not joined to them.
+- The start-up device draws 0.76 nA once running at the crossing ff_high
+  (section 18), against the 1 nA of startup_device, because it was widened
+  to 0.63 um for the start of the drawn bias at ff_hot.
 - The noise figures are estimates from .noise, because ngspice's devices
   are silent in a transient run.
 - A slip of the fine segments that moves the model by under 2 mV is not
