@@ -62,7 +62,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ITEM = re.compile(rf"([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER})(?:\(sigma {NUMBER}\))?)?")
 MORE = re.compile(r"\s+and \d+ more$")
 LOG_VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (.*)$")
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the (\w+))?: (.*)$")
 SPICE_VALUE = re.compile(rf"({NUMBER})(meg|[fpnumkg])?")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -118,16 +118,26 @@ def parse_figures(text, bench, corner, at=None):
 
 
 def parse_rows(text):
-    """The rows that signoff judged in one run, as (row, verdict, netlist, detail)."""
-    return [match.groups() for match in map(ROW.match, text.splitlines()) if match]
+    """The rows that signoff judged in one run, as (row, verdict, netlist, detail).
+
+    signoff names the netlist only where a schematic stood in; a row that
+    names none ran on the configured netlists."""
+    rows = []
+    for match in map(ROW.match, text.splitlines()):
+        if match:
+            row, verdict, netlist, detail = match.groups()
+            rows.append((row, verdict, netlist or "configured", detail))
+    return rows
 
 
 def netlists(text):
     """Which blocks ran as schematics and which as layouts.
 
     signoff names the schematics only, so a block that it leaves out ran from
-    its extracted layout."""
+    its extracted layout, and it names none when every block did."""
     for line in text.splitlines():
+        if re.match(r"Not a sign-off\. Configured netlists;", line):
+            return "schematic none; layout " + ", ".join(CELLS)
         match = re.match(r"Not a sign-off\. Schematic of ([^;]*);", line)
         if match:
             named = [name.strip() for name in match.group(1).split(",")]

@@ -112,8 +112,19 @@ def test_rows_and_netlists():
     assert crossings.netlists(DAC_SAMPLES) == "schematic maavr_bias, maavr_core, maavr_cmp, maavr_buf; layout none"
     drawn = "Not a sign-off. Schematic of maavr_bias, maavr_cmp, maavr_buf; runs in build/crossings/dac_fs_samples0/spec\n"
     assert crossings.netlists(drawn) == "schematic maavr_bias, maavr_cmp, maavr_buf; layout maavr_core"
+    every = "Not a sign-off. Configured netlists; runs in build/crossings/dac_fs_samples0/spec\n"
+    assert crossings.netlists(every) == "schematic none; layout maavr_bias, maavr_core, maavr_cmp, maavr_buf"
     with pytest.raises(crossings.CrossingError):
         crossings.netlists("dac sf: cover_mv=1\n")
+
+
+def test_rows_that_name_no_netlist():
+    text = ("row startup_device, met: 0.759 nA (at most 1) at ff_high\n"
+            "row trim_range, missed: -8.27 mV (at least 0) at sf temp=27 sample 14\n")
+    assert crossings.parse_rows(text) == [
+        ("startup_device", "met", "configured", "0.759 nA (at most 1) at ff_high"),
+        ("trim_range", "missed", "configured", "-8.27 mV (at least 0) at sf temp=27 sample 14")]
+    assert not crossings.failed(1, crossings.parse_rows(text))
 
 
 def test_missed_row_is_not_a_failed_run():
