@@ -59,7 +59,9 @@ PAIR = [
     ("lvt", 10, 10, ["cs", "cs", "mir", "cs", "n1", "cs", "n1", "cs", "mir", "cs", "cs"],
      ["vdd", "fb", "fb", "inp", "inp", "inp", "inp", "fb", "fb", "vdd"]),
 ]
-PAIR_LINES = ["fb", "inp", "cs", "n1", "mir", "vdd"]
+# inp, which is VREF, runs nearest the pair beside the quiet vdd line, so
+# the lines that swing at a BUF_EN edge (fb, cs, n1) lie away from it.
+PAIR_LINES = ["fb", "cs", "n1", "mir", "vdd", "inp"]
 SHARED = ["en", "enb", "bd", "pb", "fd", "n2", "cs", "n1", "mir"]
 
 
