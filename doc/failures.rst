@@ -414,3 +414,16 @@ the logic. The bench now reads cmp_out where the clock's rise starts,
 50 ns before the middle of the edge, as the flops take it, and that sample's
 six readings are 0, 1.6, 0, 1.6, 0 and 1.6 V (``make trim-yield``, system
 bench at tt, sample 5, extracted blocks).
+
+36 VREF kicked at BUF_EN edges through the drawn pair's lines
+=============================================================
+
+On the schematic buffer, BUF_EN falling moved VREF by 0.90 mV at most
+(ff_hot). The first drawn buffer moved it by 1.92 mV, because the line of
+the inp gates, which is VREF, ran under the pair beside the lines of fb and
+cs, both of which swing at an enable edge: the extraction held 9.2 fF from
+inp to fb and 12.7 fF to cs. The inp line now runs nearest the pair, beside
+the quiet vdd line, which leaves 3.5 fF to fb and 4.1 fF to cs, and the kick
+is 1.35 mV at ff_hot, 1.02 mV at tt and 0.80 mV at ss_cold. The rest comes
+from the inp fingers' own contacts beside cs and from n1 (``signoff sim``
+of buf_enable at the three corners, extracted blocks).
