@@ -3,8 +3,8 @@
 # maavr_buf.py : layout of the output buffer maavr_buf
 # ============================================================================
 
-from sky130_draw import (HEAD, LICON, LICON_PITCH, RES_PITCH, TAP, Canvas, cuts, fet_row, line, pad_x, res_leg,
-                         ring_tie, run, snap, stub, tap_column, tap_ring, trunk)
+from sky130_draw import (HEAD, LICON, LICON_PITCH, RES_PITCH, TAP, Canvas, cuts, fet_row, gate_heads, line,
+                         pad_x, res_leg, ring_tie, run, snap, stub, tap_column, tap_ring, trunk)
 
 # ----------------------------------------------------------------------------
 # plan
@@ -125,15 +125,7 @@ def place_row(canvas, row, x, y, head, lines):
         fet = fet_row(canvas, "pfet" if kind == "lvt" else kind, snap(x), y, width, length, strips, gates,
                       head=head, sd=0.12)
         x0, y0, x1, y1 = fet.diff
-        # The gate head's li1 meets the end contacts of a 2 um or 20 um gate
-        # by only 0.055 to 0.065 um sideways, so it is widened sideways and
-        # away from the diffusion to meet li.5.
-        for left, right, _ in fet.gates:
-            reach = 0.235 if kind in ("pfet", "lvt") else 0.19
-            if head == "up":
-                canvas.box("li", left - 0.03, y1 + reach, right + 0.03, y1 + reach + LICON + 0.08)
-            else:
-                canvas.box("li", left - 0.03, y0 - reach - LICON - 0.08, right + 0.03, y0 - reach)
+        gate_heads(canvas, fet, "pfet" if kind == "lvt" else kind, head, away=0.08)
         if kind == "lvt":
             canvas.box("lvtn", fet.gates[0][0] - 0.18, y0 - 0.18, fet.gates[-1][1] + 0.18, y1 + 0.18)
         if kind == "native":

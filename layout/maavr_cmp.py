@@ -3,8 +3,8 @@
 # maavr_cmp.py : matched layout of the trim comparator
 # ============================================================================
 
-from sky130_draw import (LICON, LINE_PITCH, TAP, TRUNK, VIA2_PAD_MET3, Canvas, fet_row, line, pad_x, ring_tie,
-                         run, snap, stub, tap_ring)
+from sky130_draw import (LICON, LINE_PITCH, TAP, TRUNK, VIA2_PAD_MET3, Canvas, fet_row, gate_heads, line,
+                         pad_x, ring_tie, run, snap, stub, tap_ring)
 
 # ----------------------------------------------------------------------------
 # rows and channels
@@ -76,17 +76,7 @@ def device(canvas, kind, x, y, width, length, strips, gates, threshold=""):
     row = fet_row(canvas, kind, snap(x), snap(y), width, length, strips, gates, sd=spacing(length))
     if threshold == "lvt":
         canvas.box("lvtn", row.gates[0][0] - 0.18, y - 0.18, row.gates[-1][1] + 0.18, y + width + 0.18)
-    # Every gate head gets wider li, because fet_row's ends 0.065 um past the
-    # last cut at 2 um gates and 0.075 um at 1 um gates, under li.5's 0.08 um.
-    # A 0.15 um gate is narrower than its cut, so its poly grows round the cut.
-    for left, right, _ in row.gates:
-        cut_y = y + width + (0.235 if kind == "pfet" else 0.19)
-        if length < 0.3:
-            centre = (left + right) / 2
-            canvas.box("poly", centre - 0.165, cut_y - 0.08, centre + 0.165, cut_y + LICON + 0.08)
-            canvas.box("li", centre - 0.165, cut_y, centre + 0.165, cut_y + LICON)
-        else:
-            canvas.box("li", left - 0.03, cut_y, right + 0.03, cut_y + LICON)
+    gate_heads(canvas, row, kind)
     return row
 
 

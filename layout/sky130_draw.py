@@ -212,6 +212,31 @@ def fet_row(canvas, kind, x0, y0, width, length, strips, gates, head="up", sd=0.
     return row
 
 
+
+def gate_heads(canvas, row, kind, head="up", away=0.0):
+    """Widens the li over every gate head of a row for li.5.
+
+    fet_row's head li ends 0.065 um past the last cut of a 2 um gate and
+    0.075 um past that of a 1 um gate, so it grows by 0.03 um a side and by
+    away beyond the cut. A gate under 0.3 um is narrower than its cut, so its
+    poly and li grow round the cut."""
+    x0, y0, x1, y1 = row.diff
+    reach = 0.235 if kind == "pfet" else 0.19
+    for left, right, _ in row.gates:
+        if head == "up":
+            cut_y = y1 + reach
+            li = (cut_y, cut_y + LICON + away)
+        else:
+            cut_y = y0 - reach - LICON
+            li = (cut_y - away, cut_y + LICON)
+        if right - left < 0.3:
+            centre = (left + right) / 2
+            canvas.box("poly", centre - 0.165, cut_y - 0.08, centre + 0.165, cut_y + LICON + 0.08)
+            canvas.box("li", centre - 0.165, cut_y, centre + 0.165, cut_y + LICON)
+        else:
+            canvas.box("li", left - 0.03, li[0], right + 0.03, li[1])
+
+
 def tap_ring(canvas, x0, y0, x1, y1, kind):
     """A contacted tap ring whose outer edge is the given box; li1 on it, no metal."""
     implant = "psdm" if kind == "p" else "nsdm"
