@@ -1171,33 +1171,35 @@ and ff_high the dac bench runs once without mismatch at the corner's own
 temperature, and again with 20 mismatch samples at 27 C, where the trim rows
 are judged. The startup and cmp benches run without mismatch. The figures
 below come from one run of ``make crossings`` of this landing on the
-extracted core, with maavr_bias, maavr_cmp and maavr_buf from their
-schematics and the target at 0.447 V.
+extracted blocks, with the target at 0.447 V.
 
 ===================================  ==========  ==========
 Figure                               ss_low      ff_high
 ===================================  ==========  ==========
-VREF at code 20, own temperature     0.4382 V    0.4572 V
+VREF at code 20, own temperature     0.4380 V    0.4572 V
 Largest step, own temperature        1.25 mV     1.45 mV
 Smallest step, own temperature       0.27 mV     0.33 mV
-Cover, own temperature               8.1 mV      9.8 mV
-Largest step, 20 samples, 27 C       1.46 mV     1.45 mV
-Smallest step, 20 samples, 27 C      0.221 mV    0.219 mV
-Cover, 20 samples, 27 C              7.50 mV     7.71 mV
-Settling after the 10 us ramp        73.1 us     30.8 us
-Settling from zero current           46.6 us     21.8 us
-Bias current at 2 ms                 107.8 nA    90.4 nA
-Start-up device current              0.0014 nA   0.61 nA
-Comparator tail margin               326 mV      1003 mV
-Comparator decision at 0.1 mV        12.0 us     9.3 us
-VREF kick at comparator enable       20.9 mV     26.6 mV
+Cover, own temperature               8.0 mV      9.9 mV
+Largest step, 20 samples, 27 C       1.50 mV     1.49 mV
+Smallest step, 20 samples, 27 C      0.234 mV    0.232 mV
+Cover, 20 samples, 27 C              7.71 mV     7.93 mV
+Settling after the 10 us ramp        88.6 us     30.8 us
+Settling from zero current           48.6 us     22.3 us
+Bias current at 2 ms                 106.1 nA    90.3 nA
+Start-up device current              0.0014 nA   0.76 nA
+Comparator tail margin               327 mV      1003 mV
+Comparator decision at 0.1 mV        14.5 us     11.9 us
+VREF kick at comparator enable       21.7 mV     27.5 mV
 ===================================  ==========  ==========
 
 Every row that these benches hold was met at both crossings: trim_step,
 trim_monotone and trim_range over 20 samples, and startup, startup_zero,
-startup_bias and startup_device. An earlier run, with a start-up device
-of 2 um width, drew 2.16 nA at ff_high and missed startup_device, so the
-device was narrowed to 0.42 um (failure note 15). The system and mission
+startup_bias, startup_device and startup_overshoot. An earlier run, with a
+start-up device of 2 um width, drew 2.16 nA at ff_high and missed
+startup_device, so the device was narrowed to 0.42 um (failure note 15).
+The drawn bias needed 0.63 um for its start at ff_hot, which draws 0.76 nA
+at ff_high (failure note 27). The drawn comparator decides a 0.1 mV step
+2.5 us more slowly at ss_low than the schematic did. The system and mission
 benches and the comparator's offset over 30 samples were not run at these
 two crossings.
 
@@ -1208,15 +1210,15 @@ figures below. The loads of 1 uA were not run there.
 ===============================  ===========  ===========  ===========  ===========
 Figure                           ss_low       ff_high      sf           fs
 ===============================  ===========  ===========  ===========  ===========
-Phase margin, 50 pF              61.2 deg     72.9 deg     70.0 deg     64.4 deg
-Phase margin, 2 pF               99.2 deg     111.3 deg    109.3 deg    101.3 deg
-Gain margin, 2 pF                33.7 dB      27.6 dB      28.2 dB      33.4 dB
-Unity-gain frequency, 50 pF      4.08 kHz     3.61 kHz     4.51 kHz     3.22 kHz
-Load-step recovery, 50 pF        308 us       273 us       not run      not run
+Phase margin, 50 pF              61.5 deg     73.1 deg     70.4 deg     64.5 deg
+Phase margin, 2 pF               98.3 deg     110.5 deg    108.5 deg    100.2 deg
+Gain margin, 2 pF                34.2 dB      28.4 dB      28.2 dB      34.4 dB
+Unity-gain frequency, 50 pF      3.88 kHz     3.50 kHz     4.36 kHz     3.07 kHz
+Load-step recovery, 50 pF        319 us       277 us       not run      not run
 Load regulation, 0 to 1 uA       0.007 mV     0.009 mV     not run      not run
 ===============================  ===========  ===========  ===========  ===========
 
-Every buffer row run there was met. The gain margin at 50 pF is 50 dB or
+Every buffer row run there was met. The gain margin at 50 pF is 49 dB or
 more at every crossing.
 
 19 Skew process corners
@@ -1227,26 +1229,26 @@ native apart by about twice what ss and ff do (vth0 shifts of 27 mV and
 58 mV, against 15 mV and 27 mV), so the output at a fixed code moves by
 about 26 mV either way. They are not corners of the specification. The
 figures below come from the same run of ``make crossings`` on the extracted
-core at 1.6 V and 27 C, with typical passives, without mismatch and with
+blocks at 1.6 V and 27 C, with typical passives, without mismatch and with
 the target at 0.447 V.
 
 =====================================  ===========  ===========
 Figure                                 sf           fs
 =====================================  ===========  ===========
-VREF at code 20, untrimmed             0.4732 V     0.4212 V
-VREF at code 0                         0.4548 V     0.4027 V
-VREF at code 63                        0.4916 V     0.4397 V
-Trim cover (dac.cover_mv)              -7.8 mV      -7.3 mV
+VREF at code 20, untrimmed             0.4732 V     0.4211 V
+VREF at code 0                         0.4547 V     0.4026 V
+VREF at code 63                        0.4916 V     0.4396 V
+Trim cover (dac.cover_mv)              -7.7 mV      -7.4 mV
 Code after trim (system)               0            63
-Error after trim (system)              1.73 %       1.63 %
-Tempco after trim (mission)            69.0 ppm/C   85.2 ppm/C
+Error after trim (system)              1.72 %       1.66 %
+Tempco after trim (mission)            69.0 ppm/C   85.6 ppm/C
 Line sensitivity after trim (mission)  0.34 %/V     0.36 %/V
 =====================================  ===========  ===========
 
 At sf the target lies below the output at code 0, so every decision clears
 its bit and the search ends at code 0. At fs it lies above the output at
 code 63, and the search ends at code 63. With 20 mismatch samples the cover
-lies between -8.96 mV and -5.92 mV at sf and between -8.93 mV and -5.89 mV
+lies between -8.76 mV and -6.44 mV at sf and between -8.73 mV and -6.44 mV
 at fs, so every sample misses the row trim_range. The error, tempco and
 line sensitivity after trim meet their rows at both corners, but the tester
 procedure (section 6) rejects every such part as a trim failure, because
@@ -1272,9 +1274,9 @@ Smallest base for 2 mV at 27 C     12.4     2.00 mV        2.29 mV        46.6 m
 Smallest base for 2 mV at 70 C     14.3     1.75 mV        2.00 mV        43.7 mV
 =================================  =======  =============  =============  ============
 
-The present design's span measured at sf and fs on the extracted core is
-36.9 mV and 37.1 mV, about 8 % under its ideal figure. At a fixed code the
-output at sf lies 52.0 mV above the output at fs, so a trim that covers
+The present design's span measured at sf and fs on the extracted blocks is
+36.9 mV and 37.0 mV, about 8 % under its ideal figure. At a fixed code the
+output at sf lies 52.1 mV above the output at fs, so a trim that covers
 both corners needs a span of at least 52 mV without mismatch and about
 55 mV at the worst of the 20 samples. Three sigma of the comparator offset
 (1.38 mV in the clean-clone CI run) at each end of the range brings this to
