@@ -105,7 +105,7 @@ maavr_trim  Successive-approximation search and fused-code register
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing (``.ci/run``,
-584 s on 8 cores). "Extracted" means the extracted layouts of maavr_core,
+614 s on 8 cores). "Extracted" means the extracted layouts of maavr_core,
 maavr_bias, maavr_cmp and maavr_buf joined by maavr_top, "model" the real-number
 model against that netlist, and "Icarus" and "flow" the trim logic alone.
 Rows with samples use 20 fixed-seed mismatch samples at 27 C at each corner
@@ -189,12 +189,12 @@ nothing.
      - extracted, logic in d_cosim
    * - startup, 10 us ramp into 2 pF
      - at most 500 us
-     - 101.6 us
+     - 101.4 us
      - ss_cold
      - extracted
    * - model_agreement, 64 codes
      - at most 2 mV
-     - 0.610 mV
+     - 0.609 mV
      - ff_hot
      - model
    * - logic_bench
@@ -234,7 +234,7 @@ nothing.
      - extracted, logic in d_cosim
    * - startup_zero (project)
      - at most 500 us
-     - 62.1 us
+     - 61.9 us
      - ss_cold
      - extracted
    * - startup_bias (project)
@@ -274,7 +274,7 @@ nothing.
      - extracted
    * - buf_trim_error, VREF_BUF after trim, 27 C (project)
      - at most 2 %
-     - 1.05 %
+     - 0.81 %
      - tt, sample 19
      - extracted, logic in d_cosim
    * - buf_tempco, VREF_BUF (project)
@@ -294,12 +294,12 @@ nothing.
      - extracted
    * - buf_gain_margin
      - at least 10 dB
-     - 27.2 dB
+     - 28.2 dB
      - ff_hot, 2 pF, no load
      - extracted
    * - buf_offset, sigma (project)
      - at most 1.2 mV
-     - 0.85 mV
+     - 0.89 mV
      - ss_cold, 30 samples
      - extracted
    * - buf_load_regulation, 0 to 1 uA (project)
@@ -334,7 +334,7 @@ nothing.
      - extracted, .noise
    * - buf_psrr, 1 kHz (project)
      - at most -40 dB
-     - -50.3 dB
+     - -50.2 dB
      - ss_cold
      - extracted
    * - power_buffered, 1.8 V, 27 C (project)
@@ -396,7 +396,7 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    decision.
 4. Drive TRIM_START high across a rising CLK edge. It may stay high until
    the part is released. BUF_EN must be held at one level from here until
-   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.9 mV for a few
+   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.4 mV for a few
    microseconds (buf_enable bench), which is more than the overdrive of a
    marginal decision, so an edge just before a decision can change the
    code.
@@ -525,10 +525,10 @@ bench.
 .. image:: startup.png
 
 VREF follows the supply during the ramp and then rises without ringing to
-its final value, which it reaches within 1 % after 48 us at tt, 102 us at
+its final value, which it reaches within 1 % after 48 us at tt, 101 us at
 ss_cold and 28 us at ff_hot. The bias current overshoots to 108 nA at tt
 and 158 nA at ff_hot near the end of the ramp, and at ss_cold it rises
-steadily to 78.5 nA. With the drawn bias the start at ss_cold is 16 us
+steadily to 78.5 nA. With the drawn bias the start at ss_cold is 15 us
 slower than on the schematic bias (86 us in the previous landing), because
 the extraction adds capacitance on pgate and ngate and couples the two
 (failure note 27).
@@ -668,7 +668,7 @@ tt and no load are shown below.
 .. image:: buf_loop.png
 
 The phase margin is least at 50 pF and no load, 66.5 deg at ff_hot, and
-the gain margin least at 2 pF and no load, 27.2 dB at ff_hot. The loop gain
+the gain margin least at 2 pF and no load, 28.2 dB at ff_hot. The loop gain
 at DC is 80.7 dB to 82.2 dB. On the schematic buffer the previous landing
 read 66.0 deg and 22.5 dB (at 2 pF and 1 uA). The drawn buffer adds about
 4 % of wiring beside its 5.6 pF capacitor, which lowers the unity-gain
@@ -696,21 +696,21 @@ loads, the load-step and start-up figures the larger of the two loads.
 Figure (bench)                         Row limit      tt           ss_cold      ff_hot
 =====================================  =============  ===========  ===========  ===========
 Phase margin (buf_loop)                at least 45    67.2 deg     67.6 deg     66.5 deg
-Gain margin (buf_loop)                 at least 10    29.9 dB      32.6 dB      27.2 dB
+Gain margin (buf_loop)                 at least 10    31.2 dB      34.2 dB      28.2 dB
 Unity-gain frequency, 50 pF, no load   printed        3.66 kHz     2.51 kHz     5.39 kHz
 Load regulation, 0 to 1 uA (buf_step)  at most 0.22   0.008 mV     0.008 mV     0.008 mV
 Load-step recovery to 0.45 mV          at most 500    264 us       376 us       183 us
 Offset at no mismatch (buf_step)       printed        0.23 mV      0.24 mV      0.20 mV
-Offset sigma, 30 samples (buf_offset)  at most 1.2    0.83 mV      0.85 mV      0.81 mV
-Error after trim, 20 samples (system)  at most 2 %    1.05 %       1.01 %       1.02 %
+Offset sigma, 30 samples (buf_offset)  at most 1.2    0.88 mV      0.89 mV      0.87 mV
+Error after trim, 20 samples (system)  at most 2 %    0.81 %       0.79 %       0.79 %
 Tempco after trim (mission)            at most 180    16.2 ppm/C   54.7 ppm/C   48.6 ppm/C
 Line sensitivity after trim (mission)  at most 6      0.35 %/V     0.34 %/V     0.33 %/V
-Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        87 us
-Start-up, 2 pF (buf_startup)           at most 500    124 us       235 us       66 us
-Start-up, 50 pF (buf_startup)          printed        82 us        174 us       91 us
+Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        88 us
+Start-up, 2 pF (buf_startup)           at most 500    124 us       235 us       67 us
+Start-up, 50 pF (buf_startup)          printed        82 us        175 us       91 us
 Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.58 uV      6.54 uV      6.67 uV
 Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  629 nV/rtHz  554 nV/rtHz
-Supply rejection at 1 kHz (buf_noise)  at most -40    -52.5 dB     -50.3 dB     -56.4 dB
+Supply rejection at 1 kHz (buf_noise)  at most -40    -52.5 dB     -50.2 dB     -56.4 dB
 Current with BUF_EN low (buf_enable)   at most 1      0.048 nA     0.039 nA     0.069 nA
 Quiescent current (buf_enable)         printed        103 nA       74 nA        149 nA
 =====================================  =============  ===========  ===========  ===========
@@ -726,7 +726,7 @@ Once drawn, the buffer's start-up into 2 pF at ss_cold went from 198 us to
 puts 41 fF on cs, 77 fF on mir and 60 fF on n2 that the schematic did not
 hold, and the enable at 50 pF waits on those nodes at the start. The drawn
 pair's first order, with its end dummies on mir, read -45.0 dB of supply
-rejection at ss_cold; the order of section 17.4 restores -50.3 dB (failure
+rejection at ss_cold; the order of section 17.4 restores -50.2 dB (failure
 note 34).
 
 12.5 Disturbance of VREF
@@ -739,19 +739,20 @@ the datasheet and hold no row. They are given below.
 =========================================  ========  ========  ========
 VREF's largest excursion                   tt        ss_cold   ff_hot
 =========================================  ========  ========  ========
-BUF_EN rising, 50 pF (buf_enable)          0.43 mV   0.28 mV   0.69 mV
-BUF_EN falling, 50 pF (buf_enable)         1.55 mV   1.32 mV   1.92 mV
-Load step, 2 pF on VREF_BUF (buf_step)     0.43 mV   0.37 mV   0.56 mV
-Load step, 50 pF on VREF_BUF (buf_step)    0.15 mV   0.14 mV   0.17 mV
+BUF_EN rising, 50 pF (buf_enable)          0.26 mV   0.22 mV   0.46 mV
+BUF_EN falling, 50 pF (buf_enable)         1.02 mV   0.80 mV   1.35 mV
+Load step, 2 pF on VREF_BUF (buf_step)     0.31 mV   0.24 mV   0.43 mV
+Load step, 50 pF on VREF_BUF (buf_step)    0.11 mV   0.09 mV   0.13 mV
 VREF_BUF shorted to VSS (buf_step)         0 mV      0 mV      0 mV
 =========================================  ========  ========  ========
 
 The excursions grew once the buffer was drawn: the schematic buffer moved
-VREF by 0.90 mV at most, at BUF_EN falling at ff_hot. The extraction holds
-the wiring of the pair's inp gates, which is VREF, against the nets that
-swing at an edge: 12.7 fF to cs, 9.2 fF to fb, whose line runs beside the
-inp line under the pair, and 3.9 fF to n1. VREF recovers within 0.1 mV in
-3 us to 4 us after BUF_EN falls.
+VREF by 0.90 mV at most, at BUF_EN falling at ff_hot, and the first drawn
+buffer by 1.92 mV, because its inp line, which is VREF, ran beside the lines
+of fb and cs, which swing at an edge. The inp line now runs nearest the pair
+beside the vdd line, and the extraction holds 4.1 fF from inp to cs,
+3.5 fF to fb and 3.7 fF to n1 (failure note 36). VREF recovers within
+0.1 mV in 2.1 us to 2.4 us after BUF_EN falls.
 
 The wells on VDD put the pair's gate capacitance between VREF and the
 supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.3 dB
@@ -822,7 +823,7 @@ Corner   V0        m        e    a1            a2            s           Agreeme
 =======  ========  =======  ===  ============  ============  ==========  ===========  ===========
 tt       0.4467 V  0.916    0    -1.5 uV/C     335 nV/C2     1.58 mV/V   0.072 mV     0.019 mV
 ss_cold  0.4354 V  0.917    0    -15.3 uV/C    380 nV/C2     1.55 mV/V   0.126 mV     0.027 mV
-ff_hot   0.4583 V  0.916    0    10.2 uV/C     309 nV/C2     1.60 mV/V   0.610 mV     0.066 mV
+ff_hot   0.4583 V  0.916    0    10.2 uV/C     309 nV/C2     1.60 mV/V   0.609 mV     0.066 mV
 =======  ========  =======  ===  ============  ============  ==========  ===========  ===========
 
 The slope m lies 8 % under 1, in line with the span of the trim measured
@@ -897,14 +898,14 @@ Corner   Settling after  Settling from   Overshoot     Start-up
          the ramp        zero current    after ramp    device current
 =======  ==============  ==============  ============  =============
 tt       47.8 us         38.8 us         0 mV          0.0016 nA
-ss_cold  101.6 us        62.1 us         0.0004 mV     0.0014 nA
+ss_cold  101.4 us        61.9 us         0.0004 mV     0.0014 nA
 ff_hot   27.8 us         19.3 us         0 mV          0.313 nA
 =======  ==============  ==============  ============  =============
 
 The output settles without ringing at every corner (section 8). The
 settling after the ramp at ss_cold took 78.3 us before the buffer joined
 the macro, 85.8 us with the buffer's gates and wires on VREF and pgate, and
-takes 101.6 us with the drawn blocks, whose extraction adds capacitance on
+takes 101.4 us with the drawn blocks, whose extraction adds capacitance on
 pgate and ngate and 13 fF between them (failure note 27). The start-up
 device is 0.63 um wide for the start at ff_hot and draws 0.31 nA there once
 running.
@@ -1110,8 +1111,10 @@ schematic estimated.
 The buffer's input pair is one row of 10/10 um lvt fingers in the order D
 A A B B B B A A D in one n-well on VDD, with A the fb side and B the inp
 side. Each side's drains lie between two of its own gates, so the end
-dummies sit on cs, which both sides share (failure note 34). The mirror
-load is one row in the order D A B B A D in 10 um fingers. The 32 res_high_po legs of Rz stand side by side at
+dummies sit on cs, which both sides share (failure note 34). The line of
+the inp gates, which is VREF, runs nearest the pair beside the vdd line,
+away from the lines that swing at a BUF_EN edge (failure note 36). The
+mirror load is one row in the order D A B B A D in 10 um fingers. The 32 res_high_po legs of Rz stand side by side at
 the left with a dummy leg at each end, and the 53 by 53 um MIM capacitor
 sits between them and the second stage, so n1 and n2 stay short. n1 is on
 the capacitor's met3 plate and the string's end on its met4 plate. out and
@@ -1311,18 +1314,18 @@ below.
   300 kOhm, so a load that draws more than about 0.5 nA must use VREF_BUF
   (section 12).
 - The buffer's offset is not trimmed. Its systematic part of about
-  0.23 mV and its mismatch, 0.85 mV sigma, add to the error after trim on
+  0.23 mV and its mismatch, 0.89 mV sigma, add to the error after trim on
   VREF_BUF.
 - The buffer draws 103 nA at tt, over the plan's budget of 100 nA, and the
   macro with BUF_EN high draws 0.929 uW at tt, 1.8 V and 27 C, against the
   1 uW headline.
-- A step of 1 uA on VREF_BUF with 100 ns edges dips it by 72 mV to 111 mV
+- A step of 1 uA on VREF_BUF with 100 ns edges dips it by 73 mV to 111 mV
   for tens of microseconds, because the loop cannot follow the edge. It
   returns within 0.45 mV in 376 us at worst (ss_cold, 50 pF).
-- Each BUF_EN edge moves VREF by up to 1.9 mV (BUF_EN falling at ff_hot)
-  for 3 us to 4 us, through the drawn pair's wiring to cs and fb, so BUF_EN
-  must be held at one level during the trim (section 6) and should not
-  change while the slow ADC converts on VREF.
+- Each BUF_EN edge moves VREF by up to 1.35 mV (BUF_EN falling at ff_hot)
+  for about 2 us, through the drawn pair's contacts and wiring to cs, fb
+  and n1, so BUF_EN must be held at one level during the trim (section 6)
+  and should not change while the slow ADC converts on VREF.
 - With BUF_EN high, VREF takes the supply at 1 kHz at -53.1 dB at ss_cold,
   against about -56 dB before the buffer's wells were put on VDD (section
   12.5).

@@ -22,7 +22,7 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this landing with the locked files beside it and an empty HOME (584 s on 8 cores), with the worst corner in parentheses. All five configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every analog block is drawn, and every transistor bench of signoff/maavr.toml simulates the extracted layouts of maavr_core, maavr_bias, maavr_cmp and maavr_buf (capacitance only), joined by the estimated wires between the blocks in spice/maavr_top.spice. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds all four blocks as extracted by Magic. Rows with samples use fixed-seed mismatch at each corner.
+The figures below come from one run of `.ci/run` on a clean clone of this landing with the locked files beside it and an empty HOME (614 s on 8 cores), with the worst corner in parentheses. All five configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every analog block is drawn, and every transistor bench of signoff/maavr.toml simulates the extracted layouts of maavr_core, maavr_bias, maavr_cmp and maavr_buf (capacitance only), joined by the estimated wires between the blocks in spice/maavr_top.spice. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds all four blocks as extracted by Magic. Rows with samples use fixed-seed mismatch at each corner.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ The figures below come from one run of `.ci/run` on a clean clone of this landin
 | line_stretch | at most 2 %/V | 0.353 %/V (tt) | tt, ss_cold, ff_hot | extracted |
 | power at 1.8 V, 27 C | at most 2 uW | 0.737 uW | tt | extracted, logic in d_cosim |
 | power_typical | at most 1 uW | 0.737 uW | tt | extracted, logic in d_cosim |
-| startup, 10 us ramp into 2 pF | at most 500 us | 102 us (ss_cold) | tt, ss_cold, ff_hot | extracted |
-| model_agreement, 64 codes | at most 2 mV | 0.610 mV (ff_hot) | tt, ss_cold, ff_hot | model |
+| startup, 10 us ramp into 2 pF | at most 500 us | 101 us (ss_cold) | tt, ss_cold, ff_hot | extracted |
+| model_agreement, 64 codes | at most 2 mV | 0.609 mV (ff_hot) | tt, ss_cold, ff_hot | model |
 | logic_bench | 0 failures | 0 of 2052 checks | once | Icarus, model |
 | logic_reset | 0 bits | 0 bits | once | Icarus |
 | logic_route | 0 violations | 0 | once | flow |
@@ -49,7 +49,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this landin
 | logic_hold_slow | at least 0 ns | 1.162 ns | slow Liberty | flow |
 | logic_hold_fast | at least 0 ns | 0.226 ns | fast Liberty | flow |
 | buf_phase_margin, 2 pF and 50 pF, 0 and 1 uA | at least 45 deg | 66.5 deg (ff_hot, 50 pF, no load) | tt, ss_cold, ff_hot | extracted |
-| buf_gain_margin, the same loads | at least 10 dB | 27.2 dB (ff_hot, 2 pF, no load) | tt, ss_cold, ff_hot | extracted |
+| buf_gain_margin, the same loads | at least 10 dB | 28.2 dB (ff_hot, 2 pF, no load) | tt, ss_cold, ff_hot | extracted |
 
 The project's own rows were met in the same run:
 
@@ -70,8 +70,8 @@ The buffered mode's project rows, each at every corner unless stated, were met i
 |---|---|---|---|
 | buf_load_regulation, 0 to 1 uA | at most 0.22 mV | 0.008 mV (ff_hot) | extracted |
 | buf_settle, 1 uA step and back to 0.45 mV | at most 500 us | 376 us (ss_cold, 50 pF) | extracted |
-| buf_offset, sigma of 30 samples | at most 1.2 mV | 0.85 mV (ss_cold) | extracted |
-| buf_trim_error, 20 samples at 27 C | at most 2 % | 1.05 % (tt) | extracted, logic in d_cosim |
+| buf_offset, sigma of 30 samples | at most 1.2 mV | 0.89 mV (ss_cold) | extracted |
+| buf_trim_error, 20 samples at 27 C | at most 2 % | 0.81 % (tt) | extracted, logic in d_cosim |
 | buf_tempco, 0 C to 70 C at 1.6 V | at most 180 ppm/C | 54.7 ppm/C (ss_cold) | extracted |
 | buf_line, 1.4 V to 1.8 V | at most 6 %/V | 0.350 %/V (tt) | extracted |
 | power_buffered, 1.8 V, 27 C, no load | at most 1 uW | 0.929 uW (tt) | extracted, logic in d_cosim |
@@ -79,7 +79,7 @@ The buffered mode's project rows, each at every corner unless stated, were met i
 | buf_startup, 10 us ramp into 2 pF | at most 500 us | 235 us (ss_cold) | extracted |
 | buf_enable, 50 pF | at most 500 us | 128 us (tt) | extracted |
 | buf_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 6.67 uV (ff_hot) | extracted |
-| buf_psrr, 1 kHz | at most -40 dB | -50.3 dB (ss_cold) | extracted |
+| buf_psrr, 1 kHz | at most -40 dB | -50.2 dB (ss_cold) | extracted |
 
 Each drawn block is signed off on its own in the same run by its configuration of kind analog: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, its LEF view (written by `make lef`) and one row on the block alone, with every planted fault caught.
 
