@@ -473,17 +473,19 @@ offset of the buffer, drawn from its own seeds with the mean and the sigma
 of VREF_BUF - VREF over the same 20 system samples, which ran their search
 with BUF_EN high. The results are given below, from the run of
 ``make trim-yield`` of this landing on the extracted blocks (7 minutes on
-6 cores).
+6 cores, on the tree of the last CI run). The buffer's sigma over these 20
+samples, 0.99 mV, reads above the 0.89 mV of the buffer bench's 30 samples,
+which draw other seeds.
 
 ==========  ===========  ============  ============  =========
 Record      Buffer       Buffer        Worst error   Buffered
             offset,      offset,       on VREF_BUF   yield
             mean         sigma         after trim
 ==========  ===========  ============  ============  =========
-tt          0.223 mV     0.805 mV      1.46 %        100 %
-ss_cold     0.115 mV     0.814 mV      1.76 %        100 %
-ff_hot      0.262 mV     0.827 mV      1.51 %        100 %
-tt, global  0.223 mV     0.805 mV      1.36 %        91.71 %
+tt          0.264 mV     0.985 mV      1.58 %        100 %
+ss_cold     0.159 mV     0.992 mV      1.87 %        100 %
+ff_hot      0.297 mV     0.989 mV      1.59 %        100 %
+tt, global  0.264 mV     0.985 mV      1.44 %        91.71 %
 ==========  ===========  ============  ============  =========
 
 No draw that the tester accepts leaves 2 % on VREF_BUF, so the buffered
