@@ -136,6 +136,39 @@ def top_of(devices, y):
     return y + max(width for _, width, *_ in devices)
 
 
+def lined_device(canvas, channels, key, kind, x, y, width, length, strips, gates, lines, threshold=""):
+    """One diffusion of fingers with its own channel of lines above it."""
+    row = device(canvas, kind, x, y, width, length, strips, gates, threshold)
+    channel = channels[key] = Channel(lines, y + width + ROW_TO_LINES)
+    connect(canvas, row, channel)
+    return row, channel
+
+
+def lined_rows(canvas, channels, key, rows, y, lines, x_limit):
+    """A row of small devices with its own channel of lines above it."""
+    drawn = place_row(canvas, rows, MARGIN, y)
+    channel = channels[key] = Channel(lines, top_of(rows, y) + ROW_TO_LINES)
+    for row in drawn:
+        connect(canvas, row, channel)
+    assert max(row.diff[2] for row in drawn) < x_limit, f"{key} row runs past the ring"
+    return channel
+
+
+def well_row(canvas, channels, key, x, y_ring, width, length, strips, gates, lines, tie_net, threshold=""):
+    """One PMOS row with its lines in an n-well of its own, the ring tied to
+    tie_net; returns the top of the ring."""
+    y_row = snap(y_ring + TAP + 0.9)
+    row, channel = lined_device(canvas, channels, key, "pfet", x, y_row, width, length, strips, gates, lines,
+                                threshold)
+    x_ring = snap(x - MARGIN)
+    top = snap(channel[lines[-1]] + LINES_TO_RING + TAP)
+    right = snap(row.diff[2] + MARGIN)
+    tap_ring(canvas, x_ring, y_ring, right, top, "n")
+    canvas.box("nwell", x_ring - 0.2, y_ring - 0.2, right + 0.2, top + 0.2)
+    tie(canvas, x_ring, channel, tie_net)
+    return top
+
+
 # ----------------------------------------------------------------------------
 # comparator
 # ----------------------------------------------------------------------------
@@ -151,16 +184,9 @@ def build(name="maavr_cmp"):
     # NMOS region: load mirror, bias sinks, second stage, logic
     # ------------------------------------------------------------------
     y_load = 2.0
-    load = device(canvas, "nfet", MARGIN, y_load, 5, 10, LOAD_STRIPS, LOAD_GATES)
-    channels["load"] = Channel(LOAD_LINES, y_load + 5 + ROW_TO_LINES)
-    connect(canvas, load, channels["load"])
-
+    lined_device(canvas, channels, "load", "nfet", MARGIN, y_load, 5, 10, LOAD_STRIPS, LOAD_GATES, LOAD_LINES)
     y_nmos = snap(channels["load"]["out1"] + ROW_TO_LINES)
-    nmos = place_row(canvas, NMOS_ROW, MARGIN, y_nmos)
-    channels["nmos"] = Channel(NMOS_LINES, top_of(NMOS_ROW, y_nmos) + ROW_TO_LINES)
-    for row in nmos:
-        connect(canvas, row, channels["nmos"])
-    assert max(row.diff[2] for row in nmos) < x_right - MARGIN, "second NMOS row runs past the ring"
+    lined_rows(canvas, channels, "nmos", NMOS_ROW, y_nmos, NMOS_LINES, x_right - MARGIN)
 
     y_pring = snap(channels["nmos"]["out"] + LINES_TO_RING)
     tap_ring(canvas, 0, 0, x_right, y_pring + TAP, "p")
@@ -172,48 +198,25 @@ def build(name="maavr_cmp"):
     # ------------------------------------------------------------------
     tail_width = row_width(16, 2)
     x_tail = snap(centre - tail_width / 2)
-    ring_b = (snap(x_tail - MARGIN), snap(y_pring + TAP + 0.7))
-    y_tail_b = snap(ring_b[1] + TAP + 0.9)
-    tail_b = device(canvas, "pfet", x_tail, y_tail_b, 4, 2, TAIL_STRIPS, ["pb"] * 16)
-    channels["tail_b"] = Channel(TAIL_LINES, y_tail_b + 4 + ROW_TO_LINES)
-    connect(canvas, tail_b, channels["tail_b"])
-    ring_b_top = snap(channels["tail_b"]["pb"] + LINES_TO_RING + TAP)
-    ring_b_right = snap(tail_b.diff[2] + MARGIN)
-    tap_ring(canvas, ring_b[0], ring_b[1], ring_b_right, ring_b_top, "n")
-    canvas.box("nwell", ring_b[0] - 0.2, ring_b[1] - 0.2, ring_b_right + 0.2, ring_b_top + 0.2)
-    tie(canvas, ring_b[0], channels["tail_b"], "vdd")
+    ring_b_top = well_row(canvas, channels, "tail_b", x_tail, snap(y_pring + TAP + 0.7), 4, 2, TAIL_STRIPS,
+                          ["pb"] * 16, TAIL_LINES, "vdd")
 
     # ------------------------------------------------------------------
     # input pair, in a well on cs
     # ------------------------------------------------------------------
     pair_width = row_width(len(PAIR_GATES), 4.5)
     x_pair = snap(centre - pair_width / 2)
-    ring_c = (snap(x_pair - MARGIN), snap(ring_b_top + WELL_GAP))
-    y_pair = snap(ring_c[1] + TAP + 0.9)
-    pair = device(canvas, "pfet", x_pair, y_pair, 20, 4.5, PAIR_STRIPS, PAIR_GATES, "lvt")
-    channels["pair"] = Channel(PAIR_LINES, y_pair + 20 + ROW_TO_LINES)
-    connect(canvas, pair, channels["pair"])
-    ring_c_top = snap(channels["pair"]["out1"] + LINES_TO_RING + TAP)
-    ring_c_right = snap(pair.diff[2] + MARGIN)
-    tap_ring(canvas, ring_c[0], ring_c[1], ring_c_right, ring_c_top, "n")
-    canvas.box("nwell", ring_c[0] - 0.2, ring_c[1] - 0.2, ring_c_right + 0.2, ring_c_top + 0.2)
-    tie(canvas, ring_c[0], channels["pair"], "cs")
+    ring_c_top = well_row(canvas, channels, "pair", x_pair, snap(ring_b_top + WELL_GAP), 20, 4.5, PAIR_STRIPS,
+                          PAIR_GATES, PAIR_LINES, "cs", "lvt")
 
     # ------------------------------------------------------------------
     # upper tail half and the PMOS bias, in the top well
     # ------------------------------------------------------------------
     y_ring_a = snap(ring_c_top + WELL_GAP)
     y_tail_a = snap(y_ring_a + TAP + 0.9)
-    tail_a = device(canvas, "pfet", x_tail, y_tail_a, 4, 2, TAIL_STRIPS, ["pb"] * 16)
-    channels["tail_a"] = Channel(TAIL_LINES, y_tail_a + 4 + ROW_TO_LINES)
-    connect(canvas, tail_a, channels["tail_a"])
-
+    lined_device(canvas, channels, "tail_a", "pfet", x_tail, y_tail_a, 4, 2, TAIL_STRIPS, ["pb"] * 16, TAIL_LINES)
     y_pmos = snap(channels["tail_a"]["pb"] + ROW_TO_LINES)
-    pmos = place_row(canvas, PMOS_ROW, MARGIN, y_pmos)
-    channels["pmos"] = Channel(PMOS_LINES, top_of(PMOS_ROW, y_pmos) + ROW_TO_LINES)
-    for row in pmos:
-        connect(canvas, row, channels["pmos"])
-    assert max(row.diff[2] for row in pmos) < x_right - MARGIN, "PMOS row runs past the ring"
+    lined_rows(canvas, channels, "pmos", PMOS_ROW, y_pmos, PMOS_LINES, x_right - MARGIN)
 
     y_top = snap(channels["pmos"]["out"] + LINES_TO_RING + TAP)
     tap_ring(canvas, 0, y_ring_a, x_right, y_top, "n")
