@@ -1,16 +1,18 @@
 * ============================================================================
 * bias_string.inc : copy of the bias degeneration string
 * ============================================================================
-* The degeneration string of maavr_bias copied leg for leg, so v(nsrc) over
-* its resistance gives the bias branch current without a device probe. The
-* deck's .control reads the resistance as 0.1 / -i(vstring).
+* The degeneration string of maavr_bias copied leg for leg, for the benches
+* that read the string without a device probe: the start-up benches read
+* the branch current as v(nsrc) over the copy's resistance, and the noise
+* benches read the string's part of the noise from the copy.
 
-vstring  string  0  0.1
-xrs1  string  rs1  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs2  rs1     rs2  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs3  rs2     rs3  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs4  rs3     rs4  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs5  rs4     rs5  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs6  rs5     rs6  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs7  rs6     rs7  0  sky130_fd_pr__res_high_po w=0.35 l=90
-xrs8  rs7     0    0  sky130_fd_pr__res_high_po w=0.35 l=90
+.subckt bias_string top bottom
+xr1  top  r1     bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+xr2  r1   r2     bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+xr3  r2   r3     bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+xr4  r3   r4     bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+xr5  r4   r5     bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+xr6  r5   r6     bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+xr7  r6   r7     bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+xr8  r7   bottom bottom  sky130_fd_pr__res_high_po w=0.35 l=90
+.ends bias_string

@@ -11,7 +11,15 @@ cvref  vref     0   2p
 cl     vref_buf 0   2p
 
 * copy of the bias string
-.include benches/bias_noise.inc
+* vnoise holds the copy at 0 V, so it carries no DC current, and fnoise puts
+* its noise current, 4kT/R, into nsrc as the Norton equivalent of the
+* string's thermal noise. fnoise starts at a gain of 0, so the string is
+* counted once, by its own devices, and the control section raises the gain
+* only for the run that reads the string's part.
+.include benches/bias_string.inc
+vnoise   noise  0  0
+xnoise   noise  0  bias_string
+fnoise   0  xtop.xm.xbias.nsrc  vnoise  0
 
 * code 20, cmp_en low and BUF_EN high from logic-level sources
 vhi    hi       0   {vdd}
@@ -69,8 +77,8 @@ let band_uv = 1e6 * onoise_total
 alter @fnoise[gain] = 1
 noise v(vref_buf) vdd dec 20 0.1 10 1
 foreach leg 1 2 3 4 5 6 7 8
-  let res_power = res_power + onoise_total_r.xrn{$leg}.rbody^2
-  let res_power = res_power + onoise_total_r.xrn{$leg}.rhead^2
+  let res_power = res_power + onoise_total_r.xnoise.xr{$leg}.rbody^2
+  let res_power = res_power + onoise_total_r.xnoise.xr{$leg}.rhead^2
 end
 let noise_res_pct = 100 * res_power / (1e-12 * band_uv^2)
 echo noise_res_pct = $&noise_res_pct

@@ -47,6 +47,9 @@ rvt_50  vtrim_50   0    10k
 * Measurement replica
 * ----------------------------------------------------------------------------
 .include benches/bias_string.inc
+* The control section reads the copy's resistance as 0.1 / -i(vstring).
+vstring  string  0  0.1
+xstring  string  0  bias_string
 
 .tran 0.5u 2m
 

@@ -10,7 +10,15 @@ rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 
 * copy of the bias string
-.include benches/bias_noise.inc
+* vnoise holds the copy at 0 V, so it carries no DC current, and fnoise puts
+* its noise current, 4kT/R, into nsrc as the Norton equivalent of the
+* string's thermal noise. fnoise starts at a gain of 0, so the string is
+* counted once, by its own devices, and the control section raises the gain
+* only for the run that reads the string's part.
+.include benches/bias_string.inc
+vnoise   noise  0  0
+xnoise   noise  0  bias_string
+fnoise   0  xtop.xm.xbias.nsrc  vnoise  0
 
 * code 20 through the logic's output impedance
 vlow  low  0 0
@@ -59,8 +67,8 @@ alter @fnoise[gain] = 1
 noise v(vref) vdd dec 20 0.1 10 1
 let res_power = 0
 foreach leg 1 2 3 4 5 6 7 8
-  let res_power = res_power + onoise_total_r.xrn{$leg}.rbody^2
-  let res_power = res_power + onoise_total_r.xrn{$leg}.rhead^2
+  let res_power = res_power + onoise_total_r.xnoise.xr{$leg}.rbody^2
+  let res_power = res_power + onoise_total_r.xnoise.xr{$leg}.rhead^2
 end
 let noise_res_uv = 1e6 * sqrt(res_power)
 let noise_res_pct = 100 * res_power / (1e-12 * $band^2)

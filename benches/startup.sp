@@ -50,6 +50,9 @@ rvt_zero   vtrim_zero   0         10k
 * Measurement replicas
 * ----------------------------------------------------------------------------
 .include benches/bias_string.inc
+* The control section reads the copy's resistance as 0.1 / -i(vstring).
+vstring  string  0  0.1
+xstring  string  0  bias_string
 
 * A copy of maavr_bias is held at the end-of-run levels after the main run.
 * The block draws from vdd only through its start-up device, so the current
