@@ -105,7 +105,7 @@ maavr_trim  Successive-approximation search and fused-code register
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing (``.ci/run``,
-614 s on 8 cores). "Extracted" means the extracted layouts of maavr_core,
+614 s on 8 cores; a last run on c79c9d4 gave the same figures in 575 s). "Extracted" means the extracted layouts of maavr_core,
 maavr_bias, maavr_cmp and maavr_buf joined by maavr_top, "model" the real-number
 model against that netlist, and "Icarus" and "flow" the trim logic alone.
 Rows with samples use 20 fixed-seed mismatch samples at 27 C at each corner

@@ -22,7 +22,7 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this landing with the locked files beside it and an empty HOME (614 s on 8 cores), with the worst corner in parentheses. All five configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every analog block is drawn, and every transistor bench of signoff/maavr.toml simulates the extracted layouts of maavr_core, maavr_bias, maavr_cmp and maavr_buf (capacitance only), joined by the estimated wires between the blocks in spice/maavr_top.spice. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds all four blocks as extracted by Magic. Rows with samples use fixed-seed mismatch at each corner.
+The figures below come from one run of `.ci/run` on a clean clone of this landing with the locked files beside it and an empty HOME (614 s on 8 cores), with the worst corner in parentheses. A last run on c79c9d4, after the benches' loop analysis and string copy were shared, gave the same figure for every row of all five configurations in 575 s. All five configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every analog block is drawn, and every transistor bench of signoff/maavr.toml simulates the extracted layouts of maavr_core, maavr_bias, maavr_cmp and maavr_buf (capacitance only), joined by the estimated wires between the blocks in spice/maavr_top.spice. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds all four blocks as extracted by Magic. Rows with samples use fixed-seed mismatch at each corner.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
