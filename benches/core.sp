@@ -9,7 +9,7 @@
 vdd   vdd   0   {vdd}
 ibias pgate 0   95n
 xn1   ngate ngate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcore vdd 0 pgate ngate code0 code1 code2 code3 code4 code5 vref maavr_core
+xcore vdd 0 pgate ngate code0 code1 code2 code3 code4 code5 code6 vref maavr_core
 cl    vref  0   2p
 
 * code lines through the logic's output impedance
@@ -19,12 +19,14 @@ vb2   b2 0 0
 vb3   b3 0 0
 vb4   b4 0 0
 vb5   b5 0 0
+vb6   b6 0 0            $ range 0 throughout
 rb0   b0 code0 1k
 rb1   b1 code1 1k
 rb2   b2 code2 1k
 rb3   b3 code3 1k
 rb4   b4 code4 1k
 rb5   b5 code5 1k
+rb6   b6 code6 1k
 
 .control
 * working vectors before the first analysis, so destroy keeps them

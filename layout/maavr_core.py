@@ -39,14 +39,23 @@ def unit_order():
     return order
 
 
+def m2_gates(share):
+    """Gate nets of one M2 group, left to right, with its on fingers spread
+    evenly among the range share and a dummy at each end."""
+    on = M2_GROUP - share
+    places = {int((index + 0.5) * M2_GROUP / on) for index in range(on)}
+    return ["vss"] + ["a" if slot in places else "gr" for slot in range(M2_GROUP)] + ["vss"]
+
+
 # ----------------------------------------------------------------------------
 # core
 # ----------------------------------------------------------------------------
 
-NATIVE_W, NATIVE_L = 50, 0.9
+NATIVE_W, NATIVE_L = 26, 0.9
 NATIVE_GROUPS = [16, 16, 17, 16, 16]
 M2_W, M2_L, M2_GROUP = 50, 1.5, 12            # four groups, 2400 um in all
-MAIN_LINES = ["a", "vcas", "vss", "g0", "g1", "g2", "g3", "g4", "g5"]
+M2_SHARE = [7, 8]                             # range share of the two left groups, mirrored on the right
+MAIN_LINES = ["a", "gr", "vcas", "vss", "g0", "g1", "g2", "g3", "g4", "g5"]
 BOTTOM_LINES = ["ngate", "vcas", "ncb", "vss"]
 BANK_LINES = ["pgate", "vdd", "ngate", "a", "vcas"]
 BANK_ROW = ["dummy", "xpa", "xpb", "xpc", "xpa", "xpb", "xpc", "xpd",
@@ -55,6 +64,10 @@ BANK_DRAIN = {"xpa": "pgate", "xpb": "ngate", "xpc": "a", "xpd": "vcas", "dummy"
 BANK_PITCH = 11.1
 SWITCH_PITCH = 8.2
 TRACKS = ["code", "codeb", "g", "a"]
+# gate line of each switch column, and the tracks on the gates of its pull-down
+# and of the NMOS and PMOS halves of its transmission gate
+SWITCHES = [(f"g{bit}", "codeb", "code", "codeb") for bit in range(6)]
+SWITCHES += [("gr", "code", "codeb", "code")]                 # range switch
 MARGIN = 2.0                    # devices to the p+ ring
 HVI_COVER = 0.6
 
@@ -67,10 +80,14 @@ def build(name="maavr_core"):
     # ------------------------------------------------------------------
     bottom_line_y = {net: 1.0 + 0.7 * index for index, net in enumerate(BOTTOM_LINES)}
     y_bottom_devices = 4.2
-    y_row = 16.0
-    main_line_y = {net: snap(y_row + NATIVE_W + 1.2 + LINE_PITCH * index)
+    # M2 is taller than the units and reaches down to the bottom channel, so
+    # both rows end level under the gate channel
+    y_m2 = MARGIN
+    y_top = y_m2 + M2_W
+    y_row = y_top - NATIVE_W
+    main_line_y = {net: snap(y_top + 1.2 + LINE_PITCH * index)
                    for index, net in enumerate(MAIN_LINES)}
-    y_switch_n = snap(main_line_y["g5"] + 1.2)          # bottom of the 1 um switch devices
+    y_switch_n = snap(main_line_y[MAIN_LINES[-1]] + 1.2)    # bottom of the 1 um switch devices
     track_y = {net: snap(y_switch_n + 1.0 + 1.2 + LINE_PITCH * index) for index, net in enumerate(TRACKS)}
     y_pring = snap(track_y["a"] + 0.7)                  # top side of the p+ ring
     y_nring = snap(y_pring + TAP + 0.7)                 # bottom of the n+ ring, in the well
@@ -88,14 +105,14 @@ def build(name="maavr_core"):
     for size in NATIVE_GROUPS:
         groups.append(order[start:start + size])
         start += size
-    m2_group = ["vss"] + ["a"] * M2_GROUP + ["vss"]
-    pieces = [("m2", m2_group), ("tap", 0.45), ("m2", m2_group), ("tap", 0.45),
+    outer, inner = (m2_gates(share) for share in M2_SHARE)
+    pieces = [("m2", outer), ("tap", 0.45), ("m2", inner), ("tap", 0.45),
               ("gap", 0.95 - 0.45), ("native", ["vss", "vcas", "vss"])]
     for gates in groups:
         pieces += [("tap", 0.45), ("native", ["vss"] + gates + ["vss"])]
     # three dummies mirror the cascode group, so the units and M2 share a centre
     pieces += [("tap", 0.45), ("native", ["vss", "vss", "vss"])]
-    pieces += [("gap", 0.95 - 0.45), ("tap", 0.45), ("m2", m2_group), ("tap", 0.45), ("m2", m2_group)]
+    pieces += [("gap", 0.95 - 0.45), ("tap", 0.45), ("m2", inner[::-1]), ("tap", 0.45), ("m2", outer[::-1])]
 
     x = MARGIN
     natives, m2s, taps = [], [], []
@@ -103,8 +120,10 @@ def build(name="maavr_core"):
         if kind == "gap":
             x += value
         elif kind == "tap":
-            # taps inside an M2 half reach vss through its bus, the others through the channel
-            taps.append((snap(x + value), len(m2s) in (1, 3) and len(natives) in (0, len(groups) + 2)))
+            # taps beside M2 run its height; those inside an M2 half reach vss
+            # through its bus, the others through the channel
+            beside_m2 = len(natives) in (0, len(groups) + 2)
+            taps.append((snap(x + value), beside_m2 and len(m2s) in (1, 3), beside_m2))
             x += value + TAP + value
         elif kind == "native":
             if value[1] == "vcas":
@@ -118,26 +137,25 @@ def build(name="maavr_core"):
             x = natives[-1].diff[2]
         else:
             strips = ["vss"] + ["vss" if index % 2 == 0 else "a" for index in range(M2_GROUP + 1)] + ["vss"]
-            m2s.append(fet_row(canvas, "nfet", snap(x), y_row, M2_W, M2_L, strips, value))
+            m2s.append(fet_row(canvas, "nfet", snap(x), y_m2, M2_W, M2_L, strips, value))
             x = m2s[-1].diff[2]
     x_right = snap(x + MARGIN)
     x_native = natives[0].diff[0]
     x_native_end = natives[-1].diff[2]
-    x_switch = snap(m2s[2].diff[0])
-    x_right = snap(max(x_right, x_switch + 6 * SWITCH_PITCH + MARGIN))
+    x_switch = snap(x_right - MARGIN - len(SWITCHES) * SWITCH_PITCH)
 
     vref_bus = (y_row + 2, y_row + 8)
-    for x_tap, in_m2 in taps:
-        centre = tap_column(canvas, x_tap, y_row, y_row + NATIVE_W)
+    for x_tap, in_m2, beside_m2 in taps:
+        centre = tap_column(canvas, x_tap, y_m2 if beside_m2 else y_row, y_top)
         if in_m2:
             strip_vias(canvas, centre, *vref_bus)
         else:
-            stub(canvas, centre, y_row + NATIVE_W - 1.0, main_line_y["vss"])
+            stub(canvas, centre, y_top - 1.0, main_line_y["vss"])
     canvas.box("hvi", x_native - HVI_COVER, y_row - HVI_COVER, x_native_end + HVI_COVER,
-               y_row + NATIVE_W + HEAD + HVI_COVER)
+               y_top + HEAD + HVI_COVER)
 
     # native gates to the channel, drains and sources to their buses
-    d1_bus = (y_row + 42, y_row + 48)
+    d1_bus = (y_top - 8, y_top - 2)
     d1_x, vref_x, vdd_x = [], [], []
     for row in natives:
         for pad in row.pads:
@@ -162,19 +180,13 @@ def build(name="maavr_core"):
     canvas.via1(x_vdd_trunk, y_vdd_bar)
     trunk(canvas, x_vdd_trunk, y_vdd_bar, bank_line_y["vdd"])
 
-    # M2 fingers: drains and gates to node a over the row, sources to vss
+    # M2 fingers: gates to their lines, drains to node a, sources to vss
     for half in m2s:
-        active = [pad for pad in half.pads if pad[4] == "a"]
-        bar = (active[0][0], active[0][1], active[-1][2], main_line_y["a"] + 0.2)
-        canvas.box("met1", *bar)
-        for pad in active[::3]:
-            canvas.via1(pad_x(pad), main_line_y["a"])
         for pad in half.pads:
-            if pad[4] == "vss":
-                stub(canvas, pad_x(pad), pad[1], main_line_y["vss"], width=0.26)
+            stub(canvas, pad_x(pad), pad[1], main_line_y[pad[4]], width=0.26)
         for x_strip, net in half.strips:
             if net == "a":
-                canvas.box("met1", x_strip - STRIP / 2, half.strip_y[1] - 0.2, x_strip + STRIP / 2, bar[1] + 0.1)
+                stub(canvas, x_strip, half.strip_y[1] - 0.2, main_line_y["a"], width=STRIP)
             else:
                 strip_vias(canvas, x_strip, *vref_bus)
     for left, right in ((m2s[0], m2s[1]), (m2s[2], m2s[3])):
@@ -191,6 +203,7 @@ def build(name="maavr_core"):
         line(canvas, 0.8, x_right - 0.8, y)
     ring_tie(canvas, 0, 1.0, main_line_y["vss"])
     canvas.label("met2", "a", x_native + 1.0, main_line_y["a"])
+    canvas.label("met2", "gr", x_native + 1.0, main_line_y["gr"])
 
     # ------------------------------------------------------------------
     # M3, cascode bias stack, bottom channel
@@ -216,20 +229,23 @@ def build(name="maavr_core"):
                 stub(canvas, x, device.strip_y[0] + 0.2, bottom_line_y[net])
 
     # ------------------------------------------------------------------
-    # segment switches and drivers
+    # segment and range switches and drivers
     # ------------------------------------------------------------------
-    for bit in range(6):
+    # Each NMOS source is tied to the p+ ring above its tracks rather than to
+    # the channel's vss line, so the gate stubs under the switches can reach
+    # any line of the channel.
+    y_ring_tie = y_pring + (TAP - LICON) / 2
+    for bit, (gate, pull_down, pass_n, pass_p) in enumerate(SWITCHES):
         cx = snap(x_switch + bit * SWITCH_PITCH)
-        gate = f"g{bit}"
         for net, y in track_y.items():
             line(canvas, cx - 0.1, cx + 7.9, y)
         top_n = y_switch_n + 1.0
         small = dict(sd=0.12, implant=False)
         nmos = [fet_row(canvas, "nfet", cx, top_n - 0.42, 0.42, 0.5, ["vss", "codeb"], ["code"], **small),
-                fet_row(canvas, "nfet", cx + 1.6, top_n - 0.42, 0.42, 0.5, ["vss", "g"], ["codeb"], **small),
-                fet_row(canvas, "nfet", cx + 3.2, y_switch_n, 1.0, 0.5, ["a", "g"], ["code"], **small)]
+                fet_row(canvas, "nfet", cx + 1.6, top_n - 0.42, 0.42, 0.5, ["vss", "g"], [pull_down], **small),
+                fet_row(canvas, "nfet", cx + 3.2, y_switch_n, 1.0, 0.5, ["a", "g"], [pass_n], **small)]
         pmos = [fet_row(canvas, "pfet", cx + 5.0, y_p, 0.42, 0.5, ["vdd", "codeb"], ["code"], head="down", **small),
-                fet_row(canvas, "pfet", cx + 6.6, y_p, 1.0, 0.5, ["a", "g"], ["codeb"], head="down", **small)]
+                fet_row(canvas, "pfet", cx + 6.6, y_p, 1.0, 0.5, ["a", "g"], [pass_p], head="down", **small)]
         # one implant over each group of small islands, which sit closer than its spacing
         canvas.box("nsdm", cx - 0.125, y_switch_n - 0.125, nmos[-1].diff[2] + 0.125, top_n + 0.125)
         canvas.box("psdm", cx + 5.0 - 0.125, y_p - 0.125, pmos[-1].diff[2] + 0.125, y_p + 1.0 + 0.125)
@@ -238,7 +254,8 @@ def build(name="maavr_core"):
                 stub(canvas, pad_x(pad), pad[1], track_y[pad[4]], width=0.26)
             for x, net in device.strips:
                 if net == "vss":
-                    stub(canvas, x, device.strip_y[0] + 0.2, main_line_y["vss"])
+                    canvas.box("mcon", x - MCON / 2, y_ring_tie, x + MCON / 2, y_ring_tie + MCON)
+                    canvas.box("met1", x - STRIP / 2, device.strip_y[1] - 0.2, x + STRIP / 2, y_ring_tie + MCON + 0.06)
                 else:
                     stub(canvas, x, device.strip_y[1] - 0.2, track_y[net])
         for device in pmos:
@@ -257,7 +274,7 @@ def build(name="maavr_core"):
         canvas.box("met3", x_code - TRUNK / 2, track_y["code"] - VIA2_PAD_MET3 / 2, x_code + TRUNK / 2, y_ntop + 0.5)
         canvas.via2(x_code, track_y["code"])
         canvas.label("met3", f"code{bit}", x_code, y_ntop + 0.3)
-    x_switch_end = x_switch + 5 * SWITCH_PITCH + 7.9
+    x_switch_end = cx + 7.9
 
     # ------------------------------------------------------------------
     # PMOS mirror bank

@@ -3,7 +3,7 @@
 # core_units.py : types out the native unit lines of maavr_core
 # ============================================================================
 """Print the native unit array that spice/maavr_core.spice carries between its
-'unit array' markers. Two 50 um units share one instance, because the kit bins
+'unit array' markers. Two units share one instance, because the kit bins
 nfet_03v3_nvt only up to 101 um of width per device."""
 
 SEGMENTS = [
@@ -15,7 +15,7 @@ SEGMENTS = [
     ("s4", "g4", 16, "coarse, 16 units"),
     ("s5", "g5", 33, "coarse, 33 units keeps the 31-to-32 carry positive"),
 ]
-UNIT_UM = 50
+UNIT_UM = 26
 DIFFUSION_UM = 0.29
 
 
