@@ -19,8 +19,8 @@ WELL_GAP = 1.8                  # rings of wells on different nets
 SMALL_GAP = 0.8
 
 # Both sides of the pair are two 20/4.5 um fingers in ABBA order, and the
-# load mirror two 5/10 um fingers a side, with a dummy at each end whose
-# diffusions both sit on mir.
+# low-threshold load mirror two 5/10 um fingers a side, with a dummy at each
+# end whose diffusions both sit on mir.
 PAIR_STRIPS = ["mir", "mir", "cs", "out1", "cs", "mir", "mir"]
 PAIR_GATES = ["cs", "inp", "inn", "inn", "inp", "cs"]
 LOAD_STRIPS = ["mir", "mir", "vss", "out1", "vss", "mir", "mir"]
@@ -42,7 +42,7 @@ RISER_PITCH = 0.8
 NMOS_ROW = [
     ("nfet", 1, 2, ["nb", "vss", "pb", "vss", "pb", "vss", "pb", "vss", "pb", "vss", "pc", "vss"],
      ["nb"] * 11, ""),                                  # xnb, xsb0..7, xsc0..1
-    ("nfet", 2.5, 10, ["out2", "vss"], ["out1"], ""),   # xgain
+    ("nfet", 5, 10, ["out2", "vss"], ["out1"], "lvt"),  # xgain
     ("nfet", 0.42, 0.5, ["nb", "vss", "out1"], ["enb", "enb"], ""),  # xnbd, xo1d
     ("nfet", 0.42, 0.5, ["enb", "vss"], ["en"], ""),    # xenn
     ("nfet", 1, 0.5, ["bd", "nb"], ["en"], ""),         # xbs
@@ -184,7 +184,8 @@ def build(name="maavr_cmp"):
     # NMOS region: load mirror, bias sinks, second stage, logic
     # ------------------------------------------------------------------
     y_load = 2.0
-    lined_device(canvas, channels, "load", "nfet", MARGIN, y_load, 5, 10, LOAD_STRIPS, LOAD_GATES, LOAD_LINES)
+    lined_device(canvas, channels, "load", "nfet", MARGIN, y_load, 5, 10, LOAD_STRIPS, LOAD_GATES, LOAD_LINES,
+                 "lvt")
     y_nmos = snap(channels["load"]["out1"] + ROW_TO_LINES)
     lined_rows(canvas, channels, "nmos", NMOS_ROW, y_nmos, NMOS_LINES, x_right - MARGIN)
 

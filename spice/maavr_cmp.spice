@@ -85,18 +85,22 @@ xinn    out1  inn    cs    cs   sky130_fd_pr__pfet_01v8_lvt w=40    l=4.5  ad=11
 * schematic lists them.
 xdp0    mir   cs     mir   cs   sky130_fd_pr__pfet_01v8_lvt w=20    l=4.5  ad=5.8    as=5.8    pd=40.58   ps=40.58 $ ends of the pair row
 xdp1    mir   cs     mir   cs   sky130_fd_pr__pfet_01v8_lvt w=20    l=4.5  ad=5.8    as=5.8    pd=40.58   ps=40.58
-xdl0    mir   vss    mir   vss  sky130_fd_pr__nfet_01v8     w=5     l=10   ad=1.45   as=1.45   pd=10.58   ps=10.58 $ ends of the load row
-xdl1    mir   vss    mir   vss  sky130_fd_pr__nfet_01v8     w=5     l=10   ad=1.45   as=1.45   pd=10.58   ps=10.58
+xdl0    mir   vss    mir   vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=10   ad=1.45   as=1.45   pd=10.58   ps=10.58 $ ends of the load row
+xdl1    mir   vss    mir   vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=10   ad=1.45   as=1.45   pd=10.58   ps=10.58
 
 * NMOS mirror load
-xlda    mir   mir    vss   vss  sky130_fd_pr__nfet_01v8     w=10    l=10   ad=2.9    as=2.9    pd=20.58   ps=20.58 $ 100 um2, adds about 0.5 mV of offset sigma
-xldb    out1  mir    vss   vss  sky130_fd_pr__nfet_01v8     w=10    l=10   ad=2.9    as=2.9    pd=20.58   ps=20.58
+* Low-threshold load, so that out1 sits about 110 mV lower and the pair keeps
+* its drain-source voltage at fs. With nfet_01v8 there the pair was left
+* with 0.09 V, its gain fell to about 3 and the offset sigma over 30 samples
+* read 2.8 mV.
+xlda    mir   mir    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=10   ad=2.9    as=2.9    pd=20.58   ps=20.58 $ 100 um2, adds about 0.5 mV of offset sigma
+xldb    out1  mir    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=10   ad=2.9    as=2.9    pd=20.58   ps=20.58
 xo1d    out1  enb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42    ps=1.42  $ holds the second stage off
 
 * second stage
 xsrc0   out2  pc     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58    ps=4.58  $ two copies of pc, about 0.4 uA
 xsrc1   out2  pc     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58    ps=4.58
-xgain   out2  out1   vss   vss  sky130_fd_pr__nfet_01v8     w=2.5   l=10   ad=0.72   as=0.72   pd=5.58    ps=5.58  $ length and current density of the load, so out1 balances at the load VGS
+xgain   out2  out1   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=5     l=10   ad=1.45   as=1.45   pd=10.58   ps=10.58 $ type, length and current density of the load, so out1 balances at the load VGS
 xo2u    out2  en     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42    ps=1.42  $ holds out low while disabled
 
 * output inverters
