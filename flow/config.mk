@@ -21,7 +21,7 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # ----------------------------------------------------------------------------
 
 # The logic runs from the 1.4 V to 1.8 V always-on rail. At 1.40 V the kit's
-# -40 C view is slower still, by 1.7 ns of setup slack against 16 us, and the
+# -40 C view is slower still, by 1.6 ns of setup slack against 16 us, and the
 # 100 C view is kept because its hold slack is the smaller.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v40.lib

@@ -9,22 +9,24 @@ module maavr_trim (
   input  logic       rst_n,
   input  logic       start,
   input  logic       cmp,
-  input  logic [5:0] code_in,
+  input  logic [6:0] code_in,
   input  logic       code_load,
-  output logic [5:0] code,
+  output logic [6:0] code,
   output logic       cmp_en,
   output logic       busy,
   output logic       done
 );
 
-  localparam logic [5:0] CENTRE_CODE = 6'd20;
+  localparam logic [6:0] CENTRE_CODE = 7'd57;
+  localparam int         RANGE_HOLD  = 3;
+  localparam int         HOLD_BITS   = $clog2(RANGE_HOLD + 1);
 
-  logic [5:0] trial;
-  logic [5:0] mask;
-  logic [5:0] fused;
-  logic       searched;
-  logic       holding;
-  logic       start_seen;
+  logic [6:0]           trial;
+  logic [6:0]           mask;
+  logic [6:0]           fused;
+  logic                 searched;
+  logic [HOLD_BITS-1:0] holding;
+  logic                 start_seen;
 
   // search state
   // Every flop here resets asynchronously, so RST_N alone clears cmp_en at
@@ -39,32 +41,38 @@ module maavr_trim (
       busy       <= 1'b0;
       done       <= 1'b0;
       searched   <= 1'b0;
-      holding    <= 1'b0;
+      holding    <= '0;
       start_seen <= 1'b1;
     end else begin
       start_seen <= start;
       if (start && !start_seen && !busy) begin
-        trial    <= 6'b100000;
-        mask     <= 6'b100000;
+        trial    <= 7'b1000000;
+        mask     <= 7'b1000000;
         cmp_en   <= 1'b1;
         busy     <= 1'b1;
         done     <= 1'b0;
         searched <= 1'b1;
-        holding  <= 1'b1;
-      end else if (holding) begin
-        // Each trial code is held for one edge before it is decided. A
-        // segment gate switched onto node a draws charge that node a needs
-        // about 20 us to recover at ss, 0 C, and the first trial also waits
-        // out the kick that enabling the comparator puts on vref.
-        holding <= 1'b0;
+        holding  <= HOLD_BITS'(RANGE_HOLD);
+      end else if (holding != '0) begin
+        // A trial is decided once its hold has run out. A segment gate
+        // switched onto node a draws charge that node a needs about 20 us to
+        // recover at ss, 0 C, so a code trial is held for one edge.
+        holding <= holding - HOLD_BITS'(1);
       end else if (busy) begin
-        trial   <= (cmp ? trial : trial & ~mask) | (mask >> 1);
-        mask    <= mask >> 1;
-        holding <= !mask[0];
+        trial <= (cmp ? trial : trial & ~mask) | (mask >> 1);
+        mask  <= mask >> 1;
         if (mask[0]) begin
           cmp_en <= 1'b0;
           busy   <= 1'b0;
           done   <= 1'b1;
+        end else begin
+          // The range trial and the first code trial after it are held for
+          // RANGE_HOLD edges, because switching the M2 share moves its gate
+          // charge onto node a, and the range trial also waits out the kick
+          // of the comparator's enable. The first code trial is held as long
+          // whether or not the range changed, so every search takes 18
+          // clocks from the start edge to DONE.
+          holding <= mask[6] ? HOLD_BITS'(RANGE_HOLD) : HOLD_BITS'(1);
         end
       end
     end

@@ -6,8 +6,8 @@
 // The d_cosim instance lists each vector from its most significant bit.
 
 module maavr_trim_cosim (
-  input  logic [10:0] din,
-  output logic [8:0]  dout
+  input  logic [11:0] din,
+  output logic [9:0]  dout
 );
 
   logic       clk;
@@ -15,14 +15,14 @@ module maavr_trim_cosim (
   logic       start;
   logic       cmp;
   logic       code_load;
-  logic [5:0] code_in;
-  logic [5:0] code;
+  logic [6:0] code_in;
+  logic [6:0] code;
   logic       cmp_en;
   logic       busy;
   logic       done;
 
   // input vector
-  assign code_in   = din[10:5];
+  assign code_in   = din[11:5];
   assign code_load = din[4];
   assign cmp       = din[3];
   assign start     = din[2];
@@ -30,10 +30,10 @@ module maavr_trim_cosim (
   assign clk       = din[0];
 
   // output vector
-  assign dout[8]   = done;
-  assign dout[7]   = busy;
-  assign dout[6]   = cmp_en;
-  assign dout[5:0] = code;
+  assign dout[9]   = done;
+  assign dout[8]   = busy;
+  assign dout[7]   = cmp_en;
+  assign dout[6:0] = code;
 
   maavr_trim trim (
     .clk       (clk),
@@ -59,15 +59,15 @@ module maavr_trim_cosim (
   /* verilator lint_on UNUSEDSIGNAL */
 
   initial begin
-    trim.trial      = pattern[5:0];
-    trim.mask       = pattern[11:6];
-    trim.fused      = pattern[17:12];
-    trim.cmp_en     = pattern[18];
-    trim.busy       = pattern[19];
-    trim.done       = pattern[20];
-    trim.searched   = pattern[21];
-    trim.holding    = pattern[22];
-    trim.start_seen = pattern[23];
+    trim.trial      = pattern[6:0];
+    trim.mask       = pattern[13:7];
+    trim.fused      = pattern[20:14];
+    trim.cmp_en     = pattern[21];
+    trim.busy       = pattern[22];
+    trim.done       = pattern[23];
+    trim.searched   = pattern[24];
+    trim.holding    = pattern[26:25];
+    trim.start_seen = pattern[27];
   end
 `else
   initial begin
@@ -78,7 +78,7 @@ module maavr_trim_cosim (
     trim.busy       = 1'b1;
     trim.done       = 1'b1;
     trim.searched   = 1'b1;
-    trim.holding    = 1'b1;
+    trim.holding    = '1;
     trim.start_seen = 1'b1;
   end
 `endif
