@@ -9,14 +9,15 @@ module maavr_yield_tb;
   localparam real CLOCK_PERIOD = 20000.0;
   localparam real TRIM_VDD     = 1.6;
   localparam real TRIM_TEMP    = 27.0;
-  localparam int  CORNERS      = 3;
+  localparam int  CORNERS      = 5;
+  localparam int  CLOCKS_MAX   = 32;
   localparam int  NORMAL_SCALE = 1000000;
 
   logic       clk;
   logic       rst_n;
   logic       start;
   logic       cmp;
-  logic [5:0] code;
+  logic [6:0] code;
   logic       cmp_en;
   logic       busy;
   logic       done;
@@ -44,7 +45,7 @@ module maavr_yield_tb;
     .rst_n     (rst_n),
     .start     (start),
     .cmp       (cmp),
-    .code_in   (6'd0),
+    .code_in   (7'd0),
     .code_load (1'b0),
     .code      (code),
     .cmp_en    (cmp_en),
@@ -106,14 +107,15 @@ module maavr_yield_tb;
       clock_edge();
       start = 1'b0;
       clocks = 0;
-      while (!done && clocks < 16) begin
+      while (!done && clocks < CLOCKS_MAX) begin
         clock_edge();
         clocks++;
       end
       if (!done)
         $fatal(1, "draw %0d: search did not finish", draw);
-      $display("draw %0d code %0d shift_mv %.4f offset_mv %.4f untrimmed_v %.6f trimmed_v %.6f buffer_mv %.4f buffered_v %.6f",
-               draw, code, shift * 1e3, offset * 1e3, untrimmed, vref, buffer_offset * 1e3, vref + buffer_offset);
+      $display("draw %0d code %0d range %0d native %0d shift_mv %.4f offset_mv %.4f untrimmed_v %.6f trimmed_v %.6f buffer_mv %.4f buffered_v %.6f",
+               draw, code, code[6], code[5:0], shift * 1e3, offset * 1e3, untrimmed, vref, buffer_offset * 1e3,
+               vref + buffer_offset);
     end
     $finish;
   end

@@ -8,8 +8,10 @@ import subprocess
 import modelfit
 import trimrun
 
-CODES = range(64)
+CODES = range(trimrun.CODES)
 FIT_TEMPERATURES = (0.0, 27.0, 70.0)
+SLOPE_TEMPERATURES = tuple(t for t in FIT_TEMPERATURES if t != modelfit.FIT_TEMP)
+CODE_CHECK_TEMPERATURES = (0.0, 70.0)
 FIT_SUPPLIES = (1.4, 1.8)
 SWEEP_TEMPERATURES = tuple(float(t) for t in range(0, 71, 10))
 SWEEP_SUPPLIES = (1.4, 1.5, 1.6, 1.7, 1.8)
@@ -17,29 +19,52 @@ CENTRE = modelfit.CENTRE_CODE
 BUFFER_LOADS = (0.0, 1e-6)
 BUFFER_CHECK_LOAD = 0.5e-6
 BUFFER_CHECK_TEMPERATURES = (0.0, 70.0)
+TEMPCO_CODES = (0, 4, 9, 16, 32, 57, 63, 64, 80, 87, 93, 99, 110, 127)
+TEMPCO_TEMPERATURES = tuple(float(t) for t in range(0, 71, 5))
 
 # An operating point takes the dc value of 0, while ngspice's transient
 # fallback takes the waveform, so a point that reads 1 here came from it.
 SENTINEL = "vfallback fallback 0 dc 0 pwl(0 1 1 1)"
 
 
+def range_fit_codes():
+    """The code fit's codes and the centre code, in range 1."""
+    return tuple(modelfit.RANGE_CODE | code for code in modelfit.CODE_FIT_CODES + (CENTRE,))
+
+
 def fit_points():
-    points = [(code, modelfit.FIT_VDD, modelfit.FIT_TEMP) for code in modelfit.CODE_FIT_CODES + (CENTRE,)]
+    codes = modelfit.CODE_FIT_CODES + (CENTRE,) + range_fit_codes()
+    points = [(code, modelfit.FIT_VDD, modelfit.FIT_TEMP) for code in codes]
     points += [(CENTRE, modelfit.FIT_VDD, temp) for temp in FIT_TEMPERATURES]
     points += [(CENTRE, vdd, modelfit.FIT_TEMP) for vdd in FIT_SUPPLIES]
+    points += [(code, modelfit.FIT_VDD, temp) for temp in SLOPE_TEMPERATURES for code in codes]
     return points
+
+
+def code_points(vdd, temp):
+    """Every code of both ranges at the corner's own supply and temperature, then at 1.6 V at 0 C and 70 C."""
+    conditions = dict.fromkeys([(vdd, temp)] + [(modelfit.FIT_VDD, t) for t in CODE_CHECK_TEMPERATURES])
+    return [(code, v, t) for v, t in conditions for code in CODES]
+
+
+def sweep_points(vdd, temp):
+    """The centre code over the temperature sweep at 1.6 V and over the supply sweep at the corner's own temperature."""
+    points = [(CENTRE, modelfit.FIT_VDD, t) for t in SWEEP_TEMPERATURES]
+    return points + [(CENTRE, v, temp) for v in SWEEP_SUPPLIES]
+
+
+def tempco_points():
+    """The tempco codes over the mission bench's temperatures at 1.6 V."""
+    return [(code, modelfit.FIT_VDD, t) for code in TEMPCO_CODES for t in TEMPCO_TEMPERATURES]
 
 
 def comparison_points(vdd, temp):
-    """All codes at the corner's own supply and temperature, then code 20 over both sweeps."""
-    points = [(code, vdd, temp) for code in CODES]
-    points += [(CENTRE, modelfit.FIT_VDD, t) for t in SWEEP_TEMPERATURES]
-    points += [(CENTRE, v, temp) for v in SWEEP_SUPPLIES]
-    return points
+    """Every point that the model is compared on: the code points, the sweeps, then the tempco points."""
+    return code_points(vdd, temp) + sweep_points(vdd, temp) + tempco_points()
 
 
 def buffer_fit_points():
-    """Code 20 at the fit supply and temperature, at each fit load."""
+    """The centre code at the fit supply and temperature, at each fit load."""
     return [(modelfit.FIT_VDD, modelfit.FIT_TEMP, load) for load in BUFFER_LOADS]
 
 
@@ -69,7 +94,7 @@ def deck(env, root, points):
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/spice/maavr_top.spice
 
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 vdd   vdd 0 {modelfit.FIT_VDD}
@@ -87,7 +112,7 @@ let value = 0
 
 
 def buffer_deck(env, root, points):
-    """Operating points of the macro with BUF_EN high at code 20, one for each supply, temperature and load."""
+    """Operating points of the macro with BUF_EN high at the centre code, one for each supply, temperature and load."""
     steps = []
     for index, (vdd, temp, load) in enumerate(points):
         steps.append(f"alter vdd dc = {vdd}")
@@ -96,12 +121,12 @@ def buffer_deck(env, root, points):
                   f"let buf_vref_point{index} = v(vref)", f"let buf_out_point{index} = v(vref_buf)",
                   f"let fallback_point{index} = v(fallback)",
                   f"print buf_vref_point{index} buf_out_point{index} fallback_point{index}", "destroy"]
-    return f"""* model buffer: VREF_BUF at code 20 under a DC load
+    return f"""* model buffer: VREF_BUF at the centre code under a DC load
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/spice/maavr_top.spice
 
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en vdd 1k        $ buffer on
 cl    vref 0 2p
 cl_buf vref_buf 0 2p
@@ -151,7 +176,7 @@ def main():
     direct(run, len(distinct))
     simulated = dict(zip(distinct, trimrun.need(run, *[f"vref_point{index}" for index in range(len(distinct))])))
 
-    # buffer at code 20
+    # buffer at the centre code
     wanted = buffer_fit_points() + buffer_check_points(vdd, temp)
     distinct = list(dict.fromkeys(wanted))
     run = trimrun.run_ngspice(folder, "model_buffer", buffer_deck(env, root, distinct))
@@ -163,27 +188,45 @@ def main():
     at_fit = {code: simulated[(code, modelfit.FIT_VDD, modelfit.FIT_TEMP)] for code in modelfit.CODE_FIT_CODES}
     centre = simulated[(CENTRE, modelfit.FIT_VDD, modelfit.FIT_TEMP)]
     slope, share = modelfit.fit_code_term(at_fit, centre)
+    range_slope = modelfit.fit_range_slope(
+        {code: simulated[(code, modelfit.FIT_VDD, modelfit.FIT_TEMP)] for code in range_fit_codes()}, centre, slope, share)
     v0, a1, a2 = modelfit.fit_temperature(
         list(FIT_TEMPERATURES), [simulated[(CENTRE, modelfit.FIT_VDD, t)] for t in FIT_TEMPERATURES])
+    centres = {t: simulated[(CENTRE, modelfit.FIT_VDD, t)] for t in SLOPE_TEMPERATURES}
+    code_temperature_slope = modelfit.fit_code_temperature(
+        {(code, t): simulated[(code, modelfit.FIT_VDD, t)] for code in modelfit.CODE_FIT_CODES for t in SLOPE_TEMPERATURES},
+        centres, slope, share)
+    range_code_temperature_slope, range_temperature_slope = modelfit.fit_range_temperature(
+        {(code, t): simulated[(code, modelfit.FIT_VDD, t)] for code in range_fit_codes() for t in SLOPE_TEMPERATURES},
+        centres, slope, share, range_slope)
     supply_slope = modelfit.fit_supply(
         list(FIT_SUPPLIES), [simulated[(CENTRE, v, modelfit.FIT_TEMP)] for v in FIT_SUPPLIES])
     vos, rout = modelfit.fit_buffer(
         list(BUFFER_LOADS), *zip(*[buffered[point] for point in buffer_fit_points()]))
-    parameters = {"V0": v0, "M": slope, "E": share, "A1": a1, "A2": a2, "S": supply_slope, "VOS": vos, "ROUT": rout}
+    parameters = {"V0": v0, "M": slope, "MR": range_slope, "KM": code_temperature_slope, "KM1": range_code_temperature_slope,
+                  "KR": range_temperature_slope, "E": share, "A1": a1, "A2": a2, "S": supply_slope, "VOS": vos, "ROUT": rout}
 
     # model against transistors
+    codes, sweeps = code_points(vdd, temp), sweep_points(vdd, temp)
     points = comparison_points(vdd, temp)
     checks = buffer_check_points(vdd, temp)
     model, model_buffered = run_model(folder, root, parameters,
                                       [point + (0.0,) for point in points] + [(CENTRE,) + point for point in checks])
-    transistors = [simulated[point] for point in points]
-    codes = len(CODES)
-    error = modelfit.largest_difference_mv(model[:codes], transistors[:codes])
-    sweep_error = modelfit.largest_difference_mv(model[codes:len(points)], transistors[codes:])
+    by_point = dict(zip(points, model))
+    error = modelfit.largest_difference_mv([by_point[point] for point in codes], [simulated[point] for point in codes])
+    sweep_error = modelfit.largest_difference_mv([by_point[point] for point in sweeps], [simulated[point] for point in sweeps])
     buffer_error = modelfit.largest_difference_mv(model_buffered[len(points):], [buffered[point][1] for point in checks])
+    tempco_error, tempco_code = modelfit.largest_tempco_difference_ppm(
+        TEMPCO_TEMPERATURES,
+        {code: [by_point[(code, modelfit.FIT_VDD, t)] for t in TEMPCO_TEMPERATURES] for code in TEMPCO_CODES},
+        {code: [simulated[(code, modelfit.FIT_VDD, t)] for t in TEMPCO_TEMPERATURES] for code in TEMPCO_CODES})
 
     print(f"model_v0_v = {v0:.6f}")
     print(f"model_m = {slope:.5f}")
+    print(f"model_mr = {range_slope:.5f}")
+    print(f"model_km_ppm_per_c = {code_temperature_slope * 1e6:.3f}")
+    print(f"model_km1_ppm_per_c = {range_code_temperature_slope * 1e6:.3f}")
+    print(f"model_kr_ppm_per_c = {range_temperature_slope * 1e6:.3f}")
     print(f"model_e = {share:.6e}")
     print(f"model_a1_uv_per_c = {a1 * 1e6:.4f}")
     print(f"model_a2_nv_per_c2 = {a2 * 1e9:.4f}")
@@ -193,6 +236,8 @@ def main():
     print(f"error_mv = {error:.4f}")
     print(f"sweep_error_mv = {sweep_error:.4f}")
     print(f"buf_error_mv = {buffer_error:.4f}")
+    print(f"tempco_error_ppm = {tempco_error:.2f}")
+    print(f"tempco_error_code = {tempco_code}")
 
 
 def guarded():

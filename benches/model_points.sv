@@ -7,6 +7,10 @@
 module model_points #(
   parameter real V0   = 0.0,
   parameter real M    = 0.0,
+  parameter real MR   = 0.0,
+  parameter real KM   = 0.0,
+  parameter real KM1  = 0.0,
+  parameter real KR   = 0.0,
   parameter real E    = 0.0,
   parameter real A1   = 0.0,
   parameter real A2   = 0.0,
@@ -15,7 +19,7 @@ module model_points #(
   parameter real ROUT = 0.0
 );
 
-  logic [5:0] code;
+  logic [6:0] code;
   real        vdd;
   real        temp;
   real        iload;
@@ -27,7 +31,8 @@ module model_points #(
   integer     trim;
   string      path;
 
-  maavr_model #(.V0(V0), .M(M), .E(E), .A1(A1), .A2(A2), .S(S), .VOS(VOS), .ROUT(ROUT)) model (
+  maavr_model #(.V0(V0), .M(M), .MR(MR), .KM(KM), .KM1(KM1), .KR(KR), .E(E), .A1(A1), .A2(A2), .S(S), .VOS(VOS),
+                .ROUT(ROUT)) model (
     .code     (code),
     .vdd      (vdd),
     .temp     (temp),
@@ -37,6 +42,7 @@ module model_points #(
   );
 
   // one line of code, supply, temperature and load for each point
+  // The code is the 7-bit CODE as an integer, 64 and up in range 1.
   initial begin
     if (!$value$plusargs("points=%s", path))
       $fatal(1, "no +points file");
@@ -49,9 +55,9 @@ module model_points #(
       fields = $fscanf(file, "%d %f %f %f\n", trim, vdd, temp, iload);
       if (fields != 4)
         $fatal(1, "point %0d of %s is not code, supply, temperature and load", point, path);
-      if (trim < 0 || trim > 63)
+      if (trim < 0 || trim > 127)
         $fatal(1, "point %0d has code %0d", point, trim);
-      code = trim[5:0];
+      code = trim[6:0];
       #1;
       $display("model_point%0d = %.9f", point, vref);
       $display("model_buf_point%0d = %.9f", point, vref_buf);
