@@ -115,9 +115,9 @@ crossings: build
 # only a worse exit stops here. The script reads every run to its last
 # figure and stops on anything missing.
 plots: build
-	signoff sim signoff/maavr.toml mission startup --corner tt,ss_cold,ff_hot --out build/plots/corners -j 3 \
+	signoff sim signoff/maavr.toml mission startup --corner tt,ss_cold,ff_hot,sf,fs --out build/plots/corners -j 5 \
 	  || test $$? -eq 1
-	signoff sim signoff/maavr.toml model --corner tt,ss_cold,ff_hot --at vdd=1.6 --at temp=27 --out build/plots/codes -j 3 \
+	signoff sim signoff/maavr.toml model --corner tt,ss_cold,ff_hot,sf,fs --at vdd=1.6 --at temp=27 --out build/plots/codes -j 5 \
 	  || test $$? -eq 1
 	signoff sim signoff/maavr.toml buf_loop --corner tt --at cload=2p,50p --at iload=0 --out build/plots/buf_loop -j 2 \
 	  || test $$? -eq 1
@@ -135,13 +135,13 @@ clean:
 # $(MODEL_PARAMS) is committed; this target writes it again from the model
 # bench's fit at each corner.
 model-params: build
-	signoff sim signoff/maavr.toml model --corner tt,ss_cold,ff_hot --out $(MODEL_RUNS) -j 3
+	signoff sim signoff/maavr.toml model --corner tt,ss_cold,ff_hot,sf,fs --out $(MODEL_RUNS) -j 5
 	$(PYTHON_EXE) scripts/model_params.py $(MODEL_RUNS) $(MODEL_PARAMS)
 
 # Long record on the model: 10,000 seeded draws at each corner, with the
-# spreads of 20 system samples, about 10 minutes on 6 cores.
+# spreads of 20 system samples at each of the five corners.
 trim-yield: build
-	signoff sim signoff/maavr.toml system --corner tt,ss_cold,ff_hot --samples 20 --out $(YIELD_RUNS)/system -j 6
+	signoff sim signoff/maavr.toml system --corner tt,ss_cold,ff_hot,sf,fs --samples 20 --out $(YIELD_RUNS)/system -j 6
 	python3 benches/trim_yield.py $(YIELD_RUNS)/system $(YIELD_RUNS)
 
 # reset test printed for the logic bench

@@ -10,7 +10,7 @@
 * vbuf carries the buffer's own supply current, taken from the same vdd.
 vdd     vdd      0        pwl(0 0 10u {vdd})
 vbuf    vdd      vdd_buf  0
-xtop    vdd vdd_buf 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out
+xtop    vdd vdd_buf 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out
 +       buf_en vref_buf vref_buf maavr_macro
 cl      vref     0        2p
 cl_buf  vref_buf 0        50p
@@ -19,13 +19,14 @@ cl_buf  vref_buf 0        50p
 ven     sbuf_en  0        pwl(0 0 600u 0 600.05u {vdd} 1.6m {vdd} 1.60005m 0)
 rbuf_en sbuf_en  buf_en   1k
 
-* code 20 and cmp_en low from the logic's output impedance
-rc0     code0    0        1k
+* code 57 of range 0 and cmp_en low from the logic's output impedance
+rc0     code0    vdd      1k
 rc1     code1    0        1k
-rc2     code2    vdd      1k
-rc3     code3    0        1k
+rc2     code2    0        1k
+rc3     code3    vdd      1k
 rc4     code4    vdd      1k
-rc5     code5    0        1k
+rc5     code5    vdd      1k
+rc6     code6    0        1k
 ren     cmp_en   0        1k
 rvt     vtrim    0        10meg     $ VTRIM left open in mission mode
 

@@ -1,4 +1,4 @@
-* buf_noise: output noise and supply rejection of VREF_BUF at code 20
+* buf_noise: output noise and supply rejection of VREF_BUF at code 57 of range 0
 * ============================================================================
 * buf_noise.sp : buffered output noise, low-frequency band and PSRR
 * ============================================================================
@@ -6,7 +6,7 @@
 
 * supply and macro
 vdd    vdd      0   dc {vdd} ac 1
-xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 cvref  vref     0   2p
 cl     vref_buf 0   2p
 
@@ -21,14 +21,15 @@ vnoise   noise  0  0
 xnoise   noise  0  bias_string
 fnoise   0  xtop.xm.xbias.nsrc  vnoise  0
 
-* code 20, cmp_en low and BUF_EN high from logic-level sources
+* code 57 of range 0, cmp_en low and BUF_EN high from logic-level sources
 vhi    hi       0   {vdd}
-rc0    code0    0   1k
+rc0    code0    hi  1k
 rc1    code1    0   1k
-rc2    code2    hi  1k
-rc3    code3    0   1k
+rc2    code2    0   1k
+rc3    code3    hi  1k
 rc4    code4    hi  1k
-rc5    code5    0   1k
+rc5    code5    hi  1k
+rc6    code6    0   1k
 ren    cmp_en   0   1k
 rbuf   buf_en   hi  1k
 rvt    vtrim    0   10meg       $ VTRIM left open in mission mode

@@ -1,4 +1,4 @@
-* buf_offset: offset of the output buffer at code 20
+* buf_offset: offset of the output buffer at code 57 of range 0
 * ============================================================================
 * buf_offset.sp : VREF_BUF against VREF at the operating point
 * ============================================================================
@@ -6,18 +6,19 @@
 
 * supply and macro
 vdd    vdd      0   {vdd}
-xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 cvref  vref     0   2p
 cl     vref_buf 0   2p
 
-* code 20, cmp_en low and BUF_EN high from logic-level sources
+* code 57 of range 0, cmp_en low and BUF_EN high from logic-level sources
 vhi    hi       0   {vdd}
-rc0    code0    0   1k
+rc0    code0    hi  1k
 rc1    code1    0   1k
-rc2    code2    hi  1k
-rc3    code3    0   1k
+rc2    code2    0   1k
+rc3    code3    hi  1k
 rc4    code4    hi  1k
-rc5    code5    0   1k
+rc5    code5    hi  1k
+rc6    code6    0   1k
 ren    cmp_en   0   1k
 rbuf   buf_en   hi  1k
 rvt    vtrim    0   10meg       $ VTRIM left open in mission mode

@@ -8,38 +8,40 @@
 * Supply ramp, macro with 2 pF on VREF_BUF
 * ----------------------------------------------------------------------------
 vdd     vdd      0  pwl(0 0 10u {vdd})
-xtop    vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop    vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en   vdd  1k
 cl      vref     0  2p
 cl_buf  vref_buf 0  2p
 ccmp    cmp_out  0  2f                 $ one flop input of the trim logic
 
-* code 20 and cmp_en low from the logic's output impedance
-rc0     code0    0    1k
+* code 57 of range 0 and cmp_en low from the logic's output impedance
+rc0     code0    vdd  1k
 rc1     code1    0    1k
-rc2     code2    vdd  1k
-rc3     code3    0    1k
+rc2     code2    0    1k
+rc3     code3    vdd  1k
 rc4     code4    vdd  1k
-rc5     code5    0    1k
+rc5     code5    vdd  1k
+rc6     code6    0    1k
 ren     cmp_en   0    1k
 rvt     vtrim    0    10k
 
 * ----------------------------------------------------------------------------
 * Second macro, 50 pF on VREF_BUF
 * ----------------------------------------------------------------------------
-x50     vdd 0 vref_50 vtrim_50 code0_50 code1_50 code2_50 code3_50 code4_50 code5_50
+x50     vdd 0 vref_50 vtrim_50 code0_50 code1_50 code2_50 code3_50 code4_50 code5_50 code6_50
 +       cmp_en_50 cmp_out_50 buf_en_50 vref_buf_50 maavr_top
 rbuf_en_50 buf_en_50   vdd  1k
 cl_50      vref_50     0    2p
 cl_buf_50  vref_buf_50 0    50p
 ccmp_50    cmp_out_50  0    2f
 
-rc0_50  code0_50   0    1k
+rc0_50  code0_50   vdd  1k
 rc1_50  code1_50   0    1k
-rc2_50  code2_50   vdd  1k
-rc3_50  code3_50   0    1k
+rc2_50  code2_50   0    1k
+rc3_50  code3_50   vdd  1k
 rc4_50  code4_50   vdd  1k
-rc5_50  code5_50   0    1k
+rc5_50  code5_50   vdd  1k
+rc6_50  code6_50   0    1k
 ren_50  cmp_en_50  0    1k
 rvt_50  vtrim_50   0    10k
 

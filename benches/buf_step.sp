@@ -10,7 +10,7 @@
 * Supply, macro and loads
 * ----------------------------------------------------------------------------
 vdd     vdd      0  {vdd}
-xtop    vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop    vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 cl      vref     0  2p
 cl_buf  vref_buf 0  {cload}
 
@@ -22,15 +22,16 @@ iload   vref_buf 0  dc 0 pwl(0 0 100u 0 100.1u 1u 1.1m 1u 1.1001m 0)
 rshort  vref_buf short 1e12
 vshort  short    0  0
 
-* code 20 through the logic's output impedance
+* code 57 of range 0 through the logic's output impedance
 vlow    low      0  0
 vhigh   high     0  {vdd}
-rb0     low      code0   1k
+rb0     high     code0   1k
 rb1     low      code1   1k
-rb2     high     code2   1k
-rb3     low      code3   1k
+rb2     low      code2   1k
+rb3     high     code3   1k
 rb4     high     code4   1k
-rb5     low      code5   1k
+rb5     high     code5   1k
+rb6     low      code6   1k
 ren     cmp_en   0       1k
 rbuf_en high     buf_en  1k
 rvt     vtrim    0       10meg     $ VTRIM left open in mission mode

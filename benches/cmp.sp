@@ -7,18 +7,19 @@
 
 * supply and macro
 vdd   vdd     0   {vdd}
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref    0   2p
 
-* code 20 and enable, from logic-level sources
+* code 57 of range 0 and enable, from logic-level sources
 vhi   hi      0   {vdd}
-rc0   code0   0   1k
+rc0   code0   hi  1k
 rc1   code1   0   1k
-rc2   code2   hi  1k
-rc3   code3   0   1k
+rc2   code2   0   1k
+rc3   code3   hi  1k
 rc4   code4   hi  1k
-rc5   code5   0   1k
+rc5   code5   hi  1k
+rc6   code6   0   1k
 ven   en      0   dc {vdd} pwl(0 0 2u 0 2.005u {vdd})
 ren   en      cmp_en 1k
 

@@ -49,7 +49,7 @@ RUNS = [
 
 # figures in the summary, with the direction that is worse
 REPORT = {
-    "dac": [("vref_code20_v", None), ("step_max_mv", "high"), ("step_min_mv", "low"), ("cover_mv", "low")],
+    "dac": [("vref_centre_v", None), ("step_max_mv", "high"), ("step_min_mv", "low"), ("cover_mv", "low")],
     "startup": [("settle_us", "high"), ("settle_zero_us", "high"), ("bias_na", "low"), ("startup_na", "high")],
     "cmp": [("offset_mv", None), ("tail_margin_mv", "low"), ("resolve_us", "high"), ("vref_kick_mv", "high")],
     "system": [("code", None), ("code_error", "high"), ("error_pct", "high"), ("overdrive_min_mv", "low")],

@@ -3,7 +3,7 @@
 # level_sweep.py : tempco against output level, M2 geometry swept
 # ============================================================================
 """Writes copies of maavr_core with the M2 fingers resized into build/level/,
-runs each at tt and code 20 from 0 C to 70 C, and prints what ngspice gives.
+runs each at tt and the reset code (range 0, code 57) from 0 C to 70 C, and prints what ngspice gives.
 The box tempco is taken inside ngspice, so this script only edits and runs."""
 
 import os
@@ -15,7 +15,7 @@ LENGTHS_UM = [1.0, 1.5, 2.0]
 WIDTHS_UM = [1600, 2000, 2400, 2800, 3200, 3600, 4000]
 FINGERS = 4
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-M2_LINE = re.compile(r"^xm2[a-z]\s.*$", re.MULTILINE)
+M2_LINE = re.compile(r"^xm2[a-z]+\s.*$", re.MULTILINE)
 
 DECK = """* level sweep
 .lib {library} tt
@@ -23,13 +23,14 @@ DECK = """* level sweep
 .include {core}
 vdd vdd 0 1.6
 xbias vdd 0 pgate ngate maavr_bias
-xcore vdd 0 pgate ngate c0 c1 c2 c3 c4 c5 vref maavr_core
-vc0 c0 0 0
+xcore vdd 0 pgate ngate c0 c1 c2 c3 c4 c5 c6 vref maavr_core
+vc0 c0 0 1.6
 vc1 c1 0 0
-vc2 c2 0 1.6
-vc3 c3 0 0
+vc2 c2 0 0
+vc3 c3 0 1.6
 vc4 c4 0 1.6
-vc5 c5 0 0
+vc5 c5 0 1.6
+vc6 c6 0 0
 .control
 set num_threads=1
 dc temp 0 70 5

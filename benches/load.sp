@@ -5,20 +5,21 @@
 .include spice/maavr_top.spice
 
 vdd   vdd 0 {vdd}
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 iload vref 0 0             $ 10 nA step, out of and into the pin
 
-* code 20 through the logic's output impedance
+* code 57 of range 0 through the logic's output impedance
 vlow  low  0 0
 vhigh high 0 {vdd}
-rb0   low  code0 1k
+rb0   high code0 1k
 rb1   low  code1 1k
-rb2   high code2 1k
-rb3   low  code3 1k
+rb2   low  code2 1k
+rb3   high code3 1k
 rb4   high code4 1k
-rb5   low  code5 1k
+rb5   high code5 1k
+rb6   low  code6 1k
 ren   cmp_en 0 1k
 rvt   vtrim  0 10meg       $ VTRIM left open in mission mode
 

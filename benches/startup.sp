@@ -8,18 +8,19 @@
 * Supply ramp
 * ----------------------------------------------------------------------------
 vdd    vdd      0  pwl(0 0 10u {vdd})
-xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en 0 1k          $ buffer off
 cl     vref     0  2p
 ccmp   cmp_out  0  2f                 $ one flop input of the trim logic
 
-* code 20 and cmp_en low from the logic's output impedance
-rc0    code0    0    1k
+* code 57 of range 0 and cmp_en low from the logic's output impedance
+rc0    code0    vdd  1k
 rc1    code1    0    1k
-rc2    code2    vdd  1k
-rc3    code3    0    1k
+rc2    code2    0    1k
+rc3    code3    vdd  1k
 rc4    code4    vdd  1k
-rc5    code5    0    1k
+rc5    code5    vdd  1k
+rc6    code6    0    1k
 ren    cmp_en   0    1k
 rvt    vtrim    0    10k
 
@@ -28,17 +29,18 @@ rvt    vtrim    0    10k
 * ----------------------------------------------------------------------------
 vdd_zero  vdd_zero  0  {vdd}
 xzero  vdd_zero 0 vref_zero vtrim_zero code0_zero code1_zero code2_zero code3_zero
-+      code4_zero code5_zero cmp_en_zero cmp_out_zero buf_en_zero vref_buf_zero maavr_top
++      code4_zero code5_zero code6_zero cmp_en_zero cmp_out_zero buf_en_zero vref_buf_zero maavr_top
 rbuf_en_zero buf_en_zero 0 1k
 cl_zero    vref_zero     0  2p
 ccmp_zero  cmp_out_zero  0  2f
 
-rc0_zero   code0_zero   0         1k
+rc0_zero   code0_zero   vdd_zero  1k
 rc1_zero   code1_zero   0         1k
-rc2_zero   code2_zero   vdd_zero  1k
-rc3_zero   code3_zero   0         1k
+rc2_zero   code2_zero   0         1k
+rc3_zero   code3_zero   vdd_zero  1k
 rc4_zero   code4_zero   vdd_zero  1k
-rc5_zero   code5_zero   0         1k
+rc5_zero   code5_zero   vdd_zero  1k
+rc6_zero   code6_zero   0         1k
 ren_zero   cmp_en_zero  0         1k
 rvt_zero   vtrim_zero   0         10k
 

@@ -35,7 +35,9 @@ def main():
 
     smallest = min(abs(overdrive_mv[trial]) for trial in trimrun.visited(code))
     print(f"code = {code}")
+    print(f"range = {code >> trimrun.RANGE_BIT}")
     print(f"code_expected = {min(expected)}")
+    print(f"trim_failure = {int(trimrun.is_trim_failure(code))}")
     print(f"code_error = {trimrun.code_error(code, expected)}")
     print(f"overdrive_min_mv = {smallest:.4f}")
     print(f"offset_mv = {offset_mv:.4f}")

@@ -14,17 +14,23 @@ import re
 import subprocess
 import sys
 
-CODES = 64
-BITS = 6
+CODES = 128
+BITS = 7
+RANGE_BIT = 6
+RANGE_TRIAL = 1 << RANGE_BIT
+RANGE_HOLD = 3
 CLOCK_PERIOD_US = 20.0
 CLOCK_FIRST_EDGE_US = 10.0
 CLOCK_RISE_US = 0.1
 RESET_RELEASE_US = 50.0
 START_EDGE = 26
-DECISION_EDGES = [START_EDGE + 2 + 2 * index for index in range(6)]
+# The range trial and the first code trial are each decided RANGE_HOLD + 1
+# edges after they are set, the other code trials two edges after.
+DECISION_EDGES = [START_EDGE + RANGE_HOLD + 1, START_EDGE + 2 * (RANGE_HOLD + 1)]
+DECISION_EDGES += [DECISION_EDGES[-1] + 2 * (index + 1) for index in range(RANGE_BIT - 1)]
 DONE_EDGE = DECISION_EDGES[-1]
 RESOLUTION_MV = 0.1
-CENTRE_CODE = 20
+CENTRE_CODE = 57
 SAME_SAMPLE_V = 0.5e-3
 BUFFER_LIMIT_V = 20e-3
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+\w+=\s*[-+0-9.eE]+)*\s*$")
@@ -96,9 +102,12 @@ def need(values, *names):
 # ----------------------------------------------------------------------------
 
 def search(decide):
-    """The successive-approximation result for a decision function of the trial code."""
-    code = 0
-    for bit in reversed(range(BITS)):
+    """The search's result for a decision function of the trial code.
+
+    The range is decided first, on range 1 at code 0, and the native code is
+    then found bit by bit inside that range."""
+    code = RANGE_TRIAL if decide(RANGE_TRIAL) else 0
+    for bit in reversed(range(RANGE_BIT)):
         trial = code | (1 << bit)
         if decide(trial):
             code = trial
@@ -125,8 +134,10 @@ def reference_codes(overdrive_mv, resolution_mv=RESOLUTION_MV):
 
 def visited(code_found):
     """The trial codes that a search ending on code_found has decided."""
-    trials, code = [], 0
-    for bit in reversed(range(BITS)):
+    if not 0 <= code_found < CODES:
+        raise BenchError(f"code {code_found} outside 0 to {CODES - 1}")
+    trials, code = [RANGE_TRIAL], code_found & RANGE_TRIAL
+    for bit in reversed(range(RANGE_BIT)):
         trial = code | (1 << bit)
         trials.append(trial)
         if code_found & (1 << bit):
@@ -135,13 +146,22 @@ def visited(code_found):
 
 
 def code_error(code_found, reference):
+    """Codes between the code found and the nearest reference code of the same range; another range is a whole range off."""
     if not reference:
         raise BenchError("no reference code")
-    return min(abs(code_found - code) for code in reference)
+    return min(abs(code_found - code) if (code_found ^ code) & RANGE_TRIAL == 0 else RANGE_TRIAL
+               for code in reference)
+
+
+def is_trim_failure(code):
+    """Range 0 at code 0 and range 1 at code 63 are the ends of the union, and only they reject a part."""
+    if not 0 <= code < CODES:
+        raise BenchError(f"code {code} outside 0 to {CODES - 1}")
+    return code in (0, CODES - 1)
 
 
 def bits_to_code(levels, vdd):
-    """Code from the six code-line voltages, LSB first; a level near mid-rail is an error."""
+    """Code from the seven code-line voltages, LSB first; a level near mid-rail is an error."""
     if len(levels) != BITS:
         raise BenchError(f"{len(levels)} code lines, not {BITS}")
     code = 0
@@ -287,9 +307,10 @@ def trim_deck(env, root, vdd, temp, stop_us, start="reset"):
 .include {logic_include(root, env['SIGNOFF_DIR'], start)}
 
 * the macro first, so its mismatch draws match the reference deck
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en vdd 1k        $ buffered mode from power-up
-xlogic vdd 0 clk_pin rst_pin start_pin cmp_out load_pin in0 in0 in0 in0 in0 in0 code0 code1 code2 code3 code4 code5 cmp_en busy done maavr_logic
+xlogic vdd 0 clk_pin rst_pin start_pin cmp_out load_pin in0 in0 in0 in0 in0 in0 in0
++      code0 code1 code2 code3 code4 code5 code6 cmp_en busy done maavr_logic
 cl    vref 0 2p
 cl_buf vref_buf 0 2p
 
@@ -325,13 +346,17 @@ meas tran cmp_en_end find v(cmp_en) at={stop_us}u
 
 
 def reference_deck(env, root, vdd, temp):
-    """The same macro at DC: output and comparator at every code, and the comparator's trip point at the centre code."""
+    """The same macro at DC: output and comparator at every code, and the comparator's trip point at the code nearest the target.
+
+    The trip is taken where the search's close decisions are made, because
+    the comparator's offset moves with its common-mode level (about 2.7 mV
+    over 20 mV at fs)."""
     return f"""* system reference: every code at DC, comparator enabled
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/spice/maavr_top.spice
 
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 vdd   vdd 0 {vdd}
@@ -367,12 +392,12 @@ while code < {CODES}
   let code = code + 1
 end
 
-* trip point at the centre code
+* trip point at the code nearest the target
 * Bisected with operating points, because under the kit's HSPICE
 * compatibility mode every point of a dc sweep costs about as much as a whole
 * operating point. Each halving keeps the bracket whose ends the comparator
 * decides apart, and sixteen of them leave 0.6 uV of 40 mV.
-let vref_centre = 0
+let vref_trip = 0
 let lower = 0
 let upper = 0
 let middle = 0
@@ -381,11 +406,23 @@ let decision_upper = 0
 let decision_middle = 0
 let side = 0
 let iteration = 0
-{chr(10).join(f"alter vb{bit} dc = {vdd if CENTRE_CODE >> bit & 1 else 0}" for bit in range(BITS))}
+let nearest = 0
+let gap = 1
+let code = 0
+while code < {CODES}
+  if abs(out[code] - vtarget) < gap
+    let gap = abs(out[code] - vtarget)
+    let nearest = code
+  end
+  let code = code + 1
+end
+echo trip_code = $&nearest
+let bit = nearest
+{chr(10).join(f"let level = {vdd} * (bit - 2 * floor(bit / 2)){chr(10)}alter vb{bit} dc = $&level{chr(10)}let bit = floor(bit / 2)" for bit in range(BITS))}
 op
-let vref_centre = v(vref)
-let lower = vref_centre - 0.02
-let upper = vref_centre + 0.02
+let vref_trip = v(vref)
+let lower = vref_trip - 0.02
+let upper = vref_trip + 0.02
 destroy
 alter vtt dc = $&lower
 op
@@ -415,7 +452,7 @@ while iteration < 16
   end
   let iteration = iteration + 1
 end
-let offset_mv = 1000 * ((lower + upper) / 2 - vref_centre)
+let offset_mv = 1000 * ((lower + upper) / 2 - vref_trip)
 echo trip_offset_mv = $&offset_mv
 .endc
 .end
@@ -439,7 +476,7 @@ def mission_deck(env, root, code, vdd_trim, temp):
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/spice/maavr_top.spice
 
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf maavr_top
+xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
 rbuf_en buf_en vdd 1k        $ buffered mode
 cl    vref 0 2p
 cl_buf vref_buf 0 2p

@@ -11,8 +11,9 @@ its severity, the fix that the design carries and the bench or run that covers
 it. Cases R1 and R2 came from a second reading of the plan, RV1 to RV8
 from a review of the first landing and of the plan for the layout, the model
 and the flow, RV9 to RV14 from a review of the plan for the output
-buffer and the drawn blocks, and RV19 from a review of the buffer's
-landing.
+buffer and the drawn blocks, RV15 to RV18 from a review of the plan for the
+trim range over the kit's process spread, and RV19 from a review of the
+buffer's landing.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +226,36 @@ landing.
        at 0.5 uA and at 0 C and 70 C.
      - model bench figures buf_error_mv, buf_vos_mv and buf_rout_ohm,
        quoted in the datasheet; model_agreement on VREF unchanged.
+   * - RV15
+     - The skew corners never judge the locked trim rows, which name
+       tt, ss_cold and ff_hot, so sf parts could all end on range 0,
+       code 0 while CI passed.
+     - high
+     - sf and fs are corners of signoff/maavr.toml, and project rows
+       repeat the locked trim rows there with the same figures, limits,
+       samples and temperature.
+     - trim_error_skew, trim_search_skew, trim_step_skew,
+       trim_monotone_skew and trim_range_skew (20 samples at sf and fs),
+       buf_trim_error_skew, trim_overlap (20 samples at every corner).
+   * - RV16
+     - A yield record of pure threshold shifts caps the yield with the
+       tempco judged near 98 %, and a wider union would buy only parts
+       whose tempco fails.
+     - high
+     - Two ranges, from 35 mV below to 31 mV above the target at tt, no
+       second range bit. ``make trim-yield`` prints the yield on the trim
+       and the yield with the tempco judged under both slope models.
+     - ``make trim-yield`` (datasheet section 7.1), the tempco rows at sf
+       and fs.
+   * - RV18
+     - Range 1 at code 0 counted as a trim failure would reject about 5 %
+       of parts that are trimmed within one step.
+     - medium
+     - A trim failure is range 0 at code 0 or range 1 at code 63 only, in
+       the tester procedure, the system bench (trim_failure) and the yield
+       record's pass rule.
+     - ``make trim-yield``, tests/test_trimrun.py and
+       tests/test_trim_yield.py, datasheet section 6.
    * - RV19
      - Benches read device names and inner nets that an extraction does
        not keep: the comparator bench's tail, stage-2 and bias devices, the

@@ -17,8 +17,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import model  # noqa: E402
 import trimrun  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-CODES = 64
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
+CODES = 128
+RANGE_CODES = 64
 CODE_VDD = 1.6
 CODE_TEMP = 27.0
 RAMP_US = 10.0
@@ -314,8 +315,10 @@ def draw(doc, mission, codes, startup, target_v):
     line_figure([(mission[corner]["temperatures"], mission[corner]["over_temperature"],
                   f"{corner}, code {mission[corner]['code']}", 4) for corner in CORNERS],
                 "Temperature (C)", "mission bench, trimmed at 27 C and 1.6 V, swept at 1.6 V", "vref_temperature.png")
-    line_figure([(range(CODES), codes[corner], corner, 3) for corner in CORNERS],
-                "Trim code", "model bench, every code at 27 C and 1.6 V", "vref_code.png", target=target_v)
+    line_figure([(range(RANGE_CODES), codes[corner][RANGE_CODES * band:RANGE_CODES * (band + 1)],
+                  f"{corner}, range {band}", 2) for corner in CORNERS for band in (0, 1)],
+                "Trim code in each range", "model bench, every code at 27 C and 1.6 V", "vref_code.png",
+                target=target_v)
     line_figure([(mission[corner]["supplies"], mission[corner]["over_supply"],
                   f"{corner}, {mission[corner]['supply_temperature']:g} C, code {mission[corner]['code']}", 4)
                  for corner in CORNERS],

@@ -10,11 +10,11 @@
 * vref_buf and fb. Every bench simulates this one netlist.
 
 .subckt maavr_macro vdd vdd_buf vss vref vtrim code0 code1 code2 code3 code4 code5
-+ cmp_en cmp_out buf_en vref_buf fb
++ code6 cmp_en cmp_out buf_en vref_buf fb
 
 * blocks
 xbias vdd vss pgate ngate maavr_bias
-xcore vdd vss pgate ngate code0 code1 code2 code3 code4 code5 vref maavr_core
+xcore vdd vss pgate ngate code0 code1 code2 code3 code4 code5 code6 vref maavr_core
 * The output rises with the code, so the comparator says vtrim is above
 * vref when the trial bit must be kept.
 xcmp  vdd vss pgate cmp_en vtrim vref cmp_out maavr_cmp
@@ -34,6 +34,7 @@ cw_code2  code2    vss 10f
 cw_code3  code3    vss 10f
 cw_code4  code4    vss 10f
 cw_code5  code5    vss 10f
+cw_code6  code6    vss 10f
 cw_en     cmp_en   vss 10f
 cw_out    cmp_out  vss 10f
 cw_buf_en buf_en   vss 10f
@@ -45,8 +46,8 @@ cw_vbuf   vref_buf vss 60f  $ buffer to pin, about 300 um
 * ----------------------------------------------------------------------------
 * The buffer runs from VDD and its loop is closed at the pin.
 
-.subckt maavr_top vdd vss vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out
+.subckt maavr_top vdd vss vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out
 + buf_en vref_buf
-xm vdd vdd vss vref vtrim code0 code1 code2 code3 code4 code5 cmp_en cmp_out buf_en vref_buf
+xm vdd vdd vss vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf
 +  vref_buf maavr_macro
 .ends maavr_top

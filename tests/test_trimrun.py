@@ -19,8 +19,15 @@ def ramp(slope_mv=0.6, offset=0.43):
 # search reference
 
 def test_search_lands_on_boundary():
-    for boundary in (0, 1, 20, 31, 32, 63):
+    for boundary in (0, 1, 20, 31, 32, 63, 64, 65, 100, 127):
         assert trimrun.search(lambda trial: trial <= boundary) == boundary
+
+
+def test_search_decides_the_range_first():
+    # range 1 at code 0 kept, then range 1 searched
+    assert trimrun.search(lambda trial: trial in (64, 96, 80)) == 96
+    # range 1 at code 0 rejected: range 0, whatever range 1's codes would say
+    assert trimrun.search(lambda trial: trial < 64 and trial <= 40) == 40
 
 
 def test_reference_code_from_overdrive():
@@ -30,24 +37,43 @@ def test_reference_code_from_overdrive():
     assert trimrun.reference_codes(overdrive) == {37}
 
 
+def overlapping(target_mv):
+    """Overdrives of two overlapping ranges, 0.6 mV steps, range 1 starting 30 mV above range 0."""
+    outputs = [0.6 * code for code in range(64)] + [30 + 0.6 * code for code in range(64)]
+    return [target_mv - output for output in outputs]
+
+
+def test_reference_code_in_each_range():
+    assert trimrun.reference_codes(overlapping(30 + 0.6 * 20 + 0.3)) == {64 + 20}
+    assert trimrun.reference_codes(overlapping(0.6 * 20 + 0.3)) == {20}
+    # inside the overlap, above range 1 at code 0: range 1
+    assert trimrun.reference_codes(overlapping(30 + 0.6 * 2 + 0.3)) == {66}
+
+
 def test_reference_code_sign():
-    # target below every output: every decision clears its bit
+    # target below every output: every decision clears its bit, range 0 at code 0
     overdrive = [-5.0] * trimrun.CODES
     assert trimrun.reference_codes(overdrive) == {0}
     overdrive = [5.0] * trimrun.CODES
-    assert trimrun.reference_codes(overdrive) == {63}
+    assert trimrun.reference_codes(overdrive) == {127}
 
 
 def test_reference_code_unsure_decision_goes_both_ways():
     outputs = ramp()
-    target = outputs[32] + 0.05e-3
+    target = outputs[96] + 0.05e-3
     overdrive = [1000 * (target - output) for output in outputs]
-    assert trimrun.reference_codes(overdrive) == {31, 32}
+    assert trimrun.reference_codes(overdrive) == {95, 96}
+
+
+def test_reference_code_unsure_range_goes_both_ways():
+    # target within the resolution of range 1 at code 0, and of range 0 at code 50
+    found = trimrun.reference_codes(overlapping(30 + 0.05))
+    assert found == {49, 50, 64}
 
 
 def test_reference_code_rejects_short_list():
     with pytest.raises(trimrun.BenchError):
-        trimrun.reference_codes([1.0] * 10)
+        trimrun.reference_codes([1.0] * 64)
 
 
 def test_code_error_takes_nearest_reference():
@@ -58,24 +84,43 @@ def test_code_error_takes_nearest_reference():
         trimrun.code_error(3, set())
 
 
+def test_code_error_counts_a_wrong_range_as_a_whole_range():
+    assert trimrun.code_error(63, {64}) == 64
+    assert trimrun.code_error(64, {63}) == 64
+    assert trimrun.code_error(63, {63, 64}) == 0
+
+
+def test_trim_failures_are_the_ends_of_the_union():
+    assert trimrun.is_trim_failure(0)
+    assert trimrun.is_trim_failure(127)
+    assert not trimrun.is_trim_failure(63)
+    assert not trimrun.is_trim_failure(64)
+    with pytest.raises(trimrun.BenchError):
+        trimrun.is_trim_failure(128)
+
+
 def test_visited_trials():
-    assert trimrun.visited(0) == [32, 16, 8, 4, 2, 1]
-    assert trimrun.visited(63) == [32, 48, 56, 60, 62, 63]
-    assert trimrun.visited(37) == [32, 48, 40, 36, 38, 37]
+    assert trimrun.visited(0) == [64, 32, 16, 8, 4, 2, 1]
+    assert trimrun.visited(127) == [64, 96, 112, 120, 124, 126, 127]
+    assert trimrun.visited(37) == [64, 32, 48, 40, 36, 38, 37]
+    assert trimrun.visited(64 + 37) == [64, 96, 112, 104, 100, 102, 101]
+    with pytest.raises(trimrun.BenchError):
+        trimrun.visited(128)
 
 
 # code lines and samples
 
 def test_bits_to_code_lsb_first():
-    assert trimrun.bits_to_code([1.6, 0, 1.6, 0, 0, 1.6], 1.6) == 37
-    assert trimrun.bits_to_code([0, 0, 0, 0, 0, 1.8], 1.8) == 32
+    assert trimrun.bits_to_code([1.6, 0, 1.6, 0, 0, 1.6, 0], 1.6) == 37
+    assert trimrun.bits_to_code([0, 0, 0, 0, 0, 1.8, 0], 1.8) == 32
+    assert trimrun.bits_to_code([0, 0, 0, 0, 0, 0, 1.8], 1.8) == 64
 
 
 def test_bits_to_code_rejects_mid_rail_and_wrong_count():
     with pytest.raises(trimrun.BenchError):
-        trimrun.bits_to_code([1.6, 0.8, 0, 0, 0, 0], 1.6)
+        trimrun.bits_to_code([1.6, 0.8, 0, 0, 0, 0, 0], 1.6)
     with pytest.raises(trimrun.BenchError):
-        trimrun.bits_to_code([1.6] * 5, 1.6)
+        trimrun.bits_to_code([1.6] * 6, 1.6)
 
 
 def test_sample_at_the_start_of_the_rise():
@@ -203,13 +248,13 @@ def test_logic_include_without_library_path_fails(tmp_path):
 def finished_run(**changes):
     values = {f"cmp_sample{index}": (1.6 if index % 2 else 0.0) for index in range(trimrun.BITS)}
     values.update({"done_end": 1.6, "cmp_en_end": 0.0, "vref_reset": 0.4488, "vref_end": 0.4491})
-    values.update({f"code{bit}_end": 1.6 * (37 >> bit & 1) for bit in range(trimrun.BITS)})
+    values.update({f"code{bit}_end": 1.6 * (101 >> bit & 1) for bit in range(trimrun.BITS)})
     values.update(changes)
     return values
 
 
 def test_trim_result_reads_code_and_outputs():
-    assert trimrun.trim_result(finished_run(), 1.6) == (37, 0.4488, 0.4491)
+    assert trimrun.trim_result(finished_run(), 1.6) == (101, 0.4488, 0.4491)
 
 
 def test_trim_result_rejects_unfinished_or_unknown():
@@ -249,5 +294,7 @@ def test_buffered_end_rejects_a_dead_or_missing_buffer():
 
 
 def test_decisions_follow_the_held_trials():
-    assert trimrun.DECISION_EDGES == [trimrun.START_EDGE + 2 + 2 * index for index in range(6)]
-    assert trimrun.DONE_EDGE == trimrun.START_EDGE + 12
+    start = trimrun.START_EDGE
+    assert trimrun.RANGE_HOLD == 3
+    assert trimrun.DECISION_EDGES == [start + 4, start + 8, start + 10, start + 12, start + 14, start + 16, start + 18]
+    assert trimrun.DONE_EDGE == start + 18
