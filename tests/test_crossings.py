@@ -178,7 +178,7 @@ def test_runs_have_own_folders_and_report():
     assert len(set(folders)) == len(folders)
     assert all(bench in crossings.REPORT for bench, _, _, _ in crossings.RUNS)
     loops = {(corner, at["cload"]) for bench, corner, _, at in crossings.RUNS if bench == "buf_loop"}
-    assert loops == {(corner, cload) for corner in ("ss_low", "ff_high", "sf", "fs") for cload in ("2p", "50p")}
+    assert loops == {(corner, cload) for corner in ("ss_low", "ff_high", "sf_mid", "fs_mid") for cload in ("2p", "50p")}
 
 
 def test_summary_of_a_buffer_run():
