@@ -92,13 +92,17 @@ def check_conditions(conditions, at, where):
             raise CrossingError(f"{where}: ran at {name}={printed[name]}, not {value}")
 
 
-def parse_figures(text, bench, corner, at=None):
+def parse_figures(text, bench, corner, at=None, mismatch=False):
     """Conditions and figures of the line that signoff sim printed for bench at corner.
 
-    Each figure is a (least, greatest) pair, equal for a single run. Returns
-    the conditions, the figures and whether signoff cut the line short."""
+    Each figure is a (least, greatest) pair, equal for a single run. A run
+    with samples also prints the nominal line when a row without samples
+    uses the bench, so mismatch picks the line of the samples or the other.
+    Returns the conditions, the figures and whether signoff cut the line
+    short."""
     header = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: [^:]+)?): (.*)$")
-    lines = [match for match in map(header.match, text.splitlines()) if match]
+    lines = [match for match in map(header.match, text.splitlines())
+             if match and ("mismatch" in match.group(1).split()) == mismatch]
     if len(lines) != 1:
         raise CrossingError(f"{bench} {corner}: {len(lines)} figure lines, not one")
     conditions, body = lines[0].group(1).strip(), lines[0].group(2).strip()
@@ -204,7 +208,7 @@ def run(bench, corner, samples, at, schematic):
     rows = parse_rows(done.stdout)
     if failed(done.returncode, rows):
         raise CrossingError(f"{bench} {corner}: signoff sim exit {done.returncode}")
-    conditions, figures, cut = parse_figures(done.stdout, bench, corner, at)
+    conditions, figures, cut = parse_figures(done.stdout, bench, corner, at, mismatch=samples > 0)
 
     # A long line is cut short by signoff, so the rest comes from the run logs.
     if cut:

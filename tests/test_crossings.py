@@ -33,10 +33,24 @@ def test_single_run_known_answer():
 
 
 def test_sample_ranges_known_answer():
-    conditions, figures, cut = crossings.parse_figures(DAC_SAMPLES, "dac", "sf")
+    conditions, figures, cut = crossings.parse_figures(DAC_SAMPLES, "dac", "sf", mismatch=True)
     assert conditions == "temp=27 mismatch"
     assert figures["step_max_mv"] == (1.3185, 1.469)
     assert figures["cover_mv"] == (-8.2742, -6.1131)
+
+
+def test_samples_and_nominal_lines_read_apart():
+    nominal = "dac sf temp=27: step_max_mv=1.3666, step_min_mv=0.29257, cover_mv=8.4521\n"
+    for text in (DAC_SAMPLES + nominal, nominal + DAC_SAMPLES):
+        _, figures, _ = crossings.parse_figures(text, "dac", "sf", mismatch=True)
+        assert figures["step_max_mv"] == (1.3185, 1.469)
+        conditions, figures, _ = crossings.parse_figures(text, "dac", "sf")
+        assert conditions == "temp=27"
+        assert figures["cover_mv"] == (8.4521, 8.4521)
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures(nominal, "dac", "sf", mismatch=True)
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures(DAC_SAMPLES, "dac", "sf")
 
 
 def test_cut_line_is_flagged():
@@ -48,7 +62,7 @@ def test_cut_line_is_flagged():
 
 def test_other_corner_is_not_read():
     with pytest.raises(crossings.CrossingError):
-        crossings.parse_figures(DAC_SAMPLES, "dac", "fs")
+        crossings.parse_figures(DAC_SAMPLES, "dac", "fs", mismatch=True)
 
 
 def test_missing_line_fails():
