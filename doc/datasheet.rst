@@ -12,7 +12,7 @@ native device works as a source follower whose gate sits on node a, the gate
 of M2, and whose body is at VSS. The difference of the two thresholds falls
 with temperature, and the logarithmic bias term, set by the current and the
 width ratio of M1 and M2, rises with it. The length and width of M2 were
-chosen so that the two slopes cancel at the centre trim code (section 9).
+chosen so that the two slopes cancel near the centre of the trim (section 9).
 
 The reference paper, "Design of an implantable sub-1 V voltage reference
 with 15 ppm/°C accuracy using native transistors" (Amiri, Hedayatipour and
@@ -33,14 +33,31 @@ near 95 nA at tt. Long-channel PMOS mirrors feed M2 and the cascode bias, and
 M3, a copy of the beta multiplier's NMOS diode, sinks the follower's current
 from VREF. A native cascode holds the drain of M1 about 0.25 V above VREF.
 
-The native width is trimmed by a 6-bit code. A fixed base of 17 units of
-50 um by 0.9 um is always on, and segments of 1, 2, 4, 8, 16 and 33 units are
-switched in. Each segment's gate is connected to node a through a
-transmission gate, or held at VSS, so no segment current passes through a
-switch. VREF rises with the code, by 1.4 mV at code 0 and 0.3 mV at code 62.
-The code is found once on the tester by a successive-approximation search of
-maavr_trim against a target that the tester forces on VTRIM, and the chip
-loads it from fuses at every power-up.
+The trim code has 7 bits. CODE[5:0] trims the native width. A fixed base of
+17 units of 26 um by 0.9 um is always on, and segments of 1, 2, 4, 8, 16 and
+33 units are switched in. Each segment's gate is connected to node a
+through a transmission gate, or held at VSS, so no segment current passes
+through a switch. VREF rises with the code, by 1.37 mV at code 0 and
+0.29 mV at code 62 (dac bench at tt and 27 C, extracted blocks, no
+mismatch).
+
+CODE[6] is the range bit. M2 is drawn as 48 fingers of 50/1.5 um, and 30 of
+them form the range share, whose gates sit on the net gr and whose drains
+stay on node a. In range 0 the range switch joins gr to node a, so all 48
+fingers carry the current. In range 1 it holds gr at VSS, and the 18
+fingers left on carry the whole current, so VGS2 rises by
+n2 UT ln(48/18) = 1.17 x 25.7 mV x 0.98 = +29.5 mV at tt (hand figure).
+The whole 64-code curve moves up with its steps unchanged, by 29.56 mV at
+tt on the dac bench (section 5.1). Because the share can only raise the
+curve, the native units were narrowed from the 50 um of the 6-bit design to
+26 um, which puts range 0 UT ln(26/50) = -16.8 mV below the old curve at tt
+with every step kept, and the union of the two ranges lies about the
+target.
+
+The code is found once on the tester by a search of maavr_trim against a
+target that the tester forces on VTRIM. The search decides the range first
+and then runs a 6-bit successive approximation in that range, and the chip
+loads the 7 bits from fuses at every power-up.
 
 Loads that draw current take the reference from VREF_BUF, the output of
 the buffer maavr_buf, which BUF_EN enables (section 12). The trim still
@@ -69,8 +86,8 @@ RST_N         input      Power-on reset, active low, asynchronous
 TRIM_START    input      Starts one search on its rising edge, sampled by a
                          rising CLK edge
 TRIM_DONE     output     Search finished
-CODE[5:0]     output     Code to program into fuses
-CODE_IN[5:0]  input      Fused code
+CODE[6:0]     output     Code to program into fuses, bit 6 the range bit
+CODE_IN[6:0]  input      Fused code, bit 6 the range bit
 CODE_LOAD     input      Loads CODE_IN on its rising edge, without CLK
 BUF_EN        input      Enables the output buffer, static in mission mode
                          (section 12)
@@ -87,31 +104,40 @@ The macro contains the blocks in the following table.
 Block       Contents
 ==========  =================================================================
 maavr_bias  Beta-multiplier NMOS pair (K = 8), eight res_high_po legs of
-            0.35 um by 90 um, start-up device nfet_01v8 0.42/10 um
-maavr_core  PMOS mirror bank, M2 (3 x 800/1.5 um), M3, native follower
-            array, native cascode and its bias, segment switches
-maavr_cmp   Two-stage comparator, pfet_01v8_lvt pair of 40/4.5 um, local
-            bias chain from one copy of the core's PMOS diode
+            0.35 um by 90 um, start-up device nfet_01v8 0.63/10 um
+maavr_core  PMOS mirror bank, M2 (48 fingers of 50/1.5 um, 30 of them the
+            range share on gr), M3, native follower array of 26/0.9 um
+            units, native cascode and its bias, six segment switches and
+            the range switch
+maavr_cmp   Two-stage comparator, pfet_01v8_lvt pair of 40/4.5 um over an
+            nfet_01v8_lvt mirror load of 10/10 um a side, second stage
+            xgain nfet_01v8_lvt 5/10 um, local bias chain from one copy of
+            the core's PMOS diode
 maavr_buf   Output buffer: pfet_01v8_lvt pair of 2 x 20/10 um a side over
             an NMOS mirror, common-source second stage, two natives of
             20/0.9 um in series as the follower, 5.6 pF MIM Cc with a
             32-leg res_high_po Rz, output sink driven from the first stage
-maavr_trim  Successive-approximation search and fused-code register
-            (SystemVerilog, sky130_fd_sc_hd through the stock OpenROAD flow)
+maavr_trim  Range decision, 6-bit successive-approximation search and
+            7-bit fused-code register (SystemVerilog, sky130_fd_sc_hd
+            through the stock OpenROAD flow)
 ==========  =================================================================
 
 4 Electrical characteristics
 ============================
 
 The table below gives the worst figure of every row over its corners and
-mismatch samples, from the clean-clone CI run of this landing (``.ci/run``,
-614 s on 8 cores; a last run on c79c9d4 gave the same figures in 575 s). "Extracted" means the extracted layouts of maavr_core,
-maavr_bias, maavr_cmp and maavr_buf joined by maavr_top, "model" the real-number
-model against that netlist, and "Icarus" and "flow" the trim logic alone.
-Rows with samples use 20 fixed-seed mismatch samples at 27 C at each corner
-(30 at tt for the comparator, 30 at each corner for the buffer's offset).
-Rows marked (project) are the project's own, and stretch rows gate
-nothing.
+mismatch samples, from the clean-clone CI run of this landing
+(``.ci/run`` on a clean clone of 1a3208c, 1177 s on 8 cores; an earlier
+clean-clone run of 7348cdb gave the same figure on every row in 1558 s). "Extracted" means the extracted layouts
+of maavr_core, maavr_bias, maavr_cmp and maavr_buf joined by maavr_top,
+"model" the real-number model against that netlist, and "Icarus" and
+"flow" the trim logic alone. Every row holds at the five corners tt,
+ss_cold, ff_hot, sf and fs unless it names fewer. sf is process sf at
+1.4 V and 0 C with high passives, fs process fs at 1.8 V and 70 C with low
+passives. Rows with samples use 20 fixed-seed mismatch samples at 27 C at
+each of their corners (30 at tt for the comparator, 30 at tt, ss_cold and
+ff_hot for the buffer's offset). Rows marked (project) are the project's
+own, and stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -124,82 +150,82 @@ nothing.
      - Run
    * - function_tt, error after trim
      - at most 2 %
-     - 0.084 %
+     - 0.147 %
      - tt
      - extracted, logic in d_cosim
    * - function, error after trim
      - at most 2 %
-     - 0.245 %
-     - ff_hot
+     - 0.147 %
+     - tt
      - extracted, logic in d_cosim
-   * - trim_error, 27 C
+   * - trim_error, 27 C, tt, ss_cold and ff_hot
      - at most 2 %
-     - 0.886 %
-     - tt, sample 19
+     - 0.624 %
+     - ff_hot, sample 6
      - extracted, logic in d_cosim
-   * - trim_search
+   * - trim_search, tt, ss_cold and ff_hot
      - 0 codes
      - 0 codes
      - every sample
      - extracted, logic in d_cosim
-   * - trim_step
+   * - trim_step, tt, ss_cold and ff_hot
      - at most 2 mV
-     - 1.495 mV
-     - ss_cold, sample 1
+     - 1.588 mV
+     - ss_cold, sample 18
      - extracted
-   * - trim_monotone
+   * - trim_monotone, tt, ss_cold and ff_hot
      - at least 0 mV
-     - 0.233 mV
-     - ff_hot, sample 19
+     - 0.108 mV
+     - ff_hot, sample 12
      - extracted
-   * - trim_range (cover)
+   * - trim_range (cover of the union), tt, ss_cold and ff_hot
      - at least 0 mV
-     - 5.24 mV
-     - ss_cold, sample 12
+     - 18.03 mV
+     - ss_cold, sample 6
      - extracted
    * - comparator_offset, sigma
      - at most 2 mV
-     - 1.383 mV
+     - 1.420 mV
      - tt, 30 samples
      - extracted
    * - tempco, 0 C to 70 C at 1.6 V
      - at most 180 ppm/C
-     - 57.0 ppm/C
-     - ss_cold
+     - 127.8 ppm/C
+     - fs
      - extracted
-   * - tempco_stretch
+   * - tempco_stretch, tt
      - at most 100 ppm/C
-     - 17.8 ppm/C
+     - 10.7 ppm/C
      - tt
      - extracted
    * - line, 1.4 V to 1.8 V
      - at most 6 %/V
-     - 0.353 %/V
-     - tt
+     - 0.388 %/V
+     - fs
      - extracted
    * - line_stretch
      - at most 2 %/V
-     - 0.353 %/V
-     - tt
+     - 0.388 %/V
+     - fs
      - extracted
-   * - power and power_typical, 1.8 V, 27 C
+   * - power and power_typical, 1.8 V, 27 C, tt
      - at most 2 uW and 1 uW
      - 0.737 uW
      - tt
      - extracted, logic in d_cosim
    * - startup, 10 us ramp into 2 pF
      - at most 500 us
-     - 101.4 us
+     - 100.6 us
      - ss_cold
      - extracted
-   * - model_agreement, 64 codes
+   * - model_agreement, 128 codes at three points
      - at most 2 mV
-     - 0.609 mV
-     - ff_hot
+     - 0.534 mV
+     - sf
      - model
    * - logic_bench
      - 0 failures
-     - 0 of 2052 checks
+     - 0 of 8453 checks
      - once
      - Icarus, model
    * - logic_reset
@@ -214,33 +240,33 @@ nothing.
      - flow
    * - logic_setup_slow, logic_setup_fast
      - at least 0 ns
-     - 15995.3 ns
+     - 15995.5 ns
      - slow corner
      - flow
    * - logic_hold_slow
      - at least 0 ns
-     - 1.162 ns
+     - 1.227 ns
      - slow corner
      - flow
    * - logic_hold_fast
      - at least 0 ns
-     - 0.226 ns
+     - 0.240 ns
      - fast corner
      - flow
-   * - random_start and random_start_code (project)
+   * - random_start and random_start_code, tt (project)
      - at most 2 %, 0 codes
-     - 0.084 %, 0 codes
+     - 0.147 %, 0 codes
      - tt
      - extracted, logic in d_cosim
    * - startup_zero (project)
      - at most 500 us
-     - 61.9 us
+     - 60.1 us
      - ss_cold
      - extracted
    * - startup_bias (project)
      - at least 45 nA
-     - 78.5 nA
-     - ss_cold
+     - 75.9 nA
+     - sf
      - extracted
    * - startup_device (project)
      - at most 1 nA
@@ -249,63 +275,110 @@ nothing.
      - extracted
    * - startup_overshoot (project)
      - at most 1 mV
-     - 0.0004 mV
-     - ss_cold
+     - 2.4e-7 mV
+     - fs
      - extracted
    * - model_sweep (project)
      - at most 2 mV
-     - 0.066 mV
+     - 0.064 mV
      - ff_hot
      - model
    * - output_noise, 0.1 Hz to 10 Hz (project)
      - at most 33 uV
-     - 4.50 uV
-     - ff_hot
+     - 4.53 uV
+     - fs
      - extracted, .noise
    * - output_resistance (project)
      - at most 450 kOhm
-     - 313 kOhm
-     - ss_cold
+     - 322 kOhm
+     - sf
      - extracted
-   * - node_a_budget (project, stretch)
+   * - node_a_budget, code 63 of range 0 (project, stretch)
      - at most 10 pF
-     - 12.92 pF, missed
+     - 11.66 pF, missed
+     - fs
+     - extracted
+   * - node_a_range, code 63 of range 0 (project)
+     - at most 12.9 pF
+     - 11.66 pF
+     - fs
+     - extracted
+   * - trim_error_skew, 27 C, sf and fs (project)
+     - at most 2 %
+     - 0.732 %
+     - sf, sample 13
+     - extracted, logic in d_cosim
+   * - trim_search_skew, sf and fs (project)
+     - 0 codes
+     - 0 codes
+     - every sample
+     - extracted, logic in d_cosim
+   * - trim_step_skew, sf and fs (project)
+     - at most 2 mV
+     - 1.595 mV
+     - fs, sample 18
+     - extracted
+   * - trim_monotone_skew, sf and fs (project)
+     - at least 0 mV
+     - 0.107 mV
+     - sf, sample 12
+     - extracted
+   * - trim_range_skew (cover of the union), sf and fs (project)
+     - at least 0 mV
+     - 5.84 mV
+     - fs, sample 6
+     - extracted
+   * - trim_overlap, range 0 at code 63 over range 1 at code 0, 27 C
+       (project)
+     - at least 4 mV
+     - 6.68 mV
+     - ss_cold, sample 5
+     - extracted
+   * - range_settle, VREF at the decision after a range change (project)
+     - at most 0.1 mV
+     - 0.0004 mV
      - ss_cold
      - extracted
-   * - buf_trim_error, VREF_BUF after trim, 27 C (project)
+   * - buf_trim_error, VREF_BUF after trim, 27 C, tt, ss_cold and ff_hot
+       (project)
      - at most 2 %
-     - 0.81 %
-     - tt, sample 19
+     - 0.705 %
+     - tt, sample 12
+     - extracted, logic in d_cosim
+   * - buf_trim_error_skew, VREF_BUF after trim, 27 C, sf and fs (project)
+     - at most 2 %
+     - 0.834 %
+     - fs, sample 12
      - extracted, logic in d_cosim
    * - buf_tempco, VREF_BUF (project)
      - at most 180 ppm/C
-     - 54.7 ppm/C
-     - ss_cold
+     - 127.2 ppm/C
+     - sf
      - extracted
    * - buf_line, VREF_BUF (project)
      - at most 6 %/V
-     - 0.350 %/V
-     - tt
+     - 0.383 %/V
+     - fs
      - extracted
    * - buf_phase_margin
      - at least 45 deg
-     - 66.5 deg
-     - ff_hot, 50 pF, no load
+     - 62.1 deg
+     - fs, 50 pF, no load
      - extracted
    * - buf_gain_margin
      - at least 10 dB
      - 28.2 dB
      - ff_hot, 2 pF, no load
      - extracted
-   * - buf_offset, sigma (project)
+   * - buf_offset, sigma, tt, ss_cold and ff_hot (project)
      - at most 1.2 mV
-     - 0.89 mV
+     - 0.80 mV
      - ss_cold, 30 samples
      - extracted
    * - buf_load_regulation, 0 to 1 uA (project)
      - at most 0.22 mV
-     - 0.008 mV
-     - ff_hot
+     - 0.009 mV
+     - fs
      - extracted
    * - buf_settle, load step to 0.45 mV (project)
      - at most 500 us
@@ -314,8 +387,8 @@ nothing.
      - extracted
    * - buf_enable, 50 pF (project)
      - at most 500 us
-     - 128 us
-     - tt
+     - 131 us
+     - sf
      - extracted
    * - buf_startup, 2 pF (project)
      - at most 500 us
@@ -329,58 +402,112 @@ nothing.
      - extracted
    * - buf_noise, 0.1 Hz to 10 Hz (project)
      - at most 33 uV
-     - 6.67 uV
-     - ff_hot
+     - 6.70 uV
+     - fs
      - extracted, .noise
    * - buf_psrr, 1 kHz (project)
      - at most -40 dB
-     - -50.2 dB
+     - -50.1 dB
      - ss_cold
      - extracted
-   * - power_buffered, 1.8 V, 27 C (project)
+   * - power_buffered, 1.8 V, 27 C, tt (project)
      - at most 1 uW
      - 0.929 uW
      - tt
      - extracted, logic in d_cosim
 
-In the same run the own configurations of the four drawn blocks (section
-17) passed with their rows, and every planted fault was caught. Four faults
-sit in signoff/maavr.toml: the start-up device's gate on ngate
-(startup_bias), the power-on reset missing cmp_en (logic_reset), code bits 4
-and 5 driving each other's gate lines (model_agreement, 18.7 mV to
-23.1 mV), and the buffer's Rz and Cc run from VREF_BUF instead of from its
-second stage (buf_phase_margin, -39.7 deg to -51.2 deg at 50 pF, and not
-measured at 2 pF with no load, because the open loop then has a pole in the
-right half plane). The start-up fault leaves the bias at under 0.01 nA at
-tt and ss_cold, while at ff_hot leakage alone starts it within the 2 ms
-run. The three that touch a drawn block
-are made in its schematic and its layout script alike and rebuild its GDS.
-The blocks' own configurations catch a native unit on its neighbour's gate
-line (LVS of the core), a resistor leg bypassed at its heads (LVS of the
-bias), the start-up gate on ngate again (bias_current) and the
-compensation fault again (buf_block_phase_margin).
+The project row range_shift holds the rise of range 1 over range 0 at
+code 0 to 20 mV to 33 mV at 27 C at the five corners, without samples, and
+reads 29.41 mV (sf) to 29.69 mV (fs) in the same run.
 
+In the same run the own configurations of the four drawn blocks (section
+17) passed with their rows, and every planted fault was caught. Five faults
+sit in signoff/maavr.toml. The start-up device's gate on ngate leaves the
+bias under 0.3 nA at tt, ss_cold, sf and fs (startup_bias), while at ff_hot
+leakage alone starts it within the 2 ms run. The power-on reset missing
+cmp_en leaves 1 bit unknown (logic_reset). Code bits 4 and 5 driving each
+other's gate lines move model_agreement to 11.04 mV to 11.38 mV. The
+buffer's Rz and Cc run from VREF_BUF instead of from its second stage
+bring buf_phase_margin to -38.9 deg to -50.5 deg at 50 pF and no load where
+it is measured, and the runs at 2 pF with no load print no margin, because
+the open loop then has a pole in the right half plane. The range share's
+gates on segment 5's gate line g5 instead of gr make the share follow
+code5, which range_shift catches (range 1 sits 0.0003 mV below range 0 at
+every corner). The earlier run of 7348cdb caught the same fault by
+trim_monotone (-28.96 mV at ss_cold), at the cost of 60 dac runs in series. The four that touch a drawn
+block are made in its schematic and its layout script alike and rebuild its
+GDS. The blocks' own configurations catch a native unit on its neighbour's
+gate line (LVS of the core), a resistor leg bypassed at its heads (LVS of
+the bias), the start-up gate on ngate again (bias_current) and the
+compensation fault again (buf_block_phase_margin).
 
 5 Operation
 ===========
 
 At power-up RST_N is held low by the chip's power-on reset. It clears the
-search state and cmp_en and sets the code to 20, with or without CLK. In
-mission mode the chip strobes CODE_LOAD once to take the fused code from
-CODE_IN. CLK is not needed for either, and the comparator stays off.
+search state and cmp_en and sets the code to the reset code, range 0 at
+code 57 (CODE = 7'd57, 0111001), with or without CLK. The reset code gives
+0.44707 V at tt, the code nearest the target of 0.447 V (dac bench at 27 C,
+extracted blocks). In mission mode the chip strobes CODE_LOAD once to take
+the fused code from CODE_IN. CLK is not needed for either, and the
+comparator stays off.
 
 A search starts on the first rising CLK edge that sees TRIM_START high
-after an edge that saw it low. That edge enables the comparator and sets
-the trial code 100000. Every trial code is held for one edge and decided
-on the next. Switching a segment gate onto node a draws charge that node a
-needs about 20 us to recover at ss, 0 C, and the first trial also waits out
-the kick of up to 48 mV that enabling the comparator puts on VREF. Each
-decision keeps the trial bit if VTRIM is above VREF and clears it
-otherwise, and sets the next lower bit. After the sixth decision the
-comparator is disabled and TRIM_DONE is asserted, twelve clocks after the
-start edge. TRIM_DONE and CODE then hold while TRIM_START stays high, and a
-new search needs TRIM_START low for one CLK edge first. A TRIM_START pin
-that is high through the power-on reset starts no search.
+after an edge that saw it low. That start edge enables the comparator and
+sets the range trial, range 1 at code 0 (CODE 64, 1000000). The range trial
+is held over the next three edges and decided on the fourth, which keeps
+range 1 if VTRIM is above VREF and takes range 0 otherwise, and sets code
+32 of that range. The first code trial is held over edges 5 to 7 and
+decided on edge 8, whether or not the range changed. Switching the M2 share
+moves its gate charge onto node a, and VREF read 40 us after a range
+change, as a code trial is read, would still be 0.43 mV from its final
+value at ss_cold and 0.23 mV at sf. Read at the decision, 80 us after the
+change, it lies within 0.4 uV of its final value at every corner
+(range_settle bench, extracted blocks, CI run). The range trial also waits
+out the kick that enabling the comparator puts on VREF (27.6 mV to
+30.3 mV over the 30 samples at tt, cmp bench of the CI run).
+
+The five later code trials are each held for one edge and decided on the
+next, because switching a segment gate onto node a draws charge that node
+a needs about 20 us to recover at ss, 0 C. Each code decision keeps the
+trial bit if VTRIM is above VREF and clears it otherwise, and sets the next
+lower bit. After the last decision the comparator is disabled and
+TRIM_DONE is asserted, on the 18th edge after the start edge (360 us at
+50 kHz). TRIM_DONE and CODE then hold while TRIM_START stays high, and a new
+search needs TRIM_START low for one CLK edge first. A TRIM_START pin that
+is high through the power-on reset starts no search.
+
+5.1 Code map
+------------
+
+CODE[6] selects the range and CODE[5:0] the code within it, so CODE 68 is
+range 1 at code 4. The spans of the two ranges at 27 C on the extracted
+blocks without mismatch are given below, from ``signoff sim`` of the dac
+bench at each corner (sf and fs at their own supply and passives, run at
+27 C). The cover is the margin by which the union of the ranges reaches
+past the target on its nearer side.
+
+=======  ======================  ======================  ========  ========  ========
+Corner   Range 0, codes 0 to 63  Range 1, codes 0 to 63  Shift     Overlap   Cover
+=======  ======================  ======================  ========  ========  ========
+tt       0.41176 V to 0.44889 V  0.44132 V to 0.47840 V  29.56 mV  7.57 mV   31.4 mV
+sf       0.43729 V to 0.47426 V  0.46670 V to 0.50364 V  29.41 mV  7.56 mV   9.71 mV
+fs       0.38746 V to 0.42476 V  0.41716 V to 0.45442 V  29.69 mV  7.61 mV   7.42 mV
+=======  ======================  ======================  ========  ========  ========
+
+At tt the union runs from 35.2 mV below to 31.4 mV above the target, and
+the shift of range 1 matches the hand figure of 29.5 mV. The overlap is the
+height of range 0 at code 63 over range 1 at code 0, and the CI run reads
+6.68 mV to 8.06 mV over 20 samples at each of the five corners (row
+trim_overlap). A target in the overlap is reached by both ranges. The range
+trial compares VTRIM with range 1 at code 0, so such a target ends in
+range 1 when it lies above that output by more than the comparator's
+offset, and near it the offset decides the range. Either result is
+correct. The logic bench admits both ranges for such a target and checks
+the code within the range chosen, and the system bench's reference follows
+the comparator's own overdrive at the range trial. The target of 0.447 V
+lies in the overlap at tt, where every sample of the CI run ended in
+range 1.
 
 6 Tester procedure
 ==================
@@ -396,152 +523,199 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    decision.
 4. Drive TRIM_START high across a rising CLK edge. It may stay high until
    the part is released. BUF_EN must be held at one level from here until
-   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.4 mV for a few
-   microseconds (buf_enable bench), which is more than the overdrive of a
+   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.72 mV for about
+   2 us (buf_enable bench, CI run), which is more than the overdrive of a
    marginal decision, so an edge just before a decision can change the
-   code.
-5. Give thirteen more clocks and wait for TRIM_DONE.
-6. Read CODE[5:0]. A code of 0 or 63 means that the target lay outside the
-   trim range. Such a part is a trim failure and is rejected, even where its
-   output after trim happens to lie within 2 % of the target (section 19).
-7. Program CODE into the fuses and release VTRIM.
+   range or the code.
+5. Give at least eighteen more clocks (360 us) and wait for TRIM_DONE,
+   which rises on the 18th edge after the start edge.
+6. Read CODE[6:0], whose bit 6 is the range. CODE 0 (range 0 at code 0)
+   or CODE 127 (range 1 at code 63) means that the target lay outside the
+   union of the ranges. Such a part is a trim failure and is rejected, even
+   where its output after trim happens to lie within 2 % of the target.
+   Range 1 at code 0 (CODE 64) and range 0 at code 63 (CODE 63) are good
+   parts, trimmed within one step.
+7. Program the seven bits of CODE into the fuses and release VTRIM.
 
 7 Output error before and after trim
 ====================================
 
-Before trim the code is 20. The table below gives the output at 27 C before
-and after the search, over the 20 mismatch samples of the system bench at
-each corner, from the ``signoff sim`` run of the system bench that
-``make trim-yield`` makes (extracted core, 1.6 V at tt, 1.4 V at ss_cold and
-1.8 V at ff_hot, target 0.447 V).
+Before trim the code is the reset code, range 0 at code 57. The table below
+gives the output at 27 C before and after the search, over the 20 mismatch
+samples of the system bench at each corner of the clean-clone CI run
+(extracted blocks, logic in d_cosim, target 0.447 V). Each corner runs at
+its own supply, 1.6 V at tt, 1.4 V at ss_cold and sf and 1.8 V at ff_hot
+and fs.
 
-=======  ====================  ==================  ================
-Corner   VREF at code 20       Error before trim   Error after trim
-=======  ====================  ==================  ================
-tt       0.4450 V to 0.4481 V  -0.46 % to +0.23 %  0.62 % at most
-ss_cold  0.4334 V to 0.4365 V  -3.04 % to -2.34 %  0.61 % at most
-ff_hot   0.4569 V to 0.4600 V  +2.22 % to +2.90 %  0.82 % at most
-=======  ====================  ==================  ================
+=======  ========================  ====================  ==================  ================
+Corner   Range and code after      VREF at the reset     Error before trim   Error after trim
+         trim                      code
+=======  ========================  ====================  ==================  ================
+tt       range 1, codes 2 to 8     0.4455 V to 0.4482 V  -0.34 % to +0.27 %  0.59 % at most
+ss_cold  range 1, codes 14 to 25   0.4338 V to 0.4365 V  -2.96 % to -2.35 %  0.61 % at most
+ff_hot   range 0, codes 23 to 36   0.4576 V to 0.4603 V  +2.37 % to +2.97 %  0.62 % at most
+sf       range 0, codes 5 to 13    0.4708 V to 0.4736 V  +5.33 % to +5.95 %  0.73 % at most
+fs       range 1, codes 35 to 53   0.4215 V to 0.4241 V  -5.71 % to -5.13 %  0.59 % at most
+=======  ========================  ====================  ==================  ================
 
-Every search of that run landed on its reference code. The error after
-trim comes from the step of the code (up to 1.45 mV, 0.32 %) and the
-comparator's offset (1.25 mV sigma over these samples). The row trim_error
-of the clean-clone CI run is given in section 4.
+Every search of that run landed on its reference range and code, and no
+sample is a trim failure. The error after trim comes from the step of the
+code (up to 1.60 mV, 0.36 %) and the comparator's offset (1.38 mV to
+1.39 mV sigma over these samples). The rows trim_error and trim_error_skew
+are given in section 4.
 
 7.1 Long record on the model
 ----------------------------
 
-``make trim-yield`` runs 10,000 seeded draws of the model at each corner's
-fit (section 14), each trimmed by maavr_trim in Icarus at 27 C and 1.6 V.
-Each draw moves the model's output by a normal shift with the sigma of the
-untrimmed output over the system bench's 20 samples, and gives the
-comparator a normal offset with the sigma of those samples' trip points. The
-record at tt is run once more with the kit's global threshold spread added,
-6 mV sigma for nfet_01v8 and 6 mV times 1.37 for the native, independent,
-which gives 10.2 mV of sigma on VREF. ngspice leaves these global variables
-at zero, so no transistor bench carries them. A part passes when its search
-ends on a code from 1 to 62 and its output after trim lies within 2 % of
-the target. The results of that run are given below.
+``make trim-yield`` runs the system bench with 20 samples at each of the
+five corners and then 10,000 seeded draws of the model at each corner's fit
+(section 14), each trimmed by maavr_trim in Icarus at 27 C and 1.6 V. Each
+draw moves the model's output by a normal shift with the sigma of the
+untrimmed output over the 20 system samples, and gives the comparator a
+normal offset with the sigma of those samples' trip points. The record at
+tt is run once more with the kit's global threshold spread added, 6 mV
+sigma for nfet_01v8 and 6 mV times 1.37 for the native, independent, which
+gives 10.2 mV of sigma on VREF. ngspice leaves these global variables at
+zero, so no transistor bench carries them.
+
+A draw passes the trim when its search ends neither in range 0 at code 0
+nor in range 1 at code 63 and its output after trim lies within 2 % of the
+target. Its tempco after trim is then taken by the box method over 0 C to
+70 C in steps of 5 C at 1.6 V, from the model's temperature terms at the
+draw's range and code, and is judged against 180 ppm/C under two slope
+models. With interpolated slopes, the draw's M, MR, KM, KM1, KR, A1 and A2
+move from the tt fit towards the sf or fs fit on the side of the draw's
+shift, in proportion to the shift over that skew corner's untrimmed offset
+from tt. With pure shifts, every draw keeps its record corner's own fit.
+Every yield is judged against a target of 99.7 %. The records below were
+made by benches/trim_yield.py, the second step of ``make trim-yield``, on
+the 20 system samples at each corner of the clean-clone CI run.
 
 ==========  ========  ========  ========  ============  ============  ========  ========  =======
 Record      Mismatch  Offset    Global    Error before  Error before  Trim      Worst     Yield
-            sigma     sigma     sigma     trim, mean    trim, sigma   failures  error
-                                                                                after
+            sigma     sigma     sigma     trim, mean    trim, sigma   failures  error     on the
+                                                                                after     trim
                                                                                 trim
 ==========  ========  ========  ========  ============  ============  ========  ========  =======
-tt          0.65 mV   1.31 mV   0         -0.08 %       0.15 %        0         1.16 %    100 %
-ss_cold     0.65 mV   1.31 mV   0         -2.60 %       0.15 %        0         1.24 %    100 %
-ff_hot      0.64 mV   1.30 mV   0         +2.54 %       0.14 %        0         1.34 %    100 %
-tt, global  0.65 mV   1.31 mV   10.2 mV   -0.06 %       2.28 %        829       1.20 %    91.71 %
+tt          0.612 mV  1.381 mV  0         +0.02 %       0.14 %        0         1.40 %    100 %
+ss_cold     0.618 mV  1.384 mV  0         -2.53 %       0.14 %        0         1.33 %    100 %
+ff_hot      0.605 mV  1.381 mV  0         +2.65 %       0.13 %        0         1.32 %    100 %
+sf          0.623 mV  1.381 mV  0         +5.77 %       0.14 %        0         1.36 %    100 %
+fs          0.606 mV  1.394 mV  0         -5.45 %       0.14 %        0         1.25 %    100 %
+tt, global  0.612 mV  1.381 mV  10.2 mV   +0.03 %       2.27 %        10        1.25 %    99.90 %
 ==========  ========  ========  ========  ============  ============  ========  ========  =======
 
-No draw without the global spread ends on code 0 or 63. The run of the
-previous landing, on the schematic bias, comparator and buffer, had one
-such draw in 10,000 at ff_hot, whose output at code 1 plus its comparator
-offset lay above the target. The mismatch sigma of the untrimmed output
-reads 0.65 mV against 0.87 mV in that run. Both come from 20 system
-samples, whose estimate of a sigma spreads by about 16 %, and the extracted
-blocks hold more devices than the schematics, so the same seeds give every
-device another draw. Under the kit's global spread 8.3 % of parts fall
-outside the trim range and are rejected at trim, in line with the estimate
-in section 19. The worst error after trim in the model's record is larger
-than in the system bench, because 10,000 draws reach further into the
-tails of the comparator's offset than 20 samples do.
+Under the kit's global spread 10 of 10,000 draws end in range 0 at code 0
+or in range 1 at code 63, and the yield on the trim of 99.90 % meets its
+target. The previous landing, with one 6-bit range, rejected 829 draws of
+its global record (91.71 %). The worst error after trim in the model's
+record is larger than in the system bench, because 10,000 draws reach
+further into the tails of the comparator's offset than 20 samples do. The
+tempco after trim of the same draws is given below.
 
-The same record gives the buffered output after trim. Each draw adds an
+==========  ============  ==============  ============  ==============
+Record      Worst         Yield, slopes   Worst         Yield, pure
+            tempco,       interpolated    tempco,       shifts
+            interpolated                  pure shifts
+==========  ============  ==============  ============  ==============
+tt          47.2 ppm/C    100 %           46.2 ppm/C    100 %
+ss_cold     79.8 ppm/C    100 %           80.5 ppm/C    100 %
+ff_hot      78.6 ppm/C    100 %           80.1 ppm/C    100 %
+sf          149.9 ppm/C   100 %           151.3 ppm/C   100 %
+fs          161.7 ppm/C   100 %           163.5 ppm/C   100 %
+tt, global  161.4 ppm/C   99.90 %         213.2 ppm/C   99.37 %
+==========  ============  ==============  ============  ==============
+
+With the slopes interpolated, no draw that passes the trim exceeds
+180 ppm/C, and the yield with the tempco judged stays at 99.90 %. With pure
+shifts, 63 draws of the global record fail, every one of them over the
+180 ppm/C of the tempco row and 10 of them trim failures as well, and the
+yield of 99.37 % falls short of the 99.7 % target. A pure threshold shift
+leaves the slopes alone, so the PTAT term that the trim adds grows with the
+shift, and the draws far out in the global spread trim into a tempco over
+the limit, as design review RV16 predicted. The kit's own skew corners tilt
+the slopes as well, and the interpolated model follows them.
+
+The same records give the buffered output after trim. Each draw adds an
 offset of the buffer, drawn from its own seeds with the mean and the sigma
 of VREF_BUF - VREF over the same 20 system samples, which ran their search
-with BUF_EN high. The results are given below, from the run of
-``make trim-yield`` of this landing on the extracted blocks (7 minutes on
-6 cores, on the tree of the last CI run). The buffer's sigma over these 20
-samples, 0.99 mV, reads above the 0.89 mV of the buffer bench's 30 samples,
-which draw other seeds.
+with BUF_EN high. The results are given below. The buffer's sigma over
+these 20 samples, 0.81 mV to 0.82 mV, reads above the 0.77 mV to 0.80 mV of
+the buffer bench's 30 samples in the CI run, which draw other seeds.
 
 ==========  ===========  ============  ============  =========
 Record      Buffer       Buffer        Worst error   Buffered
             offset,      offset,       on VREF_BUF   yield
             mean         sigma         after trim
 ==========  ===========  ============  ============  =========
-tt          0.264 mV     0.985 mV      1.58 %        100 %
-ss_cold     0.159 mV     0.992 mV      1.87 %        100 %
-ff_hot      0.297 mV     0.989 mV      1.59 %        100 %
-tt, global  0.264 mV     0.985 mV      1.44 %        91.71 %
+tt          0.403 mV     0.816 mV      1.44 %        100 %
+ss_cold     0.322 mV     0.813 mV      1.74 %        100 %
+ff_hot      0.371 mV     0.818 mV      1.52 %        100 %
+sf          0.403 mV     0.821 mV      1.46 %        100 %
+fs          0.358 mV     0.819 mV      1.35 %        100 %
+tt, global  0.403 mV     0.816 mV      1.505 %       99.90 %
 ==========  ===========  ============  ============  =========
 
 No draw that the tester accepts leaves 2 % on VREF_BUF, so the buffered
-yield equals the yield on VREF. The buffer's offset is not trimmed, and it
-takes up 0.2 % to 0.6 % of the margin that VREF leaves.
+yield equals the yield on the trim. The buffer's offset is not trimmed,
+and it takes up some of the margin that VREF leaves.
 
 8 Main curves
 =============
 
 The curves below are written by ``make plots`` (scripts/plot_curves.py)
 from ``signoff sim`` runs of the mission, startup and model benches at the
-three corners, on the extracted blocks without mismatch. The trimmed output
+five corners, on the extracted blocks without mismatch. The trimmed output
 over temperature is swept at 1.6 V after the search has run at 27 C and
-1.6 V, and it ends on code 20 at tt, 42 at ss_cold and 5 at ff_hot.
+1.6 V, and it ends in range 1 at code 4 (CODE 68) at tt, range 1 at code 18
+(CODE 82) at ss_cold, range 0 at code 29 at ff_hot, range 0 at code 8 at sf
+and range 1 at code 43 (CODE 107) at fs. The legends give CODE.
 
 .. image:: vref_temperature.png
 
-From 0 C to 70 C the trimmed output spans 0.56 mV at tt, 1.78 mV at ss_cold
-and 1.49 mV at ff_hot. At tt it is bowl-shaped with its lowest point near
-30 C, at ss_cold it rises with temperature and at ff_hot it falls to its
-lowest point near 55 C. The same run swept the trimmed output over the
+From 0 C to 70 C the trimmed output spans 0.34 mV at tt, 1.53 mV at
+ss_cold, 1.50 mV at ff_hot, 3.94 mV at sf and 4.01 mV at fs. At tt it falls
+slightly to a flat bottom above 40 C, at ss_cold and fs it rises with
+temperature, and at ff_hot and sf it falls to its lowest point near 65 C.
+The two skew corners tilt the thresholds' slopes, so their curves are the
+steepest (section 19). The same run swept the trimmed output over the
 supply at each corner's own temperature.
 
 .. image:: vref_supply.png
 
-From 1.4 V to 1.8 V the output moves by 0.58 mV to 0.63 mV at every
+From 1.4 V to 1.8 V the output moves by 0.61 mV to 0.70 mV at every
 corner, nearly in a straight line. The output against the code at 27 C and
-1.6 V comes from the model bench's block simulations.
+1.6 V comes from the model bench's block simulations, with both ranges at
+each corner.
 
 .. image:: vref_code.png
 
-Every corner is monotone, and the dashed target of 0.447 V crosses each
-curve. The larger step at the 31-to-32 carry comes from the extra unit in
-the 33-unit segment. The output runs from 428.2 mV to 465.2 mV at tt, from
-416.9 mV to 453.9 mV at ss_cold and from 439.9 mV to 476.8 mV at ff_hot.
-The start-up after a 10 us supply ramp into 2 pF comes from the startup
-bench.
+Every range at every corner is monotone, and the dashed target of 0.447 V
+crosses at least one range at each corner, both at tt. The larger step at
+the 31-to-32 carry of each range comes from the extra unit in the 33-unit
+segment. Range 0 runs from 411.8 mV to 448.9 mV at tt, 400.4 mV to
+437.5 mV at ss_cold, 423.6 mV to 460.7 mV at ff_hot, 437.6 mV to 474.6 mV
+at sf and 387.2 mV to 424.5 mV at fs, and range 1 lies 29.4 mV to 29.7 mV
+above it at every corner. The start-up after a 10 us supply ramp into 2 pF
+comes from the startup bench.
 
 .. image:: startup.png
 
 VREF follows the supply during the ramp and then rises without ringing to
-its final value, which it reaches within 1 % after 48 us at tt, 101 us at
-ss_cold and 28 us at ff_hot. The bias current overshoots to 108 nA at tt
-and 158 nA at ff_hot near the end of the ramp, and at ss_cold it rises
-steadily to 78.5 nA. With the drawn bias the start at ss_cold is 15 us
-slower than on the schematic bias (86 us in the previous landing), because
-the extraction adds capacitance on pgate and ngate and couples the two
-(failure note 27).
+its final value, which it reaches within 1 % after 47 us at tt, 101 us at
+ss_cold, 27 us at ff_hot, 63 us at sf and 34 us at fs. The bias current
+overshoots to 108 nA at tt, 158 nA at ff_hot and 148 nA at fs near the end
+of the ramp, and at ss_cold and sf it ends at 78.5 nA and 75.9 nA without
+rising above its final value.
 
 9 Output level and temperature coefficient
 ==========================================
 
 The output level at which the temperature coefficient is smallest is fixed by
 the two thresholds' slopes. It was found by ``make level-sweep``, which runs
-the core at tt and code 20 from 0 C to 70 C with the M2 fingers resized. The
-result of that run on the schematic is given below.
+the core at tt from 0 C to 70 C with the M2 fingers resized. The result of
+its run on the schematic of the 6-bit core, at code 20 with native units of
+50 um, is given below.
 
 =====  =====  ============  ===========
 L2 um  W2 um  VREF at 25 C  Box tempco
@@ -554,18 +728,19 @@ L2 um  W2 um  VREF at 25 C  Box tempco
 =====  =====  ============  ===========
 
 M2 was set to 1.5 um by 2400 um, whose zero-slope level of 0.449 V lies
-closest to 0.45 V. The drawn core builds M2 and the native units from 50 um
-fingers, which fall in other model bins than the schematic's 800 um and
-100 um devices, and its output at code 20 and tt is 0.4467 V, 2.0 mV lower
-(dac bench, extracted core). The target VTRIM was taken again from that
-figure and is 0.447 V. At code 20 the trimmed output at tt changes by
-0.56 mV from 0 C to 70 C (section 8), a box tempco of 17.8 ppm/C
-(mission bench, row tempco_stretch, section 4).
+closest to 0.45 V, and the range bit keeps that width in range 0. The
+level sweep now runs at the reset code and was not run again for this
+landing. The drawn core builds M2 from 48 fingers of 50 um and the native
+units of 26 um, and its output at the reset code, range 0 at code 57, is
+0.44707 V at tt (dac bench, extracted blocks). The target VTRIM is
+0.447 V. At tt the search ends in range 1 at code 4, and the trimmed output
+changes by 0.34 mV from 0 C to 70 C (section 8), a box tempco of
+10.7 ppm/C (mission bench, row tempco_stretch, CI run).
 
 10 Noise
 ========
 
-The noise bench runs .noise at VREF with the macro at code 20, the
+The noise bench runs .noise at VREF with the macro at the reset code, the
 comparator off and KLU turned off, because ngspice refuses .noise under
 KLU. ngspice's devices make no noise in a transient run, so every figure
 here is an estimate from the small-signal noise analysis around the
@@ -582,7 +757,9 @@ Corner   Spot noise at    0.1 Hz to 10 Hz,    Resistors' part of
 =======  ===============  ==================  ==================
 tt       171 nV/rtHz      4.40 uV             0.039 uV
 ss_cold  169 nV/rtHz      4.34 uV             0.043 uV
-ff_hot   173 nV/rtHz      4.50 uV             0.037 uV
+ff_hot   174 nV/rtHz      4.52 uV             0.039 uV
+sf       171 nV/rtHz      4.32 uV             0.040 uV
+fs       172 nV/rtHz      4.53 uV             0.040 uV
 =======  ===============  ==================  ==================
 
 The project row output_noise holds the band's noise to 33 uV rms. Its peak
@@ -596,8 +773,9 @@ weakly, so their share is small.
 
 VREF is the source of a weak-inversion follower, so its output resistance
 is about UT/I. The load bench draws 10 nA out of VREF and then pushes
-10 nA into it, by operating points, and prints the larger of the two
-resistances. The figures of the clean-clone CI run are given below.
+10 nA into it, by operating points, at the reset code, and prints the
+larger of the two resistances. The figures of the clean-clone CI run are
+given below.
 
 =======  ==================  ===========================
 Corner   Output resistance   Shift under 10 nA, larger
@@ -605,14 +783,16 @@ Corner   Output resistance   Shift under 10 nA, larger
 tt       278 kOhm            2.78 mV
 ss_cold  313 kOhm            3.13 mV
 ff_hot   242 kOhm            2.42 mV
+sf       322 kOhm            3.22 mV
+fs       236 kOhm            2.36 mV
 =======  ==================  ===========================
 
 The project row output_resistance holds it to 450 kOhm. The slow ADC's
 reference input, a capacitive DAC of about 1 pF converting at up to
 1 kS/s, draws about 0.45 nA on average, which then moves VREF by at most
 0.2 mV, under half an LSB of a 10-bit conversion. A 10 nA load moves VREF
-by about 3 mV, more than one trim step, so loads that draw current need the
-output buffer that later work adds.
+by about 3 mV, more than one trim step, so loads that draw current must use
+the output buffer (section 12).
 
 12 Buffered output
 ==================
@@ -642,12 +822,12 @@ open it in the block's own netlist. The bias comes from pgate through one
 1/20 um device and a local chain, as in the comparator. The design
 decisions and their runs are kept in the design failures (notes 20 to 26).
 
-The buffer draws 103 nA at tt (buf_enable bench), 74 nA at ss_cold and
-149 nA at ff_hot, of which the follower and the sink carry 42 nA at tt.
-The loop's speed is set by the follower's pole at 50 pF and no load, near
-4 kHz, and its unity-gain frequency sits at about that pole. While BUF_EN
-is low the buffer draws under 0.05 nA, every internal node is held at a
-rail, and VREF_BUF is pulled to VSS.
+The buffer draws 103 nA at tt, 74 nA at ss_cold, 149 nA at ff_hot, 90 nA
+at sf and 126 nA at fs (buf_enable bench, CI run), of which the follower
+and the sink carry 42 nA at tt. The loop's speed is set by the follower's
+pole at 50 pF and no load, near 4 kHz, and its unity-gain frequency sits
+at about that pole. While BUF_EN is low the buffer draws under 0.07 nA,
+every internal node is held at a rail, and VREF_BUF is pulled to VSS.
 
 12.2 Use
 --------
@@ -656,8 +836,9 @@ BUF_EN is static in mission mode. It may be high from power-up, and the
 search may run with it high, because the buffer loads VREF with gates only.
 The system and mission benches run that way and print both outputs. The
 load on VREF_BUF may be 2 pF to 50 pF and may source 0 to 1 uA. A short of
-VREF_BUF to VSS draws 41 uA at ss_cold, 106 uA at tt and 194 uA at ff_hot,
-and does not move VREF.
+VREF_BUF to VSS draws 35 uA at sf, 41 uA at ss_cold, 106 uA at tt, 194 uA
+at ff_hot and 203 uA at fs (buf_step bench, CI run), and does not move
+VREF.
 
 12.3 Loop and load steps
 ------------------------
@@ -669,20 +850,21 @@ tt and no load are shown below.
 
 .. image:: buf_loop.png
 
-The phase margin is least at 50 pF and no load, 66.5 deg at ff_hot, and
-the gain margin least at 2 pF and no load, 28.2 dB at ff_hot. The loop gain
-at DC is 80.7 dB to 82.2 dB. On the schematic buffer the previous landing
-read 66.0 deg and 22.5 dB (at 2 pF and 1 uA). The drawn buffer adds about
-4 % of wiring beside its 5.6 pF capacitor, which lowers the unity-gain
-frequency slightly, and its second-stage and output nets carry more
-capacitance, which moves the gain margin's crossing. The buf_step bench steps 1 uA out of VREF_BUF
-with 100 ns edges and back, which shows the same loop in time.
+The phase margin is least at 50 pF and no load, 62.1 deg at fs, and the
+gain margin least at 2 pF and no load, 28.2 dB at ff_hot (CI run). The loop
+gain at DC is 80.7 dB to 82.2 dB. On the schematic buffer an earlier
+landing read 66.0 deg and 22.5 dB (at 2 pF and 1 uA). The drawn buffer
+adds about 4 % of wiring beside its 5.6 pF capacitor, which lowers the
+unity-gain frequency slightly, and its second-stage and output nets carry
+more capacitance, which moves the gain margin's crossing. The buf_step
+bench steps 1 uA out of VREF_BUF with 100 ns edges and back, which shows
+the same loop in time.
 
 .. image:: buf_step.png
 
 The step dips VREF_BUF by the follower's change of gate-source voltage,
 73 mV to 111 mV, because the loop cannot follow a 100 ns edge, and the
-release lifts it by 53 mV to 85 mV. The output then returns within
+release lifts it by 53 mV to 84 mV. The output then returns within
 0.45 mV along the loop's response, whose time constant is about 45 us at
 tt. At 50 pF the return after the release is first limited by the output
 sink, which grows only as far as n1 rises.
@@ -691,75 +873,81 @@ sink, which grows only as far as n1 rises.
 --------------------
 
 Every figure of the buffer at each corner is given below, from the
-clean-clone CI run on the extracted blocks. The loop figures are the least over the four
-loads, the load-step and start-up figures the larger of the two loads.
+clean-clone CI run on the extracted blocks. The loop figures are the least
+over the four loads, the load-step and start-up figures the larger of the
+two loads. The buffer's offset over 30 samples is a row at tt, ss_cold and
+ff_hot only.
 
-=====================================  =============  ===========  ===========  ===========
-Figure (bench)                         Row limit      tt           ss_cold      ff_hot
-=====================================  =============  ===========  ===========  ===========
-Phase margin (buf_loop)                at least 45    67.2 deg     67.6 deg     66.5 deg
-Gain margin (buf_loop)                 at least 10    31.2 dB      34.2 dB      28.2 dB
-Unity-gain frequency, 50 pF, no load   printed        3.66 kHz     2.51 kHz     5.39 kHz
-Load regulation, 0 to 1 uA (buf_step)  at most 0.22   0.008 mV     0.008 mV     0.008 mV
-Load-step recovery to 0.45 mV          at most 500    264 us       376 us       183 us
-Offset at no mismatch (buf_step)       printed        0.23 mV      0.24 mV      0.20 mV
-Offset sigma, 30 samples (buf_offset)  at most 1.2    0.88 mV      0.89 mV      0.87 mV
-Error after trim, 20 samples (system)  at most 2 %    0.81 %       0.79 %       0.79 %
-Tempco after trim (mission)            at most 180    16.2 ppm/C   54.7 ppm/C   48.6 ppm/C
-Line sensitivity after trim (mission)  at most 6      0.35 %/V     0.34 %/V     0.33 %/V
-Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        88 us
-Start-up, 2 pF (buf_startup)           at most 500    124 us       235 us       67 us
-Start-up, 50 pF (buf_startup)          printed        82 us        175 us       91 us
-Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.58 uV      6.54 uV      6.67 uV
-Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  629 nV/rtHz  554 nV/rtHz
-Supply rejection at 1 kHz (buf_noise)  at most -40    -52.5 dB     -50.2 dB     -56.4 dB
-Current with BUF_EN low (buf_enable)   at most 1      0.048 nA     0.039 nA     0.069 nA
-Quiescent current (buf_enable)         printed        103 nA       74 nA        149 nA
-=====================================  =============  ===========  ===========  ===========
+=====================================  =============  ===========  ===========  ===========  ===========  ===========
+Figure (bench)                         Row limit      tt           ss_cold      ff_hot       sf           fs
+=====================================  =============  ===========  ===========  ===========  ===========  ===========
+Phase margin (buf_loop)                at least 45    67.2 deg     67.6 deg     66.5 deg     72.5 deg     62.1 deg
+Gain margin (buf_loop)                 at least 10    31.2 dB      34.2 dB      28.2 dB      29.6 dB      32.2 dB
+Unity-gain frequency, 50 pF, no load   printed        3.66 kHz     2.51 kHz     5.39 kHz     3.20 kHz     4.37 kHz
+Load regulation, 0 to 1 uA (buf_step)  at most 0.22   0.008 mV     0.008 mV     0.008 mV     0.008 mV     0.009 mV
+Load-step recovery to 0.45 mV          at most 500    264 us       376 us       183 us       300 us       283 us
+Offset at no mismatch (buf_step)       printed        0.23 mV      0.24 mV      0.20 mV      0.24 mV      0.19 mV
+Offset sigma, 30 samples (buf_offset)  at most 1.2    0.79 mV      0.80 mV      0.77 mV      not run      not run
+Error after trim, 20 samples (system)  at most 2 %    0.71 %       0.69 %       0.69 %       0.69 %       0.83 %
+Tempco after trim (mission)            at most 180    11.4 ppm/C   46.6 ppm/C   49.6 ppm/C   127.2 ppm/C  125.6 ppm/C
+Line sensitivity after trim (mission)  at most 6      0.36 %/V     0.35 %/V     0.34 %/V     0.34 %/V     0.38 %/V
+Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        88 us        131 us       111 us
+Start-up, 2 pF (buf_startup)           at most 500    125 us       235 us       69 us        134 us       102 us
+Start-up, 50 pF (buf_startup)          printed        82 us        174 us       90 us        107 us       58 us
+Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.58 uV      6.55 uV      6.68 uV      6.52 uV      6.70 uV
+Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  629 nV/rtHz  554 nV/rtHz  581 nV/rtHz  598 nV/rtHz
+Supply rejection at 1 kHz (buf_noise)  at most -40    -52.4 dB     -50.1 dB     -56.3 dB     -50.3 dB     -54.4 dB
+Current with BUF_EN low (buf_enable)   at most 1      0.048 nA     0.039 nA     0.069 nA     0.039 nA     0.065 nA
+Quiescent current (buf_enable)         printed        103 nA       74 nA        149 nA       90 nA        126 nA
+=====================================  =============  ===========  ===========  ===========  ===========  ===========
 
 The noise figures are estimates from .noise, because ngspice's devices are
 silent in a transient run, and the buffer's noise is led by its input pair
 and mirror. The offset at no mismatch is systematic and lies in the error
-after trim. power_buffered, the macro's power with BUF_EN high and no load
-at 1.8 V and 27 C, is 0.929 uW at tt (power bench), against 1 uW.
+after trim. The error after trim at sf and fs is the row
+buf_trim_error_skew. power_buffered, the macro's power with BUF_EN high
+and no load at 1.8 V and 27 C, is 0.929 uW at tt (power bench), against
+1 uW.
 
 Once drawn, the buffer's start-up into 2 pF at ss_cold went from 198 us to
 235 us and its enable at tt from 105 us to 128 us, because the extraction
 puts 41 fF on cs, 77 fF on mir and 60 fF on n2 that the schematic did not
 hold, and the enable at 50 pF waits on those nodes at the start. The drawn
 pair's first order, with its end dummies on mir, read -45.0 dB of supply
-rejection at ss_cold; the order of section 17.4 restores -50.2 dB (failure
-note 34).
+rejection at ss_cold, and the order of section 17.4 reads -50.1 dB there in
+the CI run (failure note 34).
 
 12.5 Disturbance of VREF
 ------------------------
 
 The buffer's input pair has its wells on VDD, so a step of its common
 source does not couple into VREF. The excursions of VREF are printed for
-the datasheet and hold no row. They are given below.
+the datasheet and hold no row. They are given below, from the CI run.
 
-=========================================  ========  ========  ========
-VREF's largest excursion                   tt        ss_cold   ff_hot
-=========================================  ========  ========  ========
-BUF_EN rising, 50 pF (buf_enable)          0.26 mV   0.22 mV   0.46 mV
-BUF_EN falling, 50 pF (buf_enable)         1.02 mV   0.80 mV   1.35 mV
-Load step, 2 pF on VREF_BUF (buf_step)     0.31 mV   0.24 mV   0.43 mV
-Load step, 50 pF on VREF_BUF (buf_step)    0.11 mV   0.09 mV   0.13 mV
-VREF_BUF shorted to VSS (buf_step)         0 mV      0 mV      0 mV
-=========================================  ========  ========  ========
+=========================================  ========  ========  ========  ========  ========
+VREF's largest excursion                   tt        ss_cold   ff_hot    sf        fs
+=========================================  ========  ========  ========  ========  ========
+BUF_EN rising, 50 pF (buf_enable)          0.31 mV   0.24 mV   0.50 mV   0.31 mV   0.34 mV
+BUF_EN falling, 50 pF (buf_enable)         1.29 mV   1.03 mV   1.72 mV   1.22 mV   1.46 mV
+Load step, 2 pF on VREF_BUF (buf_step)     0.39 mV   0.30 mV   0.54 mV   0.33 mV   0.51 mV
+Load step, 50 pF on VREF_BUF (buf_step)    0.12 mV   0.10 mV   0.14 mV   0.11 mV   0.14 mV
+VREF_BUF shorted to VSS (buf_step)         0 mV      0 mV      0 mV      0 mV      0 mV
+=========================================  ========  ========  ========  ========  ========
 
 The excursions grew once the buffer was drawn: the schematic buffer moved
 VREF by 0.90 mV at most, at BUF_EN falling at ff_hot, and the first drawn
 buffer by 1.92 mV, because its inp line, which is VREF, ran beside the lines
 of fb and cs, which swing at an edge. The inp line now runs nearest the pair
 beside the vdd line, and the extraction holds 4.1 fF from inp to cs,
-3.5 fF to fb and 3.7 fF to n1 (failure note 36). VREF recovers within
-0.1 mV in 2.1 us to 2.4 us after BUF_EN falls.
+3.5 fF to fb and 3.7 fF to n1 (failure note 36). The previous landing read
+1.35 mV at BUF_EN falling at ff_hot with the 6-bit core at code 20, and
+this landing reads 1.72 mV there at the reset code. VREF recovers within
+0.1 mV in 1.9 us to 2.4 us after BUF_EN falls.
 
 The wells on VDD put the pair's gate capacitance between VREF and the
-supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.3 dB
-at tt and -53.1 dB at ss_cold (buf_noise bench), against about -56 dB with
-the wells on the common source.
+supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.1 dB
+at tt, -52.9 dB at ss_cold and -52.6 dB at sf (buf_noise bench, CI run),
+against about -56 dB with the wells on the common source.
 
 12.6 Model
 ----------
@@ -768,15 +956,18 @@ The real-number model gives VREF_BUF = VREF + Vos - Rout Iload, with Vos
 and Rout from the model bench's own block simulations at 0 and 1 uA at each
 corner. Both terms are well under 0.5 mV, so no row holds them, and the
 model bench prints its difference from the transistors at 0.5 uA and at
-0 C and 70 C instead. The figures are given below.
+0 C and 70 C instead. The figures of ``make model-params``, which the CI
+run's model bench repeated, are given below.
 
 =======  ==========  ==========  ===============
 Corner   Vos         Rout        Largest
                                  difference
 =======  ==========  ==========  ===============
-tt       0.234 mV    7.8 Ohm     0.050 mV
-ss_cold  0.229 mV    7.9 Ohm     0.088 mV
-ff_hot   0.241 mV    7.6 Ohm     0.112 mV
+tt       0.234 mV    7.8 Ohm     0.049 mV
+ss_cold  0.229 mV    7.9 Ohm     0.090 mV
+ff_hot   0.241 mV    7.6 Ohm     0.110 mV
+sf       0.231 mV    7.7 Ohm     0.072 mV
+fs       0.249 mV    8.1 Ohm     0.069 mV
 =======  ==========  ==========  ===============
 
 13 Power
@@ -787,10 +978,11 @@ trim logic's standard-cell buffers as transistors and the logic itself in
 d_cosim, taken through its power-on reset with CLK static and the fused
 code loaded. It draws 0.737 uW (clean-clone CI run, row power). The
 d_cosim logic draws no current, so the routed trim logic's leakage at tt
-from the kit's Liberty is given as a bound beside it: 0.58 nW (flow bench
-of the same run) for the 105 cells of the routed netlist. The macro's
+from the kit's Liberty is given as a bound beside it: 0.61 nW (flow bench
+of the same run) for the 167 cells of the routed netlist. The macro's
 mission-mode power with the logic is then at most 0.738 uW, against 1 uW
-at typical.
+at typical. The range switch carries only the gate charge of the M2 share,
+so the range bit adds no branch current.
 
 A second run of the same bench holds BUF_EN high from power-up with 2 pF
 and no load on VREF_BUF (project row power_buffered). The macro then draws
@@ -799,41 +991,71 @@ and no load on VREF_BUF (project row power_buffered). The macro then draws
 14 Real-number model
 ====================
 
-model/maavr_model.sv gives VREF as a real number from the code, the supply
-and the temperature:
+model/maavr_model.sv gives VREF as a real number from the 7-bit code, the
+supply and the temperature. With n the 6-bit code CODE[5:0] and r the range
+bit CODE[6], it reads
 
-    VREF = V0 + m (kT/q) ln(Weff(code)/Weff(20)) + a1 (T - 27) + a2 (T - 27)^2 + s (VDD - 1.6)
+    VREF = V0 + m (1 + k (T - 27)) (kT/q) ln(Weff(n)/Weff(57)) + mr (1 + kr (T - 27)) (kT/q) ln(48/18) r + a1 (T - 27) + a2 (T - 27)^2 + s (VDD - 1.6)
 
-    Weff(code) = W(code) + e (Wall - W(code))
+    Weff(n) = W(n) + e (Wall - W(n))
 
-W(code) counts the base and the switched segments in drawn units (17, 1, 2,
-4, 8, 16 and 33), and Wall is all 81 units. The counts are never fitted.
-The model bench simulates the macro at its corner through signoff's header
-and netlist (extracted core). Codes 0, 63 and each single-bit code at 27 C
-and 1.6 V give m and e, and code 20 at 0 C, 27 C and 70 C and at 1.4 V and
-1.8 V gives V0, a1, a2 and s. The model then runs in Icarus with those
-parameters and is compared with the transistors on all 64 codes at the
-corner's own supply and temperature (row model_agreement), and at code 20
-over 0 C to 70 C at 1.6 V and over 1.4 V to 1.8 V at the corner's
+where k is km in range 0 and km1 in range 1. W(n) counts the base and the
+switched segments in drawn units (17, 1, 2, 4, 8, 16 and 33), Wall is all
+81 units, and 48 and 18 are the fingers of M2 that carry the current in
+range 0 and in range 1. The counts are never fitted. The model bench
+simulates the macro at its corner through signoff's header and netlist
+(extracted blocks). At 27 C and 1.6 V, codes 0, 1, 2, 4, 8, 16, 32 and 63
+of range 0 with the reset code give m and e, and the same codes in range 1
+give mr. The reset code at 0 C, 27 C and 70 C gives V0, a1 and a2, the
+range 0 codes at 0 C and 70 C give km, the range 1 codes at 0 C and 70 C
+give km1 and kr, and the reset code at 1.4 V and 1.8 V gives s. The model
+then runs in Icarus with those parameters and is compared with the
+transistors on all 128 codes at the corner's own supply and temperature
+and at 1.6 V at 0 C and at 70 C (row model_agreement), and at the reset
+code over 0 C to 70 C at 1.6 V and over 1.4 V to 1.8 V at the corner's
 temperature (project row model_sweep). The fitted parameters, written to
 model/maavr_corners.svh by ``make model-params`` from the model bench's
-runs, are given below with the agreement of the clean-clone CI run.
+runs at the five corners, are given below. The CI run's model bench
+printed the same figures.
 
-=======  ========  =======  ===  ============  ============  ==========  ===========  ===========
-Corner   V0        m        e    a1            a2            s           Agreement,   Agreement,
-                                                                         64 codes     sweeps
-=======  ========  =======  ===  ============  ============  ==========  ===========  ===========
-tt       0.4467 V  0.916    0    -1.5 uV/C     335 nV/C2     1.58 mV/V   0.072 mV     0.019 mV
-ss_cold  0.4354 V  0.917    0    -15.3 uV/C    380 nV/C2     1.55 mV/V   0.126 mV     0.027 mV
-ff_hot   0.4583 V  0.916    0    10.2 uV/C     309 nV/C2     1.60 mV/V   0.609 mV     0.066 mV
-=======  ========  =======  ===  ============  ============  ==========  ===========  ===========
+=======  =========  =====  =====  ===========  ===========  ===========  ===  ===========  =========  ==========
+Corner   V0         m      mr     km           km1          kr           e    a1           a2         s
+=======  =========  =====  =====  ===========  ===========  ===========  ===  ===========  =========  ==========
+tt       0.44707 V  0.919  1.165  -436 ppm/C   -248 ppm/C   -418 ppm/C   0    -2.0 uV/C    282 nV/C2  1.618 mV/V
+ss_cold  0.43570 V  0.920  1.166  -366 ppm/C   -233 ppm/C   -366 ppm/C   0    -15.5 uV/C   347 nV/C2  1.593 mV/V
+ff_hot   0.45885 V  0.918  1.164  -524 ppm/C   -273 ppm/C   -483 ppm/C   0    9.3 uV/C     234 nV/C2  1.645 mV/V
+sf       0.47280 V  0.916  1.160  -871 ppm/C   -372 ppm/C   -742 ppm/C   0    8.3 uV/C     224 nV/C2  1.645 mV/V
+fs       0.42264 V  0.923  1.170  -289 ppm/C   -228 ppm/C   -296 ppm/C   0    -23.2 uV/C   351 nV/C2  1.595 mV/V
+=======  =========  =====  =====  ===========  ===========  ===========  ===  ===========  =========  ==========
 
-The slope m lies 8 % under 1, in line with the span of the trim measured
-at the skew corners (section 19.1), and no off unit carries a share of
-current that the fit can see. The planted fault that swaps the gate lines
-of code bits 4 and 5 in the schematic and the layout script moves the
-agreement to 20.4 mV at tt and is caught. Smaller slips that stay under
-2 mV are listed in the design review.
+The agreement of the same runs is given below. The model bench also prints
+the largest difference between the tempco of the model and of the
+transistors over 14 codes of both ranges at 1.6 V (tempco_error_ppm), which
+no row judges.
+
+=======  ===================  ==================  ==========================
+Corner   Agreement, 128       Agreement, sweeps   Tempco difference, worst
+         codes at three       (model_sweep)       code
+         points
+         (model_agreement)
+=======  ===================  ==================  ==========================
+tt       0.216 mV             0.022 mV            4.8 ppm/C, range 0 code 16
+ss_cold  0.193 mV             0.032 mV            3.5 ppm/C, range 0 code 16
+ff_hot   0.266 mV             0.064 mV            6.3 ppm/C, range 0 code 16
+sf       0.534 mV             0.031 mV            12.7 ppm/C, range 0 code 16
+fs       0.099 mV             0.035 mV            1.5 ppm/C, range 0 code 16
+=======  ===================  ==================  ==========================
+
+The slope m lies 8 % under 1, in line with the span of each range (section
+19.1), and no off unit carries a share of current that the fit can see.
+mr, 1.160 to 1.170, is the slope factor n2 of M2 that the hand figure of
+the shift takes as 1.17. The code term's slope falls with temperature at
+every corner, most steeply at sf, and the model's tempco then stays within
+12.7 ppm/C of the transistors'. The planted fault that swaps the gate lines
+of code bits 4 and 5 in the schematic and the layout script moves
+model_agreement to 11.04 mV to 11.38 mV at the five corners and is caught
+(CI run). Smaller slips that stay under 2 mV are listed in the design
+review.
 
 The model also gives VREF_BUF from VREF, the buffer's offset and its output
 resistance (section 12.6). The logic bench runs the model with no load.
@@ -846,16 +1068,25 @@ through d_cosim in the system, mission and power benches. It has three
 checks of its own. The reset test in Icarus starts every flop unknown,
 asserts RST_N with CLK static and counts the outputs that stay unknown
 (row logic_reset). The logic bench runs maavr_trim around the model in
-Icarus with each corner's fitted parameters at 27 C and 1.6 V. It places
-the target between every pair of adjacent codes at each corner, with the
-comparator's offset at zero and at plus and minus 6 mV (three times the
-2 mV of the row comparator_offset), and checks that the search ends on the
-highest code whose output plus offset lies below the target. It also puts
-the target below code 0 and above code 63, loads all 64 fused codes with
+Icarus with each corner's fitted parameters at 27 C and 1.6 V. It first
+checks that the model rises with the code in each range at each corner.
+It then places the target between every pair of adjacent codes of each
+range at each corner, with the comparator's offset at zero and at plus and
+minus 6 mV (three times the 2 mV of the row comparator_offset). It checks
+that every search takes exactly 18 clocks, that the range it ends in can
+reach the target, and that the code is the highest code of that range
+whose output plus offset lies below the target. It also puts the target
+5 mV below range 0 at code 0 and 5 mV above range 1 at code 63 and checks
+that the search ends on CODE 0 and CODE 127, loads all 128 fused codes with
 CLK static and reads each back on CODE, resets in the middle of a search,
 holds TRIM_START high through and after a search, and holds it high
-through the power-on reset. It made 2052 checks with 0
-failures (row logic_bench) in the clean-clone CI run.
+through the power-on reset. It made 8453 checks with 0 failures (row
+logic_bench) in the clean-clone CI run.
+
+The search takes 18 clocks from the start edge to TRIM_DONE, against 12 in
+the 6-bit design. The range trial and the first code trial are each
+decided on the fourth edge after they are set (RANGE_HOLD = 3), and the
+other five code trials on the second.
 
 The flow bench takes maavr_trim through the stock OpenROAD flow on
 sky130hd by flow/run.sh, with flow/config.mk and flow/constraint.sdc. CLK
@@ -869,16 +1100,17 @@ in its own OpenROAD session for its corner.
 Figure                      Value
 ==========================  ============
 Violations after routing    0
-Setup slack, slow corner    15995.3 ns
-Hold slack, slow corner     1.162 ns
+Setup slack, slow corner    15995.5 ns
+Hold slack, slow corner     1.227 ns
 Setup slack, fast corner    15999.0 ns
-Hold slack, fast corner     0.226 ns
-Leakage at tt               0.58 nW
+Hold slack, fast corner     0.240 ns
+Leakage at tt               0.61 nW
 ==========================  ============
 
-The routed logic holds 105 cells, 24 of them flip-flops, in a core of
-1328 um2 at 43 % utilization (``make flow``). Most of the repair buffers
-are hold delays on CODE_IN, whose minimum input delay is zero.
+The routed logic holds 167 cells, 46 of them tap cells and 28 flip-flops,
+with 1484 um2 of cells at 43 % utilization of its core (flow bench, CI
+run). Most of the repair buffers are hold delays on CODE_IN, whose minimum
+input delay is zero.
 
 16 Loops of the macro
 =====================
@@ -899,15 +1131,17 @@ given below.
 Corner   Settling after  Settling from   Overshoot     Start-up
          the ramp        zero current    after ramp    device current
 =======  ==============  ==============  ============  =============
-tt       47.8 us         38.8 us         0 mV          0.0016 nA
-ss_cold  101.4 us        61.9 us         0.0004 mV     0.0014 nA
-ff_hot   27.8 us         19.3 us         0 mV          0.313 nA
+tt       47.2 us         38.2 us         0 mV          0.0016 nA
+ss_cold  100.6 us        60.1 us         0 mV          0.0014 nA
+ff_hot   26.8 us         18.3 us         0 mV          0.313 nA
+sf       62.8 us         50.3 us         0 mV          0.0014 nA
+fs       33.7 us         26.2 us         2.4e-7 mV     0.044 nA
 =======  ==============  ==============  ============  =============
 
 The output settles without ringing at every corner (section 8). The
 settling after the ramp at ss_cold took 78.3 us before the buffer joined
 the macro, 85.8 us with the buffer's gates and wires on VREF and pgate, and
-takes 101.4 us with the drawn blocks, whose extraction adds capacitance on
+takes 100.6 us with the drawn blocks, whose extraction adds capacitance on
 pgate and ngate and 13 fF between them (failure note 27). The start-up
 device is 0.63 um wide for the start at ff_hot and draws 0.31 nA there once
 running.
@@ -940,49 +1174,52 @@ Each block is also signed off on its own by a configuration of kind analog
 (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml and
 maavr_buf.toml): DRC with the kit's KLayout deck and Magic's full rules,
 LVS against the block's schematic, extraction, its LEF and one row on the
-block alone. The blocks' sizes are given in the following table. The area
-is the one that signoff prints, and the pins are those of the LEF.
+block alone. The blocks' sizes are given in the following table, from the
+clean-clone CI run. The area is the one that signoff prints, and the pins
+are those of the LEF.
 
-==========  ===================  =========  ====
-Block       Size                 Area       Pins
-==========  ===================  =========  ====
-maavr_core  236.8 um x 88.5 um   20946 um2  11
-maavr_bias  132.1 um x 33.5 um   4425 um2   4
-maavr_cmp   67.8 um x 86.0 um    5829 um2   7
-maavr_buf   207.1 um x 100.3 um  20765 um2  7
-==========  ===================  =========  ====
+==========  =====================  =========  ====
+Block       Size                   Area       Pins
+==========  =====================  =========  ====
+maavr_core  236.76 um x 75.17 um   17797 um2  12
+maavr_bias  132.1 um x 33.5 um     4425 um2   4
+maavr_cmp   67.75 um x 88.53 um    5998 um2   7
+maavr_buf   207.13 um x 100.25 um  20765 um2  7
+==========  =====================  =========  ====
 
-The rows of those configurations are given in the following table, from
-the clean-clone CI run, each on the block's extraction.
+The core was 236.8 um by 88.5 um and the comparator 67.8 um by 86.0 um
+before the range bit. The rows of those configurations are given in the
+following table, from the same run, each on the block's extraction.
 
 ======================  ===================================  ========  ========  ========
 Row                     Condition and limit                  tt        ss_cold   ff_hot
 ======================  ===================================  ========  ========  ========
-core_step               largest step at code 0, 20 samples   1.58 mV
+core_step               largest step at code 0, 20 samples   1.51 mV
                         at tt only, bench bias, at most
                         2 mV
 bias_current            after 2 ms on the core's PMOS        94.5 nA   78.3 nA   120.6 nA
                         half, at least 45 nA
-cmp_offset              sigma of 30 samples, bench bias,     1.07 mV   1.07 mV   1.12 mV
+cmp_offset              sigma of 30 samples, bench bias,     1.32 mV   1.33 mV   1.33 mV
                         at most 2 mV
-buf_block_phase_margin  50 pF, no load, bench bias, at       87.4 deg  89.8 deg  82.8 deg
+buf_block_phase_margin  50 pF, no load, bench bias, at       87.5 deg  89.8 deg  82.8 deg
                         least 45 deg
 ======================  ===================================  ========  ========  ========
 
 Every port is labelled on metal in the top cell of its block, and so are the
-inner nets that a bench reads (node a of the core, nsrc of the bias, and cs,
-mir, out1, out2, pb, pc and bd of the comparator). A label that is no port
-does not become a pin of the LEF. Each block's configuration carries planted
-faults where a slip of its script is likely: a unit of segment 3 on the
-gate line of segment 5 in the core and a resistor leg bypassed at its heads
-in the bias, which LVS catches, and the start-up gate on ngate and the
-buffer's compensation run from its output, which are made in the schematic
-and the script alike and caught by the bias and phase-margin rows.
+inner nets that a bench reads (node a and gr of the core, nsrc of the bias,
+and cs, mir, out1, out2, pb, pc and bd of the comparator). A label that is
+no port does not become a pin of the LEF. Each block's configuration
+carries planted faults where a slip of its script is likely: a unit of
+segment 3 on the gate line of segment 5 in the core and a resistor leg
+bypassed at its heads in the bias, which LVS catches, and the start-up gate
+on ngate and the buffer's compensation run from its output, which are made
+in the schematic and the script alike and caught by the bias and
+phase-margin rows.
 
 17.1 Core
 ---------
 
-The core measures 236.8 um by 88.5 um inside its boundary.
+The core measures 236.76 um by 75.17 um inside its boundary.
 
 .. image:: maavr_core.png
 
@@ -996,16 +1233,27 @@ Bottom channel      met2 lines for ngate, vcas, ncb and vss, M3 (10/10 um),
                     the cascode bias stack (native 4/0.9 um and nfet_01v8
                     1/10 um) under the native array
 Main row            M2 in four groups of 12 fingers of 50/1.5 um, two on
-                    each side of the native array, and the native array in
+                    each side of the native array, reaching down beside the
+                    bottom channel, and the native array of 26 um units in
                     seven groups: the cascode group, five unit groups of 16,
                     16, 17, 16 and 16 units, and a group of three dummies
-Gate channel        nine met2 lines (node a, vcas, vss, g0 to g5) that every
-                    gate head reaches by its own met1 stub
-Switches            six segment switches and drivers at the top right edge,
-                    over the right half of M2
+Gate channel        ten met2 lines (node a, gr, vcas, vss, g0 to g5) that
+                    every gate head reaches by its own met1 stub
+Switches            six segment switches and the range switch with their
+                    drivers, in seven columns at the top right edge over
+                    the right half of M2, the last labelled code6
 Well                the PMOS mirror bank and the switches' PMOS devices in
                     one n-well with its n+ ring
 ==================  ==========================================================
+
+M2's fingers are 50 um tall and the native units 26 um, so M2 reaches down
+to the bottom channel and both rows end level under the gate channel. The
+outer group of each half of M2 holds 7 fingers of the range share and 5
+that stay on, the inner group 8 and 4, with the on fingers spread evenly
+among the share, and the right half mirrors the left. Each half then holds
+15 share and 9 on fingers, and the share and the on fingers each keep their
+centroid at the array centre. Each share finger has its gate on gr and its
+drain on node a, and each on finger its gate and drain on node a.
 
 The 81 native units take their places in a mirrored order about the centre
 unit, which belongs to the 1-unit segment. Every unit of segments 1 to 4
@@ -1018,42 +1266,49 @@ of M2 share one centroid. Each group of fingers ends in a dummy whose gate
 is on VSS and whose two diffusions sit on the net of the strip beside it
 (VDD, d1 or VREF), so no dummy carries current. A contacted p+ tap column
 stands between neighbouring groups, because no n+ diffusion may lie more
-than 15 um from a tap and the fingers are 50 um tall. One p+ guard ring
-surrounds the NMOS and native devices, and one n+ ring surrounds the n-well.
-The mirror bank is one common-centroid row of 1/10 um fingers in the order
-A B C A B C D C B A C B A, with a dummy at each end, where A is xpa, B xpb,
-C xpc and D xpd. Every port is labelled on metal in the top cell, and node
-a is labelled on its met2 line.
+than 15 um from a tap and M2's fingers are 50 um tall. One p+ guard ring
+surrounds the NMOS and native devices, and one n+ ring surrounds the
+n-well. The mirror bank is one common-centroid row of 1/10 um fingers in
+the order A B C A B C D C B A C B A, with a dummy at each end, where A is
+xpa, B xpb, C xpc and D xpd. The range switch is a segment switch with the
+gates of its transmission gate and its pull-down swapped, so code6 high
+holds gr at VSS and code6 low joins it to node a. Every port is labelled on
+metal in the top cell, and node a and gr are labelled on their met2 lines.
 
 signoff/maavr_core.toml signs the core off on its own with the kit's
 KLayout deck and Magic's full rules (zero errors), LVS against
-spice/maavr_core.spice, extraction of capacitance and the row core_step.
-A planted fault wires one unit of segment 3 to the gate line of segment 5,
-which LVS catches.
+spice/maavr_core.spice (117 devices and 12 ports), extraction of
+capacitance and the row core_step. A planted fault wires one unit of
+segment 3 to the gate line of segment 5, which LVS catches.
 
 Node a carries the gates of M2 and of every switched native unit, and only
 the current I charges it after each trial code. The nodecap bench measures
-it on the extracted core from the admittance at 1 MHz, where it is about 24
-times as large in its imaginary part as in its real part. The figures from
-the clean-clone CI run are given below, with the system bench's smallest DC
-comparator overdrive over the 21 runs at each corner.
+it on the extracted core from the admittance at 1 MHz, where its imaginary
+part is 7.6 to 10.1 times its real part, and withholds the figure below a
+ratio of 5 (failure note 37). The figures from the clean-clone CI run are
+given below, at the reset code and at code 63 of range 0, with the system
+bench's smallest DC comparator overdrive over the 21 runs at each corner.
 
 =======  ============  ============  ==================
 Corner   Node a,       Node a,       Smallest overdrive
-         code 20       code 63       at a decision
+         reset code    code 63       at a decision
 =======  ============  ============  ==================
-tt       11.33 pF      12.89 pF      0.010 mV
-ss_cold  11.34 pF      12.92 pF      0.006 mV
-ff_hot   11.36 pF      12.88 pF      0.028 mV
+tt       11.23 pF      11.30 pF      0.020 mV
+ss_cold  11.08 pF      11.16 pF      0.009 mV
+ff_hot   11.28 pF      11.36 pF      0.006 mV
+sf       10.89 pF      10.96 pF      0.011 mV
+fs       11.58 pF      11.66 pF      0.002 mV
 =======  ============  ============  ==================
 
 Node a exceeds the plan's budget of 10 pF, which the stretch row
-node_a_budget prints. M2 alone, 3600 um2 of gate in weak inversion, gives
-about 10 pF, and each switched native unit adds 0.034 pF. The start-up rows
-and trim_search hold with it at every corner. An overdrive under the
-comparator's 0.1 mV resolution may be decided either way, so the reference
-code of each system run admits both outcomes of such a decision, and every
-search of that run landed on an admitted code.
+node_a_budget prints, and stays under the 12.9 pF of the 6-bit design,
+which the project row node_a_range holds. M2 alone, 3600 um2 of gate in
+weak inversion, gives about 10 pF, and the narrower units lighten the rest.
+The start-up rows, range_settle and trim_search hold with it at every
+corner. An overdrive under the comparator's 0.1 mV resolution may be
+decided either way, so the reference code of each system run admits both
+outcomes of such a decision, and every search of that run landed on an
+admitted code.
 
 17.2 Bias
 ---------
@@ -1087,23 +1342,28 @@ device was widened from 0.42 um to 0.63 um (failure note 27).
 
 The input pair is one row of four 20/4.5 um lvt fingers in the order A B B
 A, with a dummy at each end, in its own n-well whose n+ ring is tied to cs.
-The load mirror is one row of 5/10 um fingers in the same order with end
-dummies. The tail's 32 fingers of 4/2 um stand in two rows of 16, one
-above and one below the pair, each in its own well on VDD. The bias chain,
-the second stage and the output inverters sit in the NMOS and PMOS rows at
-the top and bottom, and every met2 line runs only as far as its
-connections, which keeps the bias nets away from the logic nets (failure
-note 30).
+The load mirror is one row of 5/10 um nfet_01v8_lvt fingers in the same
+order with end dummies, and the second-stage device xgain is a 5/10 um
+nfet_01v8_lvt, which runs at the load's current density. With nfet_01v8
+devices there, the load put out1 at 0.59 V at fs while the pair's common
+source sat at 0.68 V, which left the pair 0.09 V, and comparator_offset
+read 2.82 mV sigma (failure note 38). The tail's 32 fingers of 4/2 um
+stand in two rows of 16, one above and one below the pair, each in its own
+well on VDD. The bias chain, the second stage and the output inverters sit
+in the NMOS and PMOS rows at the top and bottom, and every met2 line runs
+only as far as its connections, which keeps the bias nets away from the
+logic nets (failure note 30).
 
 The comparator's own row, cmp_offset, finds the trip point of the drawn
 block alone on a bench bias by operating points and then a dc sweep of
 1 uV steps, and withholds the figure if any point came from ngspice's
-transient fallback. The offset's sigma is the same on the extraction as on
-the schematic within sampling noise (1.089 mV and 1.080 mV at tt over 300
-samples), and the offset without mismatch moved by -0.03 mV to -0.06 mV,
-because the load mirror is drawn in fingers of 5 um. The extraction puts
-188 fF on cs, mostly the pair's own well, against the 20 fF that the
-schematic estimated.
+transient fallback. It reads 1.32 mV to 1.33 mV at tt, ss_cold and ff_hot
+(CI run, extracted block), and comparator_offset in the macro reads
+1.42 mV at tt, the only corner at which CI judges that row. At fs, where
+the first design failed, the same bench reads 1.43 mV with a mean of
+-0.60 mV (``signoff sim`` of the cmp bench with 30 samples, extracted
+blocks). The extraction of the same run puts 188 fF on cs, mostly
+the pair's own well, against the 20 fF that the schematic estimated.
 
 17.4 Buffer
 -----------
@@ -1158,16 +1418,18 @@ Model                       model/maavr_model.sv with model/maavr_corners.svh
 
 Each block's shortest bench was run once outside CI at crossings of the
 specification's ranges. The crossings of passives against transistors and
-the kit's skew corners are held by benches/crossings.toml, which includes
-signoff/maavr.toml and adds the corners in the following table.
+the kit's skew corners at the trim point are held by benches/crossings.toml,
+which includes signoff/maavr.toml and adds the corners in the following
+table. The mid-point skew corners are named apart from the sign-off's sf
+and fs, which sit at the supply and temperature ends (section 19).
 
 =======  =======  =====================  ======  ===========
 Corner   Process  Resistors, capacitors  Supply  Temperature
 =======  =======  =====================  ======  ===========
 ss_low   ss       low                    1.4 V   0 C
 ff_high  ff       high                   1.8 V   70 C
-sf       sf       typical                1.6 V   27 C
-fs       fs       typical                1.6 V   27 C
+sf_mid   sf       typical                1.6 V   27 C
+fs_mid   fs       typical                1.6 V   27 C
 =======  =======  =====================  ======  ===========
 
 ``make crossings`` runs benches/crossings.py, which calls ``signoff sim``
@@ -1175,8 +1437,10 @@ for each bench and corner and writes build/crossings/summary.txt. At ss_low
 and ff_high the dac bench runs once without mismatch at the corner's own
 temperature, and again with 20 mismatch samples at 27 C, where the trim rows
 are judged. The startup and cmp benches run without mismatch. The figures
-below come from one run of ``make crossings`` of this landing on the
-extracted blocks, with the target at 0.447 V.
+below come from the last run of ``make crossings``, made in the previous
+landing on the extracted blocks of the 6-bit core with the target at
+0.447 V, when the mid-point corners were named sf and fs. It has not been
+run on the range bit.
 
 ===================================  ==========  ==========
 Figure                               ss_low      ff_high
@@ -1197,23 +1461,23 @@ Comparator decision at 0.1 mV        14.5 us     11.9 us
 VREF kick at comparator enable       21.7 mV     27.5 mV
 ===================================  ==========  ==========
 
-Every row that these benches hold was met at both crossings: trim_step,
-trim_monotone and trim_range over 20 samples, and startup, startup_zero,
-startup_bias, startup_device and startup_overshoot. An earlier run, with a
-start-up device of 2 um width, drew 2.16 nA at ff_high and missed
-startup_device, so the device was narrowed to 0.42 um (failure note 15).
-The drawn bias needed 0.63 um for its start at ff_hot, which draws 0.76 nA
-at ff_high (failure note 27). The drawn comparator decides a 0.1 mV step
-2.5 us more slowly at ss_low than the schematic did. The system and mission
-benches and the comparator's offset over 30 samples were not run at these
-two crossings.
+Every row that these benches hold was met at both crossings in that run:
+trim_step, trim_monotone and trim_range over 20 samples, and startup,
+startup_zero, startup_bias, startup_device and startup_overshoot. An
+earlier run, with a start-up device of 2 um width, drew 2.16 nA at ff_high
+and missed startup_device, so the device was narrowed to 0.42 um (failure
+note 15). The drawn bias needed 0.63 um for its start at ff_hot, which
+draws 0.76 nA at ff_high (failure note 27). The drawn comparator decides a
+0.1 mV step 2.5 us more slowly at ss_low than the schematic did. The system
+and mission benches and the comparator's offset over 30 samples were not
+run at these two crossings.
 
 The buffer's loop bench ran at 2 pF and 50 pF with no load at all four
 crossings, and its load-step bench at 50 pF at ss_low and ff_high, with the
-figures below. The loads of 1 uA were not run there.
+figures below from the same run. The loads of 1 uA were not run there.
 
 ===============================  ===========  ===========  ===========  ===========
-Figure                           ss_low       ff_high      sf           fs
+Figure                           ss_low       ff_high      sf_mid       fs_mid
 ===============================  ===========  ===========  ===========  ===========
 Phase margin, 50 pF              61.5 deg     73.1 deg     70.4 deg     64.5 deg
 Phase margin, 2 pF               98.3 deg     110.5 deg    108.5 deg    100.2 deg
@@ -1232,35 +1496,41 @@ more at every crossing.
 The kit's skew corners sf and fs move the thresholds of nfet_01v8 and the
 native apart by about twice what ss and ff do (vth0 shifts of 27 mV and
 58 mV, against 15 mV and 27 mV), so the output at a fixed code moves by
-about 26 mV either way. They are not corners of the specification. The
-figures below come from the same run of ``make crossings`` on the extracted
-blocks at 1.6 V and 27 C, with typical passives, without mismatch and with
-the target at 0.447 V.
+about 26 mV either way. signoff/maavr.toml holds them as corners of its
+own beside the specification's three, sf at 1.4 V and 0 C with high
+passives and fs at 1.8 V and 70 C with low passives. Every row that names
+no corners is judged there. The locked trim rows name tt, ss_cold and
+ff_hot only, so project rows repeat them at sf and fs with the same
+figures, limits, samples and temperature (design review RV15). Parts at
+these process points are trimmed like any other, sf in range 0 and fs in
+range 1. The figures at both corners are given below, on the extracted
+blocks (dac bench at 27 C without mismatch, the other figures from the
+clean-clone CI run).
 
-=====================================  ===========  ===========
-Figure                                 sf           fs
-=====================================  ===========  ===========
-VREF at code 20, untrimmed             0.4732 V     0.4211 V
-VREF at code 0                         0.4547 V     0.4026 V
-VREF at code 63                        0.4916 V     0.4396 V
-Trim cover (dac.cover_mv)              -7.7 mV      -7.4 mV
-Code after trim (system)               0            63
-Error after trim (system)              1.72 %       1.66 %
-Tempco after trim (mission)            69.0 ppm/C   85.6 ppm/C
-Line sensitivity after trim (mission)  0.34 %/V     0.36 %/V
-=====================================  ===========  ===========
+=======================================  =======================  =======================
+Figure                                   sf                       fs
+=======================================  =======================  =======================
+Range 0, 27 C (dac)                      0.43729 V to 0.47426 V   0.38746 V to 0.42476 V
+Range 1, 27 C (dac)                      0.46670 V to 0.50364 V   0.41716 V to 0.45442 V
+Cover of the union, no mismatch (dac)    9.71 mV                  7.42 mV
+Cover, 20 samples (trim_range_skew)      8.42 mV to 11.15 mV      5.84 mV to 8.50 mV
+Range and code after trim, 20 samples    range 0, codes 5 to 13   range 1, codes 35 to 53
+Error after trim (trim_error_skew)       0.73 % at most           0.59 % at most
+Largest step (trim_step_skew)            1.58 mV                  1.60 mV
+Tempco after trim (mission, tempco)      126.1 ppm/C              127.8 ppm/C
+Line after trim (mission, line)          0.34 %/V                 0.39 %/V
+=======================================  =======================  =======================
 
-At sf the target lies below the output at code 0, so every decision clears
-its bit and the search ends at code 0. At fs it lies above the output at
-code 63, and the search ends at code 63. With 20 mismatch samples the cover
-lies between -8.76 mV and -6.44 mV at sf and between -8.73 mV and -6.44 mV
-at fs, so every sample misses the row trim_range. The error, tempco and
-line sensitivity after trim meet their rows at both corners, but the tester
-procedure (section 6) rejects every such part as a trim failure, because
-its search ends at code 0 or 63.
+At sf the target lies in range 0, 9.7 mV above its code 0, and at fs in
+range 1, 7.4 mV below its code 63. The tempco after trim at both corners
+meets the 180 ppm/C of the row tempco but lies far above the 10.7 ppm/C of
+tt, because the trim adds a PTAT term that grows with the trim and the skew
+corners tilt the two thresholds' slopes as well. In the previous landing,
+with one 6-bit range, every search at sf ended on code 0 and at fs on code
+63 (at 1.6 V and 27 C), and the tester rejected such parts.
 
-19.1 Width of the trim range
-----------------------------
+19.1 Width of one range
+-----------------------
 
 The trim switches native width in units, so for a base of b units the
 output at code k lies UT ln((b + k)/b) above the output at code 0. The
@@ -1279,32 +1549,46 @@ Smallest base for 2 mV at 27 C     12.4     2.00 mV        2.29 mV        46.6 m
 Smallest base for 2 mV at 70 C     14.3     1.75 mV        2.00 mV        43.7 mV
 =================================  =======  =============  =============  ============
 
-The present design's span measured at sf and fs on the extracted blocks is
-36.9 mV and 37.0 mV, about 8 % under its ideal figure. At a fixed code the
-output at sf lies 52.1 mV above the output at fs, so a trim that covers
-both corners needs a span of at least 52 mV without mismatch and about
-55 mV at the worst of the 20 samples. Three sigma of the comparator offset
-(1.38 mV in the clean-clone CI run) at each end of the range brings this to
-about 63 mV.
+Range 0 of the present design spans 37.13 mV at tt, 36.97 mV at sf and
+37.30 mV at fs on the dac bench (section 5.1), 7 % to 8 % under its ideal
+figure. At a fixed code the output at sf lies 49.8 mV above the output at
+fs, so one range that covers both corners would need a span of at least
+50 mV before mismatch and the comparator's offset. The widest span that 64
+monotone codes with a step of at most 2 mV allow under this law is 46.6 mV,
+or 43.7 mV if the step must also hold at 70 C, and segment weights above
+binary, with every carry step at the 2 mV limit, raise it only to about
+50 mV at 27 C. The range bit therefore adds a second curve, moved up by
+the M2 share, in place of a wider single range.
 
-The widest span that 64 monotone codes with a step of at most 2 mV allow
-under this law is 46.6 mV, or 43.7 mV if the step must also hold at 70 C.
-Segment weights above binary, with every carry step at the 2 mV limit,
-raise it only to about 50 mV at 27 C. Every one of these falls short of the
-52 mV that the skew corners need before mismatch, so the cover cannot be
-widened to take in sf and fs within the specification's trim. The design
-keeps its base of 17 units, and parts at those process points are rejected
-at trim.
+19.2 Why one range bit
+----------------------
 
-19.2 Yield under the kit's global spread
+Two ranges give a union from 35.2 mV below to 31.4 mV above the target at
+tt (section 5.1), which holds the 26 mV of the skew corners with the
+mismatch and a margin on each side, and the CI run's cover is at least
+5.84 mV at every corner and sample. A second range bit would widen the
+union further, but the parts that it would add could not meet the tempco.
+A threshold shift that leaves the slopes alone is trimmed by a PTAT term of
+7.45 ppm/C for each millivolt of trim on 0.447 V, and with the bowl of tt
+it reaches 180 ppm/C at +23.1 mV or -25.2 mV of trim (design review RV16).
+The long record of section 7.1 shows the same limit: under the kit's global
+spread with pure shifts, 63 of 10,000 draws fail the tempco while only 10
+fall outside the union. No second range bit was added.
+
+19.3 Yield under the kit's global spread
 ----------------------------------------
 
 The kit's model files list a global threshold spread of 6 mV sigma for
 nfet_01v8 and 6 mV times 1.37 for the native, which ngspice leaves at zero.
 Taken as independent, they put 10.2 mV of sigma on VREF. In the model's
-long record at tt with that spread added (section 7.1), 829 of 10,000 draws
-end on code 0 or 63 and are rejected at trim, a yield of 91.71 %. Every
-draw that the tester accepts lies within 1.20 % of the target after trim.
+long record at tt with that spread added (section 7.1), 10 of 10,000 draws
+end in range 0 at code 0 or in range 1 at code 63 and are rejected at
+trim, a yield on the trim of 99.90 % against the target of 99.7 %. Every
+draw that the tester accepts lies within 1.251 % of the target after trim.
+With the tempco judged, the yield is 99.90 % with the slopes interpolated
+towards the sf and fs fits and 99.37 % with pure threshold shifts, under
+the target. The previous landing, with one 6-bit range, rejected 829 draws
+of its record at trim (91.71 %).
 
 20 Known limits
 ===============
@@ -1315,28 +1599,37 @@ below.
 - VREF itself is unbuffered. Its output resistance is about UT/I, near
   300 kOhm, so a load that draws more than about 0.5 nA must use VREF_BUF
   (section 12).
-- The buffer's offset is not trimmed. Its systematic part of about
-  0.23 mV and its mismatch, 0.89 mV sigma, add to the error after trim on
-  VREF_BUF.
+- The buffer's offset is not trimmed. Its systematic part of 0.19 mV to
+  0.24 mV and its mismatch, 0.77 mV to 0.80 mV sigma, add to the error
+  after trim on VREF_BUF.
 - The buffer draws 103 nA at tt, over the plan's budget of 100 nA, and the
   macro with BUF_EN high draws 0.929 uW at tt, 1.8 V and 27 C, against the
   1 uW headline.
 - A step of 1 uA on VREF_BUF with 100 ns edges dips it by 73 mV to 111 mV
   for tens of microseconds, because the loop cannot follow the edge. It
   returns within 0.45 mV in 376 us at worst (ss_cold, 50 pF).
-- Each BUF_EN edge moves VREF by up to 1.35 mV (BUF_EN falling at ff_hot)
+- Each BUF_EN edge moves VREF by up to 1.72 mV (BUF_EN falling at ff_hot)
   for about 2 us, through the drawn pair's contacts and wiring to cs, fb
   and n1, so BUF_EN must be held at one level during the trim (section 6)
   and should not change while the slow ADC converts on VREF.
-- With BUF_EN high, VREF takes the supply at 1 kHz at -53.1 dB at ss_cold,
+- With BUF_EN high, VREF takes the supply at 1 kHz at -52.6 dB at sf,
   against about -56 dB before the buffer's wells were put on VDD (section
   12.5).
-- The kit's skew corners sf and fs put the untrimmed output outside the
-  trim range, and the tester rejects such parts (section 19). Under the
-  kit's listed global threshold spread about 8 % of parts are rejected.
-- Node a carries 11.3 pF to 12.9 pF on the extracted core, over the plan's
-  budget of 10 pF (stretch row node_a_budget). The searches and start-up
-  hold with it at every corner.
+- The tempco after trim grows with the trim. At sf and fs it reads
+  126.1 ppm/C and 127.8 ppm/C, within the 180 ppm/C of the row but over the
+  stretch of 100 ppm/C (section 19). Under the kit's global spread with pure
+  threshold shifts, the yield with the tempco judged is 99.37 %, under the
+  99.7 % target, because 63 of 10,000 draws miss 180 ppm/C (section 7.1).
+  With the slopes interpolated towards the skew corners' fits it is
+  99.90 %.
+- The model's tempco after trim differs from the transistors' by up to
+  12.7 ppm/C (sf, range 0 at code 16), a figure that the model bench prints
+  and no row judges (section 14). The yield record takes its tempco from
+  the model.
+- Node a carries 10.96 pF to 11.66 pF at code 63 of range 0 on the
+  extracted core, over the plan's budget of 10 pF (stretch row
+  node_a_budget). The searches, the range settling and start-up hold with
+  it at every corner.
 - The four analog blocks are drawn and signed off one by one, but no
   layout joins them: the wires between them are estimated capacitors in
   spice/maavr_top.spice, the chip team places the blocks and routes VREF,
@@ -1349,8 +1642,6 @@ below.
 - A slip of the fine segments that moves the model by under 2 mV is not
   caught by the model bench, and a buffer without its nulling resistor is
   caught by only 2.2 deg of phase margin (design review, sections 2 and 3).
-- The comparator's offset puts one part in 10,000 at ff_hot outside the
-  trim range in the model's long record (section 7.1).
 - Near its trip point the comparator can show two DC solutions a few
   microvolts apart. The cmp bench confirms every decision taken at an
   operating point that needed ngspice's transient fallback by a dc sweep

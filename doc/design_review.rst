@@ -275,10 +275,10 @@ buffer's landing.
 =================================
 
 The model carries the drawn unit counts, so a wrong segment shows as a
-model error, but the bench anchors the model at code 20 and fits the slope
-m from the single-bit codes, which absorbs part of a small slip. The slips
-below stay under the 2 mV of model_agreement and are not caught by any
-planted fault.
+model error, but the bench anchors the model at the reset code (range 0,
+code 57) and fits the slope m from the single-bit codes, which absorbs part
+of a small slip. The slips below stay under the 2 mV of model_agreement and
+are not caught by any planted fault.
 
 .. list-table::
    :header-rows: 1
@@ -289,9 +289,9 @@ planted fault.
      - Source of the figure
    * - Code bits 0 and 1 drive each other's gate lines
        (tests/cases/model_fine_segments_swapped.patch)
-     - 1.30 mV (tt) to 1.94 mV (ff_hot)
-     - ``signoff sim`` of the model bench at the three corners on a
-       patched copy, extracted core
+     - 1.51 mV (ss_cold) to 1.66 mV (sf)
+     - ``signoff sim`` of the model bench at the five corners on a
+       patched copy of 1a3208c, extracted core, every code of both ranges
    * - Segment 0 left open
      - about 1.5 mV
      - hand estimate of the plan, not run
@@ -303,8 +303,9 @@ planted fault.
      - hand estimate of the plan, not run
 
 The planted fault swaps the gate lines of code bits 4 and 5 and moves
-error_mv to 20.4 mV at tt (``signoff sim`` of the model bench on a patched
-copy, extracted core). The dac bench was not run on the slips of the
+error_mv to 11.04 mV to 11.38 mV at the five corners (the faults check of
+the clean-clone CI run, extracted core). The planted range fault, the
+share's gates on g5, is caught by range_shift rather than by this bench. The dac bench was not run on the slips of the
 table.
 
 3 Known misses of the compensation fault
