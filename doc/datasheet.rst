@@ -127,7 +127,7 @@ maavr_trim  Range decision, 6-bit successive-approximation search and
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing
-(``.ci/run`` on a clean clone of 1a3208c, 1177 s on 8 cores; an earlier
+(``.ci/run`` on a clean clone of 20c8a77, 1177 s on 8 cores; an earlier
 clean-clone run of 7348cdb gave the same figure on every row in 1558 s). "Extracted" means the extracted layouts
 of maavr_core, maavr_bias, maavr_cmp and maavr_buf joined by maavr_top,
 "model" the real-number model against that netlist, and "Icarus" and
@@ -589,7 +589,8 @@ shift, in proportion to the shift over that skew corner's untrimmed offset
 from tt. With pure shifts, every draw keeps its record corner's own fit.
 Every yield is judged against a target of 99.7 %. The records below were
 made by benches/trim_yield.py, the second step of ``make trim-yield``, on
-the 20 system samples at each corner of the clean-clone CI run.
+the 20 system samples at each corner of the clean-clone run of 7348cdb,
+whose rows read as those of section 4.
 
 ==========  ========  ========  ========  ============  ============  ========  ========  =======
 Record      Mismatch  Offset    Global    Error before  Error before  Trim      Worst     Yield

@@ -453,7 +453,12 @@ second-stage device are now nfet_01v8_lvt, with the second-stage device
 widened from 2.5 um to 5 um so that it runs at the load's current density.
 out1 then sits about 110 mV lower, and the sigma reads 1.31 mV to 1.34 mV
 with means of -0.84 mV to +0.13 mV at the five corners (``signoff sim`` of
-the cmp bench, 30 samples at each corner, schematic blocks). A wider
+the cmp bench, 30 samples at each corner, schematic blocks). Drawn and
+extracted, it reads 1.42 mV at tt (clean-clone CI run) and 1.43 mV at fs
+(``signoff sim`` of the cmp bench, 30 samples). CI judges the row at tt
+only, because signoff runs a row with samples at the typical corner, so
+the fs failure was found by a run outside CI, and the project row
+comparator_offset_fs now holds the same limit at fs. A wider
 nfet_01v8 load of 40 um gave 1.15 mV to 1.20 mV but would have made the
 drawn block about four times as wide.
 
