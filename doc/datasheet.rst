@@ -127,8 +127,9 @@ maavr_trim  Range decision, 6-bit successive-approximation search and
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing
-(``.ci/run`` on a clean clone of 20c8a77, 1177 s on 8 cores; an earlier
-clean-clone run of 7348cdb gave the same figure on every row in 1558 s). "Extracted" means the extracted layouts
+(``.ci/run`` on a clean clone of b32cd48, 1204 s on 8 cores; earlier
+clean-clone runs of 20c8a77 in 1177 s and of 7348cdb in 1558 s gave the
+same figure on every row that they shared). "Extracted" means the extracted layouts
 of maavr_core, maavr_bias, maavr_cmp and maavr_buf joined by maavr_top,
 "model" the real-number model against that netlist, and "Icarus" and
 "flow" the trim logic alone. Every row holds at the five corners tt,
@@ -327,6 +328,11 @@ own, and stretch rows gate nothing.
      - at least 0 mV
      - 5.84 mV
      - fs, sample 6
+     - extracted
+   * - comparator_offset_fs, sigma of 30 samples (project)
+     - at most 2 mV
+     - 1.430 mV
+     - fs, 30 samples
      - extracted
    * - trim_overlap, range 0 at code 63 over range 1 at code 0, 27 C
        (project)
@@ -1360,10 +1366,9 @@ block alone on a bench bias by operating points and then a dc sweep of
 1 uV steps, and withholds the figure if any point came from ngspice's
 transient fallback. It reads 1.32 mV to 1.33 mV at tt, ss_cold and ff_hot
 (CI run, extracted block), and comparator_offset in the macro reads
-1.42 mV at tt, the only corner at which CI judges that row. At fs, where
-the first design failed, the same bench reads 1.43 mV with a mean of
--0.60 mV (``signoff sim`` of the cmp bench with 30 samples, extracted
-blocks). The extraction of the same run puts 188 fF on cs, mostly
+1.42 mV at tt, the only corner at which signoff runs that row's samples.
+At fs, where the first design failed, the project row comparator_offset_fs
+reads 1.43 mV in the same run. The extraction of the same run puts 188 fF on cs, mostly
 the pair's own well, against the 20 fF that the schematic estimated.
 
 17.4 Buffer
@@ -1434,48 +1439,56 @@ fs_mid   fs       typical                1.6 V   27 C
 =======  =======  =====================  ======  ===========
 
 ``make crossings`` runs benches/crossings.py, which calls ``signoff sim``
-for each bench and corner and writes build/crossings/summary.txt. At ss_low
-and ff_high the dac bench runs once without mismatch at the corner's own
-temperature, and again with 20 mismatch samples at 27 C, where the trim rows
-are judged. The startup and cmp benches run without mismatch. The figures
-below come from the last run of ``make crossings``, made in the previous
-landing on the extracted blocks of the 6-bit core with the target at
-0.447 V, when the mid-point corners were named sf and fs. It has not been
-run on the range bit.
+for each bench and corner and writes build/crossings/summary.txt. The dac
+bench runs once without mismatch and once with 20 mismatch samples, both at
+27 C, where the trim rows are judged. The startup and cmp benches run
+without mismatch at the corner's own temperature. The figures below come
+from one run of ``make crossings`` on 20c8a77, whose design the clean-clone
+CI run of b32cd48 carries unchanged, on the extracted blocks with the
+target at 0.447 V (about 10 minutes on 4 cores).
 
 ===================================  ==========  ==========
 Figure                               ss_low      ff_high
 ===================================  ==========  ==========
-VREF at code 20, own temperature     0.4380 V    0.4572 V
-Largest step, own temperature        1.25 mV     1.45 mV
-Smallest step, own temperature       0.27 mV     0.33 mV
-Cover, own temperature               8.0 mV      9.9 mV
-Largest step, 20 samples, 27 C       1.50 mV     1.49 mV
-Smallest step, 20 samples, 27 C      0.234 mV    0.232 mV
-Cover, 20 samples, 27 C              7.71 mV     7.93 mV
-Settling after the 10 us ramp        88.6 us     30.8 us
-Settling from zero current           48.6 us     22.3 us
+VREF at the reset code, 27 C         0.4377 V    0.4569 V
+Largest step, 27 C                   1.38 mV     1.36 mV
+Smallest step, 27 C                  0.29 mV     0.29 mV
+Cover, 27 C                          22.2 mV     25.2 mV
+Largest step, 20 samples, 27 C       1.59 mV     1.58 mV
+Smallest step, 20 samples, 27 C      0.109 mV    0.107 mV
+Cover, 20 samples, 27 C              20.6 mV     23.9 mV
+Overlap, 20 samples, 27 C            6.72 mV     6.68 mV
+Settling after the 10 us ramp        88.1 us     29.3 us
+Settling from zero current           47.6 us     20.8 us
 Bias current at 2 ms                 106.1 nA    90.3 nA
 Start-up device current              0.0014 nA   0.76 nA
-Comparator tail margin               327 mV      1003 mV
-Comparator decision at 0.1 mV        14.5 us     11.9 us
-VREF kick at comparator enable       21.7 mV     27.5 mV
+Comparator tail margin               328 mV      1004 mV
+Comparator decision at 0.1 mV        20.1 us     20.2 us
+VREF kick at comparator enable       27.5 mV     33.0 mV
 ===================================  ==========  ==========
 
-Every row that these benches hold was met at both crossings in that run:
-trim_step, trim_monotone and trim_range over 20 samples, and startup,
-startup_zero, startup_bias, startup_device and startup_overshoot. An
-earlier run, with a start-up device of 2 um width, drew 2.16 nA at ff_high
-and missed startup_device, so the device was narrowed to 0.42 um (failure
-note 15). The drawn bias needed 0.63 um for its start at ff_hot, which
-draws 0.76 nA at ff_high (failure note 27). The drawn comparator decides a
-0.1 mV step 2.5 us more slowly at ss_low than the schematic did. The system
-and mission benches and the comparator's offset over 30 samples were not
-run at these two crossings.
+Every row that these benches hold was met at both crossings: trim_step,
+trim_monotone, trim_range and trim_overlap over 20 samples, range_shift
+(29.67 mV at ss_low, 29.44 mV at ff_high), and startup, startup_zero,
+startup_bias, startup_device and startup_overshoot. The start-up device was
+widened to 0.63 um for the start of the drawn bias at ff_hot, and draws
+0.76 nA at ff_high (failure note 27). The comparator's decision of a
+0.1 mV step takes about 20 us at both crossings with the lvt load, against
+14.5 us and 11.9 us with the nfet_01v8 load of the previous landing, and
+the trim logic decides every trial at least 40 us after setting it. The
+comparator's offset over 30 samples was not run at these two crossings.
+
+At the mid-point skew corners the trim was run whole. The dac bench gives
+a cover of 8.45 mV at sf_mid and 5.68 mV at fs_mid without mismatch, and
+7.18 mV and 4.06 mV at worst over 20 samples. The system bench trims sf_mid
+to range 0 at code 7 and fs_mid to range 1 at code 46, both on their
+reference codes, with errors of 0.058 % and 0.017 %. The mission bench
+then gives a tempco after trim of 130.6 ppm/C and 129.7 ppm/C, which meet
+the row tempco and miss only its stretch of 100 ppm/C.
 
 The buffer's loop bench ran at 2 pF and 50 pF with no load at all four
 crossings, and its load-step bench at 50 pF at ss_low and ff_high, with the
-figures below from the same run. The loads of 1 uA were not run there.
+figures below. The loads of 1 uA were not run there.
 
 ===============================  ===========  ===========  ===========  ===========
 Figure                           ss_low       ff_high      sf_mid       fs_mid
@@ -1488,7 +1501,7 @@ Load-step recovery, 50 pF        319 us       277 us       not run      not run
 Load regulation, 0 to 1 uA       0.007 mV     0.009 mV     not run      not run
 ===============================  ===========  ===========  ===========  ===========
 
-Every buffer row run there was met. The gain margin at 50 pF is 49 dB or
+Every buffer row run there was met. The gain margin at 50 pF is 48.9 dB or
 more at every crossing.
 
 19 Skew process corners

@@ -22,7 +22,7 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from the clean-clone CI run of this landing: `.ci/run` on a clean clone of 20c8a77 with the locked files beside it and an empty HOME (1177 s on 8 cores; an earlier clean-clone run of 7348cdb gave the same figure on every row in 1558 s, before the range fault was moved to the cheaper row range_shift), with the worst corner in parentheses. All five configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every analog block is drawn, and every transistor bench of signoff/maavr.toml simulates the extracted layouts of maavr_core, maavr_bias, maavr_cmp and maavr_buf (capacitance only), joined by the estimated wires between the blocks in spice/maavr_top.spice. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds all four blocks as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
+The figures below come from the clean-clone CI run of this landing: `.ci/run` on a clean clone of b32cd48 with the locked files beside it and an empty HOME (1204 s on 8 cores; earlier clean-clone runs of 20c8a77 in 1177 s and of 7348cdb in 1558 s, before the range fault was moved to the cheaper row range_shift and before the row comparator_offset_fs was added, gave the same figure on every row they shared), with the worst corner in parentheses. All five configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every analog block is drawn, and every transistor bench of signoff/maavr.toml simulates the extracted layouts of maavr_core, maavr_bias, maavr_cmp and maavr_buf (capacitance only), joined by the estimated wires between the blocks in spice/maavr_top.spice. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds all four blocks as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
@@ -73,6 +73,7 @@ The range bit's project rows were met in the same run. The first five repeat the
 | trim_step_skew, sf and fs | at most 2 mV | 1.60 mV (fs) | extracted |
 | trim_monotone_skew, sf and fs | at least 0 mV | 0.107 mV (sf) | extracted |
 | trim_range_skew, cover of the union, sf and fs | at least 0 mV | 5.84 mV (fs) | extracted |
+| comparator_offset_fs, sigma of 30 samples at fs | at most 2 mV | 1.43 mV (fs) | extracted |
 | trim_overlap, range 0 at code 63 over range 1 at code 0, 20 samples at 27 C at all five corners | at least 4 mV | 6.68 mV (ss_cold) | extracted |
 | range_settle, VREF at the decision after a range change | at most 0.1 mV | 0.0004 mV (ss_cold) | extracted |
 | node_a_range, node a at code 63 of range 0 | at most 12.9 pF | 11.66 pF (fs) | extracted |
@@ -107,7 +108,7 @@ Each drawn block is signed off on its own in the same run by its configuration o
 
 The core's native units are now 26 um wide and its M2 holds the 30-finger range share with its switch, and the comparator's load mirror and second stage are nfet_01v8_lvt (xgain 5/10 um). The stretch row node_a_budget is missed: node a carries 11.66 pF at code 63 of range 0 (fs) against the plan's budget of 10 pF, and the searches, the range settling and start-up above hold with it. The routed trim logic leaks 0.61 nW at tt (flow bench), a bound beside power_uw, because the logic in d_cosim draws no current. All planted faults were caught: five in signoff/maavr.toml (the start-up device's gate on ngate, the reset missing cmp_en, code bits 4 and 5 swapped, the buffer's compensation run from its output pin instead of its second stage, and the M2 range share on segment 5's gate line, caught by range_shift; the four that touch a drawn block are made in its schematic and its layout script alike), two in signoff/maavr_bias.toml (the start-up fault again and a resistor leg bypassed at its heads, caught by LVS), one in signoff/maavr_buf.toml and one in signoff/maavr_core.toml.
 
-Records too long for CI are make targets whose last runs are given in the datasheet. `make trim-yield` runs 10,000 seeded draws of the model at each of the five corners and once more at tt under the kit's global threshold spread. Its record, run by `python3 benches/trim_yield.py` on the 20 system samples at each corner of the run of 7348cdb (the same design), gives 99.90 % on the trim under the global spread (10 trim failures, target 99.7 %, against 91.71 % with one 6-bit range), 99.90 % with the tempco judged and the slopes interpolated towards the sf and fs fits, and 99.37 % with the tempco judged under pure threshold shifts, which falls short of the target because 63 draws exceed 180 ppm/C. Every corner's own record gives 100 %, on VREF and on VREF_BUF alike. `make crossings` was last run before the range bit.
+Records too long for CI are make targets whose last runs are given in the datasheet. `make trim-yield` runs 10,000 seeded draws of the model at each of the five corners and once more at tt under the kit's global threshold spread. Its record, run by `python3 benches/trim_yield.py` on the 20 system samples at each corner of the run of 7348cdb (the same design), gives 99.90 % on the trim under the global spread (10 trim failures, target 99.7 %, against 91.71 % with one 6-bit range), 99.90 % with the tempco judged and the slopes interpolated towards the sf and fs fits, and 99.37 % with the tempco judged under pure threshold shifts, which falls short of the target because 63 draws exceed 180 ppm/C. Every corner's own record gives 100 %, on VREF and on VREF_BUF alike. `make crossings` ran on the tree of the CI run, and every row that its runs judged was met except the stretch tempco_stretch at the mid-point skew corners (130.6 ppm/C and 129.7 ppm/C).
 
 ## Views
 
