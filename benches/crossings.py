@@ -17,35 +17,15 @@ LOOP_50P = {"cload": "50p", "iload": "0"}
 LOOP_2P = {"cload": "2p", "iload": "0"}
 STEP_50P = {"cload": "50p"}
 
+# bench, samples and parameters given to --at, run at each corner of a kind
+PASSIVE_RUNS = [("dac", 0, {}), ("dac", 20, {}), ("startup", 0, {}), ("cmp", 0, {}),
+                ("buf_loop", 0, LOOP_50P), ("buf_loop", 0, LOOP_2P), ("buf_step", 0, STEP_50P)]
+SKEW_RUNS = [("dac", 0, {}), ("dac", 20, {}), ("system", 0, {}), ("mission", 0, {}),
+             ("buf_loop", 0, LOOP_50P), ("buf_loop", 0, LOOP_2P)]
+
 # bench, corner, samples, parameters given to --at
-RUNS = [
-    ("dac",      "ss_low",  0,  {}),
-    ("dac",      "ss_low",  20, {}),
-    ("startup",  "ss_low",  0,  {}),
-    ("cmp",      "ss_low",  0,  {}),
-    ("buf_loop", "ss_low",  0,  LOOP_50P),
-    ("buf_loop", "ss_low",  0,  LOOP_2P),
-    ("buf_step", "ss_low",  0,  STEP_50P),
-    ("dac",      "ff_high", 0,  {}),
-    ("dac",      "ff_high", 20, {}),
-    ("startup",  "ff_high", 0,  {}),
-    ("cmp",      "ff_high", 0,  {}),
-    ("buf_loop", "ff_high", 0,  LOOP_50P),
-    ("buf_loop", "ff_high", 0,  LOOP_2P),
-    ("buf_step", "ff_high", 0,  STEP_50P),
-    ("dac",      "sf_mid",  0,  {}),
-    ("dac",      "sf_mid",  20, {}),
-    ("system",   "sf_mid",  0,  {}),
-    ("mission",  "sf_mid",  0,  {}),
-    ("buf_loop", "sf_mid",  0,  LOOP_50P),
-    ("buf_loop", "sf_mid",  0,  LOOP_2P),
-    ("dac",      "fs_mid",  0,  {}),
-    ("dac",      "fs_mid",  20, {}),
-    ("system",   "fs_mid",  0,  {}),
-    ("mission",  "fs_mid",  0,  {}),
-    ("buf_loop", "fs_mid",  0,  LOOP_50P),
-    ("buf_loop", "fs_mid",  0,  LOOP_2P),
-]
+RUNS = [(bench, corner, samples, at) for corner in ("ss_low", "ff_high") for bench, samples, at in PASSIVE_RUNS]
+RUNS += [(bench, corner, samples, at) for corner in ("sf_mid", "fs_mid") for bench, samples, at in SKEW_RUNS]
 
 # figures in the summary, with the direction that is worse
 REPORT = {

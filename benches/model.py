@@ -20,7 +20,7 @@ BUFFER_LOADS = (0.0, 1e-6)
 BUFFER_CHECK_LOAD = 0.5e-6
 BUFFER_CHECK_TEMPERATURES = (0.0, 70.0)
 TEMPCO_CODES = (0, 4, 9, 16, 32, 57, 63, 64, 80, 87, 93, 99, 110, 127)
-TEMPCO_TEMPERATURES = tuple(float(t) for t in range(0, 71, 5))
+TEMPCO_TEMPERATURES = tuple(float(temp) for temp in trimrun.TEMPERATURES)
 
 # An operating point takes the dc value of 0, while ngspice's transient
 # fallback takes the waveform, so a point that reads 1 here came from it.

@@ -345,6 +345,14 @@ meas tran cmp_en_end find v(cmp_en) at={stop_us}u
 """
 
 
+def code_line_alters(vdd, indent=""):
+    """Control lines that set the code sources vb0 to vb6 from the code held in the vector bit, LSB first."""
+    steps = []
+    for bit in range(BITS):
+        steps += [f"let level = {vdd} * (bit - 2 * floor(bit / 2))", f"alter vb{bit} dc = $&level", "let bit = floor(bit / 2)"]
+    return "\n".join(indent + step for step in steps)
+
+
 def reference_deck(env, root, vdd, temp):
     """The same macro at DC: output and comparator at every code, and the comparator's trip point at the code nearest the target.
 
@@ -376,7 +384,7 @@ let out = vector({CODES})
 let decision = vector({CODES})
 while code < {CODES}
   let bit = code
-{chr(10).join(f"  let level = {vdd} * (bit - 2 * floor(bit / 2)){chr(10)}  alter vb{bit} dc = $&level{chr(10)}  let bit = floor(bit / 2)" for bit in range(BITS))}
+{code_line_alters(vdd, "  ")}
   op
   let out[code] = v(vref)
   let decision[code] = v(cmp_out)
@@ -418,7 +426,7 @@ while code < {CODES}
 end
 echo trip_code = $&nearest
 let bit = nearest
-{chr(10).join(f"let level = {vdd} * (bit - 2 * floor(bit / 2)){chr(10)}alter vb{bit} dc = $&level{chr(10)}let bit = floor(bit / 2)" for bit in range(BITS))}
+{code_line_alters(vdd)}
 op
 let vref_trip = v(vref)
 let lower = vref_trip - 0.02
