@@ -127,9 +127,9 @@ maavr_trim  Range decision, 6-bit successive-approximation search and
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing
-(``.ci/run`` on a clean clone of b32cd48, 1204 s on 8 cores; earlier
-clean-clone runs of 20c8a77 in 1177 s and of 7348cdb in 1558 s gave the
-same figure on every row that they shared). "Extracted" means the extracted layouts
+(``.ci/run`` on a clean clone of 12cd4e5, 1152 s on 8 cores; earlier
+clean-clone runs of b32cd48, 20c8a77 and 7348cdb gave the same figure on
+every row that they shared). "Extracted" means the extracted layouts
 of maavr_core, maavr_bias, maavr_cmp and maavr_buf joined by maavr_top,
 "model" the real-number model against that netlist, and "Icarus" and
 "flow" the trim logic alone. Every row holds at the five corners tt,
@@ -1444,7 +1444,7 @@ bench runs once without mismatch and once with 20 mismatch samples, both at
 27 C, where the trim rows are judged. The startup and cmp benches run
 without mismatch at the corner's own temperature. The figures below come
 from one run of ``make crossings`` on 20c8a77, whose design the clean-clone
-CI run of b32cd48 carries unchanged, on the extracted blocks with the
+CI run of 12cd4e5 carries unchanged, on the extracted blocks with the
 target at 0.447 V (about 10 minutes on 4 cores).
 
 ===================================  ==========  ==========
