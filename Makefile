@@ -15,8 +15,12 @@ RANDOM_LIB     := $(RANDOM_BUILD)/maavr_trim_cosim.so
 START_SEED     := 7
 PYTHON_EXE     ?= python3
 CORE_GDS       := build/gds/maavr_core.gds
-# every analog block that has a layout script is drawn, and gets a LEF view
-DRAWN          := $(patsubst layout/%.py,%,$(wildcard layout/maavr_*.py))
+# every analog block that has a layout script is drawn, and the macro that
+# layout/maavr_top.py places them in; each gets a LEF view
+BLOCKS         := $(filter-out maavr_top,$(patsubst layout/%.py,%,$(wildcard layout/maavr_*.py)))
+BLOCK_GDS      := $(BLOCKS:%=build/gds/%.gds)
+MACRO_GDS      := build/gds/maavr_macro.gds
+DRAWN          := $(BLOCKS) maavr_macro
 DRAWN_GDS      := $(DRAWN:%=build/gds/%.gds)
 DRAWN_LEF      := $(DRAWN:%=build/lef/%.lef)
 MODEL_RUNS     := build/model_params
@@ -27,7 +31,7 @@ YIELD_RUNS     := build/yield
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build layout lef test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
+.PHONY: build layout lef wire-caps test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
 
 build: $(LOGIC_LIB) $(RANDOM_LIB) $(DRAWN_GDS) $(DRAWN_LEF)
 
@@ -72,6 +76,11 @@ test-logic: $(LOGIC_LIB)
 build/gds/%.gds: layout/%.py layout/sky130_draw.py
 	$(PYTHON_EXE) layout/$*.py --gds $@
 
+# The macro holds copies of the blocks' GDS, so every block script and GDS
+# is a prerequisite: a planted fault in a block reaches the macro.
+$(MACRO_GDS): layout/maavr_top.py layout/sky130_draw.py $(BLOCKS:%=layout/%.py) $(BLOCK_GDS)
+	$(PYTHON_EXE) layout/maavr_top.py --gds $@
+
 # Magic writes the LEF from the GDS, one pin per port of the schematic
 build/lef/%.lef: build/gds/%.gds spice/%.spice scripts/write_lef.sh
 	bash scripts/write_lef.sh $* $@
@@ -80,15 +89,23 @@ lef: $(DRAWN_LEF)
 
 # the GDS again, with the pictures for the datasheet
 layout:
-	for cell in $(DRAWN); do \
+	for cell in $(BLOCKS); do \
 	  $(PYTHON_EXE) layout/$$cell.py --gds build/gds/$$cell.gds --png doc/$$cell.png || exit 1; \
 	done
+	$(PYTHON_EXE) layout/maavr_top.py --gds $(MACRO_GDS) --png doc/maavr_macro.png
+
+# Capacitance of the macro's wires between the blocks and their coupling to
+# the code lines and cmp_en: the macro's extraction less each block's own,
+# held to the plan's budgets.
+wire-caps: build
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	python3 scripts/wire_caps.py --budget
 
 # ----------------------------------------------------------------------------
 # Benches and sign-off
 # ----------------------------------------------------------------------------
 
-test: build test-python test-logic signoff
+test: build test-python test-logic wire-caps signoff
 
 test-python:
 	python3 -m pytest -q tests

@@ -2,7 +2,6 @@
 * ============================================================================
 * buf_enable.sp : enable time, VREF kicks, off and quiescent current
 * ============================================================================
-.include spice/maavr_top.spice
 
 * ----------------------------------------------------------------------------
 * Supply, macro and loads

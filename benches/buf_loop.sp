@@ -1,13 +1,11 @@
-* buf_loop: loop gain of the output buffer, opened between vref_buf and fb
+* buf_loop: loop gain of the output buffer, opened between VREF_BUF and VREF_BUF_SENSE
 * ============================================================================
 * buf_loop.sp : buffer phase margin, gain margin and unity-gain frequency
 * ============================================================================
-.include spice/maavr_top.spice
-
 .param cload = 50p
 .param iload = 0
 
-* supply and macro
+* supply and macro, its sense pin on the bench's side of the break
 vdd    vdd      0  {vdd}
 xtop   vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out
 +      buf_en vref_buf fb maavr_macro

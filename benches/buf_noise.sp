@@ -2,11 +2,13 @@
 * ============================================================================
 * buf_noise.sp : buffered output noise, low-frequency band and PSRR
 * ============================================================================
-.include spice/maavr_top.spice
 
 * supply and macro
 vdd    vdd      0   dc {vdd} ac 1
-xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
+* the macro sits at the deck's top level, so signoff finds its blocks' inner nets
+* in the extraction; the chip's ties of maavr_top are made here
+xm     vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en
++      vref_buf vref_buf maavr_macro
 cvref  vref     0   2p
 cl     vref_buf 0   2p
 
@@ -19,7 +21,7 @@ cl     vref_buf 0   2p
 .include benches/bias_string.inc
 vnoise   noise  0  0
 xnoise   noise  0  bias_string
-fnoise   0  xtop.xm.xbias.nsrc  vnoise  0
+fnoise   0  xm.xbias.nsrc  vnoise  0
 
 * code 57 of range 0, cmp_en low and BUF_EN high from logic-level sources
 vhi    hi       0   {vdd}

@@ -2,13 +2,15 @@
 * ============================================================================
 * buf_startup.sp : start-up settling of VREF_BUF with the buffer enabled
 * ============================================================================
-.include spice/maavr_top.spice
 
 * ----------------------------------------------------------------------------
 * Supply ramp, macro with 2 pF on VREF_BUF
 * ----------------------------------------------------------------------------
 vdd     vdd      0  pwl(0 0 10u {vdd})
-xtop    vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
+* the macro sits at the deck's top level, so signoff finds its blocks' inner nets
+* in the extraction; the chip's ties of maavr_top are made here
+xm      vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en
++       vref_buf vref_buf maavr_macro
 rbuf_en buf_en   vdd  1k
 cl      vref     0  2p
 cl_buf  vref_buf 0  2p
@@ -28,8 +30,8 @@ rvt     vtrim    0    10k
 * ----------------------------------------------------------------------------
 * Second macro, 50 pF on VREF_BUF
 * ----------------------------------------------------------------------------
-x50     vdd 0 vref_50 vtrim_50 code0_50 code1_50 code2_50 code3_50 code4_50 code5_50 code6_50
-+       cmp_en_50 cmp_out_50 buf_en_50 vref_buf_50 maavr_top
+x50     vdd vdd 0 vref_50 vtrim_50 code0_50 code1_50 code2_50 code3_50 code4_50 code5_50 code6_50
++       cmp_en_50 cmp_out_50 buf_en_50 vref_buf_50 vref_buf_50 maavr_macro
 rbuf_en_50 buf_en_50   vdd  1k
 cl_50      vref_50     0    2p
 cl_buf_50  vref_buf_50 0    50p
@@ -56,14 +58,14 @@ xstring  string  0  bias_string
 .tran 0.5u 2m
 
 .control
-save v(vref) v(vref_buf) v(vref_50) v(vref_buf_50) v(xtop.xm.xbias.nsrc) v(x50.xm.xbias.nsrc) i(vstring)
+save v(vref) v(vref_buf) v(vref_50) v(vref_buf_50) v(xm.xbias.nsrc) v(x50.xbias.nsrc) i(vstring)
 run
 
 * end-of-run levels
 let last             = length(time) - 1
 let string_ohm       = 0.1 / (0 - i(vstring)[last])
-let bias_na          = 1e9 * v(xtop.xm.xbias.nsrc)[last] / string_ohm
-let bias_50p_na      = 1e9 * v(x50.xm.xbias.nsrc)[last] / string_ohm
+let bias_na          = 1e9 * v(xm.xbias.nsrc)[last] / string_ohm
+let bias_50p_na      = 1e9 * v(x50.xbias.nsrc)[last] / string_ohm
 let vref_v           = v(vref)[last]
 let vref_50p_v       = v(vref_50)[last]
 let vref_buf_v       = v(vref_buf)[last]

@@ -2,12 +2,14 @@
 * ============================================================================
 * cmp.sp : comparator offset, headroom, current and resolution
 * ============================================================================
-.include spice/maavr_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply and macro
 vdd   vdd     0   {vdd}
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
+* the macro sits at the deck's top level, so signoff finds its blocks' inner nets
+* in the extraction; the chip's ties of maavr_top are made here
+xm    vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en
++     vref_buf vref_buf maavr_macro
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref    0   2p
 
@@ -41,14 +43,14 @@ xload cmp_out 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_1
 * in a sample. They draw from their own copy of the supply, which keeps
 * them out of the supply currents below.
 erep   rep   0 vdd 0 1
-egtail gtail 0 xtop.xm.xcmp.pb   0 1
-edtail dtail 0 xtop.xm.xcmp.cs   0 1
+egtail gtail 0 xm.xcmp.pb   0 1
+edtail dtail 0 xm.xcmp.cs   0 1
 xrtail dtail gtail rep rep sky130_fd_pr__pfet_01v8     w=4 l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
-egsrc  gsrc  0 xtop.xm.xcmp.pc   0 1
-edsrc  dsrc  0 xtop.xm.xcmp.out2 0 1
+egsrc  gsrc  0 xm.xcmp.pc   0 1
+edsrc  dsrc  0 xm.xcmp.out2 0 1
 xrsrc  dsrc  gsrc  rep rep sky130_fd_pr__pfet_01v8_lvt w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
-egb    gb    0 xtop.xm.pgate     0 1
-edb    db    0 xtop.xm.xcmp.bd   0 1
+egb    gb    0 xm.pgate     0 1
+edb    db    0 xm.xcmp.bd   0 1
 xrb    db    gb    rep rep sky130_fd_pr__pfet_01v8     w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fallback sentinel
@@ -267,7 +269,7 @@ end
 * ----------------------------------------------------------------------------
 * Tail headroom at the trip point
 * ----------------------------------------------------------------------------
-let vsd = v(vdd) - v(xtop.xm.xcmp.cs)
+let vsd = v(vdd) - v(xm.xcmp.cs)
 let vdsat = @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]
 let itail = 32*@m.xrtail.msky130_fd_pr__pfet_01v8[id]
 meas dc vsd_trip find vsd at=$&trip
@@ -317,9 +319,9 @@ meas tran vref_off find v(vref) at=1.9u
 meas tran vref_top max v(vref) from=2u to=22u
 meas tran vref_bottom min v(vref) from=2u to=22u
 meas tran vref_22 find v(vref) at=22u
-meas tran pgate_off find v(xtop.xm.pgate) at=1.9u
-meas tran pgate_top max v(xtop.xm.pgate) from=2u to=22u
-meas tran pgate_bottom min v(xtop.xm.pgate) from=2u to=22u
+meas tran pgate_off find v(xm.pgate) at=1.9u
+meas tran pgate_top max v(xm.pgate) from=2u to=22u
+meas tran pgate_bottom min v(xm.pgate) from=2u to=22u
 
 * decisions
 meas tran t_enable when v(cmp_out)=$halfv rise=last from=2u to=24.9u

@@ -2,10 +2,12 @@
 * ============================================================================
 * nodecap.sp : node a admittance from an AC test current
 * ============================================================================
-.include spice/maavr_top.spice
 
 vdd   vdd 0 {vdd}
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
+* the macro sits at the deck's top level, so signoff finds its blocks' inner nets
+* in the extraction; the chip's ties of maavr_top are made here
+xm    vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en
++     vref_buf vref_buf maavr_macro
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 
@@ -30,7 +32,7 @@ rvt   vtrim  0 10k
 * AC test current into node a
 * The source reaches node a by its hierarchical name, because the core has no
 * port there. Its DC value is zero, so the operating point is left alone.
-iprobe 0 xtop.xm.xcore.a dc 0 ac 1
+iprobe 0 xm.xcore.a dc 0 ac 1
 
 .control
 let level = 0
@@ -55,7 +57,7 @@ alter vb3 dc = $&level
 alter vb4 dc = $&level
 alter vb5 dc = $&level
 ac lin 1 1meg 1meg
-let admittance = 1 / v(xtop.xm.xcore.a)
+let admittance = 1 / v(xm.xcore.a)
 let cap_a_pf = 1e12 * imag(admittance) / (2 * pi * 1e6)
 let ratio_a = imag(admittance) / real(admittance)
 echo ratio_a = $&ratio_a
@@ -72,7 +74,7 @@ destroy
 alter vb1 dc = $&level
 alter vb2 dc = $&level
 ac lin 1 1meg 1meg
-let admittance = 1 / v(xtop.xm.xcore.a)
+let admittance = 1 / v(xm.xcore.a)
 let cap_a63_pf = 1e12 * imag(admittance) / (2 * pi * 1e6)
 let ratio_a63 = imag(admittance) / real(admittance)
 echo ratio_a63 = $&ratio_a63

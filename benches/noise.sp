@@ -2,10 +2,12 @@
 * ============================================================================
 * noise.sp : output noise, low-frequency band and resistor share
 * ============================================================================
-.include spice/maavr_top.spice
 
 vdd   vdd 0 dc {vdd} ac 1
-xtop  vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
+* the macro sits at the deck's top level, so signoff finds its blocks' inner nets
+* in the extraction; the chip's ties of maavr_top are made here
+xm    vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en
++     vref_buf vref_buf maavr_macro
 rbuf_en buf_en 0 1k          $ buffer off
 cl    vref 0 2p
 
@@ -18,7 +20,7 @@ cl    vref 0 2p
 .include benches/bias_string.inc
 vnoise   noise  0  0
 xnoise   noise  0  bias_string
-fnoise   0  xtop.xm.xbias.nsrc  vnoise  0
+fnoise   0  xm.xbias.nsrc  vnoise  0
 
 * code 57 of range 0 through the logic's output impedance
 vlow  low  0 0

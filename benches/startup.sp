@@ -2,13 +2,15 @@
 * ============================================================================
 * startup.sp : start-up settling, overshoot, bias and start-up currents
 * ============================================================================
-.include spice/maavr_top.spice
 
 * ----------------------------------------------------------------------------
 * Supply ramp
 * ----------------------------------------------------------------------------
 vdd    vdd      0  pwl(0 0 10u {vdd})
-xtop   vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en vref_buf maavr_top
+* the macro sits at the deck's top level, so signoff finds its blocks' inner nets
+* in the extraction; the chip's ties of maavr_top are made here
+xm     vdd vdd 0 vref vtrim code0 code1 code2 code3 code4 code5 code6 cmp_en cmp_out buf_en
++      vref_buf vref_buf maavr_macro
 rbuf_en buf_en 0 1k          $ buffer off
 cl     vref     0  2p
 ccmp   cmp_out  0  2f                 $ one flop input of the trim logic
@@ -28,8 +30,9 @@ rvt    vtrim    0    10k
 * Zero-current state, supply already up
 * ----------------------------------------------------------------------------
 vdd_zero  vdd_zero  0  {vdd}
-xzero  vdd_zero 0 vref_zero vtrim_zero code0_zero code1_zero code2_zero code3_zero
-+      code4_zero code5_zero code6_zero cmp_en_zero cmp_out_zero buf_en_zero vref_buf_zero maavr_top
+xzero  vdd_zero vdd_zero 0 vref_zero vtrim_zero code0_zero code1_zero code2_zero code3_zero
++      code4_zero code5_zero code6_zero cmp_en_zero cmp_out_zero buf_en_zero vref_buf_zero
++      vref_buf_zero maavr_macro
 rbuf_en_zero buf_en_zero 0 1k
 cl_zero    vref_zero     0  2p
 ccmp_zero  cmp_out_zero  0  2f
@@ -46,7 +49,7 @@ rvt_zero   vtrim_zero   0         10k
 
 * The operating point holds these nodes, and the transient releases them at
 * t = 0, so the run starts from the beta multiplier's stable zero state.
-.ic v(xzero.xm.pgate)={vdd} v(xzero.xm.ngate)=0 v(vref_zero)=0
+.ic v(xzero.pgate)={vdd} v(xzero.ngate)=0 v(vref_zero)=0
 
 * ----------------------------------------------------------------------------
 * Measurement replicas
@@ -67,19 +70,19 @@ xbias_run    run_vdd 0 run_pgate run_ngate maavr_bias
 .tran 0.5u 2m
 
 .control
-save v(vdd) v(vref) v(vref_zero) v(xtop.xm.pgate) v(xtop.xm.ngate) v(xtop.xm.xbias.nsrc) v(xzero.xm.xbias.nsrc) i(vstring) i(vrun_vdd)
+save v(vdd) v(vref) v(vref_zero) v(xm.pgate) v(xm.ngate) v(xm.xbias.nsrc) v(xzero.xbias.nsrc) i(vstring) i(vrun_vdd)
 run
 
 * end-of-run levels
 let last           = length(time) - 1
 let string_ohm     = 0.1 / (0 - i(vstring)[last])
-let bias_na        = 1e9 * v(xtop.xm.xbias.nsrc)[last] / string_ohm
-let bias_zero_na   = 1e9 * v(xzero.xm.xbias.nsrc)[last] / string_ohm
+let bias_na        = 1e9 * v(xm.xbias.nsrc)[last] / string_ohm
+let bias_zero_na   = 1e9 * v(xzero.xbias.nsrc)[last] / string_ohm
 let vref_v         = v(vref)[last]
 let vref_zero_v    = v(vref_zero)[last]
 let vdd_v          = v(vdd)[last]
-let pgate_v        = v(xtop.xm.pgate)[last]
-let ngate_v        = v(xtop.xm.ngate)[last]
+let pgate_v        = v(xm.pgate)[last]
+let ngate_v        = v(xm.ngate)[last]
 
 * settling, to the sample after the last one outside 1%
 let outside        = abs(v(vref) - vref_v) gt (0.01 * vref_v)
@@ -100,7 +103,7 @@ let after_ramp     = time ge 10e-6
 let overshoot_mv   = 1000 * (vecmax(v(vref) * after_ramp) - vref_v)
 
 * waveforms for the datasheet plot
-let bias_branch_na = 1e9 * v(xtop.xm.xbias.nsrc) / string_ohm
+let bias_branch_na = 1e9 * v(xm.xbias.nsrc) / string_ohm
 set wr_singlescale
 set wr_vecnames
 wrdata startup_wave.txt v(vref) bias_branch_na

@@ -64,23 +64,49 @@ the buffer maavr_buf, which BUF_EN enables (section 12). The trim still
 runs on VREF.
 
 Every figure in this datasheet names the run that made it and whether it
-comes from the schematic, the extracted layouts of the blocks (section 17)
-or the real-number model (section 14). Every analog block is drawn, and
-every bench of signoff/maavr.toml simulates the four extractions, with
-estimated wire loads only between the blocks.
+comes from the schematic, the extracted layout (section 17) or the
+real-number model (section 14). The four analog blocks are drawn and placed
+in one hard block, maavr_macro, with the wires between them and a VDD and
+VSS ring (section 17.6), and every bench of signoff/maavr.toml simulates
+the macro's one flat extraction. The trim logic maavr_trim is soft IP: its
+SystemVerilog, with the stock OpenROAD flow's routed result as its proof,
+is placed by the chip team with its always-on logic.
 
 2 Pins
 ======
 
-The macro's pins are listed in the following table.
+The hard block maavr_macro has the pins in the following table. Their
+layers and edges are given in section 17.6.
+
+================  =========  ==================================================
+Pin               Direction  Function
+================  =========  ==================================================
+VDD, VSS          supply     Always-on rail, 1.4 V to 1.8 V
+VDD_BUF           supply     Buffer supply, tied to VDD by the chip
+VREF              output     Reference, into at most 2 pF and 0.45 nA of mean
+                             load (section 11)
+VTRIM             input      Trim target, forced by the tester during trim
+                             only
+CODE0 to CODE6    input      Trim code from maavr_trim, CODE6 the range bit
+CMP_EN            input      Comparator enable from maavr_trim
+CMP_OUT           output     Comparator decision to maavr_trim
+BUF_EN            input      Enables the output buffer, static in mission mode
+                             (section 12)
+VREF_BUF          output     Buffered reference, 0 to 1 uA sourced into 2 pF
+                             to 50 pF, at VSS while BUF_EN is low (section 12)
+VREF_BUF_SENSE    input      Buffer feedback, tied to VREF_BUF at the load by
+                             the chip
+================  =========  ==================================================
+
+The chip makes two ties that spice/maavr_top.spice shows: VDD_BUF to VDD,
+and VREF_BUF_SENSE to VREF_BUF at the load, as a force and sense pair.
+
+The trim logic maavr_trim, placed by the chip team, has the pins below
+beside CODE[6:0], CMP_EN and CMP_OUT, which it shares with the macro.
 
 ============  =========  ====================================================
 Pin           Direction  Function
 ============  =========  ====================================================
-VDD, VSS      supply     Always-on rail, 1.4 V to 1.8 V
-VREF          output     Reference, into at most 2 pF and 0.45 nA of mean
-                         load (section 11)
-VTRIM         input      Trim target, forced by the tester during trim only
 CLK           input      Trim clock, 50 kHz
 RST_N         input      Power-on reset, active low, asynchronous
 TRIM_START    input      Starts one search on its rising edge, sampled by a
@@ -89,16 +115,13 @@ TRIM_DONE     output     Search finished
 CODE[6:0]     output     Code to program into fuses, bit 6 the range bit
 CODE_IN[6:0]  input      Fused code, bit 6 the range bit
 CODE_LOAD     input      Loads CODE_IN on its rising edge, without CLK
-BUF_EN        input      Enables the output buffer, static in mission mode
-                         (section 12)
-VREF_BUF      output     Buffered reference, 0 to 1 uA sourced into 2 pF to
-                         50 pF, at VSS while BUF_EN is low (section 12)
 ============  =========  ====================================================
 
 3 Blocks
 ========
 
-The macro contains the blocks in the following table.
+The macro is made of the blocks in the following table. The first four
+are drawn and placed in maavr_macro.
 
 ==========  =================================================================
 Block       Contents
@@ -119,7 +142,8 @@ maavr_buf   Output buffer: pfet_01v8_lvt pair of 2 x 20/10 um a side over
             32-leg res_high_po Rz, output sink driven from the first stage
 maavr_trim  Range decision, 6-bit successive-approximation search and
             7-bit fused-code register (SystemVerilog, sky130_fd_sc_hd
-            through the stock OpenROAD flow)
+            through the stock OpenROAD flow), soft IP outside the hard
+            block
 ==========  =================================================================
 
 4 Electrical characteristics
@@ -1172,10 +1196,10 @@ res_high_po leg and the routing helpers sit in one shared module,
 layout/sky130_draw.py. Each script places its devices by coordinates that
 it computes itself and writes build/gds/CELL.gds and the block's picture.
 ``make lef`` writes a LEF view of each block with Magic from its GDS, with
-one pin for every port of the block's schematic. Every bench of
-signoff/maavr.toml simulates the four extractions (capacitance only), and
-only the wires between the blocks remain estimated capacitors in
-spice/maavr_top.spice.
+one pin for every port of the block's schematic. layout/maavr_top.py places
+the four blocks in maavr_macro (section 17.6), and every bench of
+signoff/maavr.toml simulates the macro's flat extraction (capacitance
+only), wires included.
 
 Each block is also signed off on its own by a configuration of kind analog
 (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml and
@@ -1408,16 +1432,110 @@ the repository.
 View                        Files
 ==========================  ====================================================
 SPICE                       spice/maavr_bias.spice, maavr_core.spice,
-                            maavr_cmp.spice, maavr_buf.spice and
-                            maavr_top.spice (maavr_macro and maavr_top)
+                            maavr_cmp.spice and maavr_buf.spice of the blocks,
+                            maavr_macro.spice of the hard block and
+                            maavr_top.spice, the macro with the chip's ties
 GDS                         build/gds/CELL.gds of each analog block, from
-                            layout/CELL.py
-LEF                         build/lef/CELL.lef of each analog block, from
+                            layout/CELL.py, and build/gds/maavr_macro.gds of
+                            the hard block, from layout/maavr_top.py
+LEF                         build/lef/CELL.lef of each analog block and
+                            build/lef/maavr_macro.lef of the hard block, from
                             scripts/write_lef.sh
-Logic                       rtl/maavr_trim.sv, and its routed result from the
-                            stock OpenROAD flow (``make flow``)
+Logic                       rtl/maavr_trim.sv, soft IP, and its routed result
+                            from the stock OpenROAD flow (``make flow``)
 Model                       model/maavr_model.sv with model/maavr_corners.svh
 ==========================  ====================================================
+
+17.6 Macro
+----------
+
+The hard block maavr_macro measures 517.64 um by 111.67 um, 57,805 um2
+from the area that signoff prints. The four blocks take 48,985 um2, so the
+wires and the ring add 18.0 %, within the plan's budget of 20 %.
+
+.. image:: maavr_macro.png
+
+layout/maavr_top.py places the blocks as subcells, 3 um apart. The core is
+mirrored, so its code lines leave at the top left and its mirror bank lies
+under the bias, which sits over the core's right part. The buffer and the
+comparator follow to the right. The script finds each block's pins from
+their labels, lands a via stack on each pin where its vias clear every
+block shape above, and joins the pins by straight met3 and met4 runs.
+Horizontal runs are met4 and drops are met3, or met4 where no met4 run
+crosses them. The VSS ring (outer) and the VDD ring (inner) are met5, 1.6
+um wide, over the blocks' edges, and every block's supply pin is tied to
+them by a via stack and a met4 drop. The buffer's supply is kept apart as
+VDD_BUF. Before writing the GDS the script checks that every top-level
+shape clears the other nets and every block shape but its own pins, and
+stops with the place where it does not. DRC, LVS, extraction and the LEF
+are judged by signoff/maavr_macro.toml.
+
+VREF runs from the core up to one met4 run at y = 66 um, which drops onto
+the buffer's inp line and the comparator's inn line, and a second drop
+takes it to its pin. pgate runs along the bias's own line at y = 95.67 um
+on met4, with drops to the core, the buffer and the comparator's pgate pad.
+Both stay clear of the code lines, which rise straight from the core at x
+= 4.3 um to 53.9 um, and of CMP_EN, which rises from the comparator at
+x = 494.8 um. No top-level wire of VREF or pgate crosses a code line or
+CMP_EN, so no shield is needed.
+
+The pins are listed in the following table. Every pin is labelled on its
+metal at the macro's edge.
+
+================  =====  ======  ====================================
+Pin               Layer  Edge    Position
+================  =====  ======  ====================================
+VSS               met5   ring    outer ring, 0 um to 1.6 um in
+VDD               met5   ring    inner ring, 3.2 um to 4.8 um in
+CODE6 to CODE0    met3   top     x = 4.5 um to 53.7 um, 8.2 um pitch
+VDD_BUF           met3   top     x = 330.45 um
+CMP_EN            met3   top     x = 494.8 um
+CMP_OUT           met3   top     x = 503.55 um
+VREF              met3   bottom  x = 100.0 um
+VREF_BUF          met3   bottom  x = 335.26 um
+VREF_BUF_SENSE    met3   bottom  x = 340.26 um
+BUF_EN            met3   bottom  x = 390.26 um
+VTRIM             met3   bottom  x = 477.5 um
+================  =====  ======  ====================================
+
+The tie pairs are VDD_BUF with VDD and VREF_BUF_SENSE with VREF_BUF. The
+sense pin lies 5 um from VREF_BUF, so the chip can run the pair side by
+side to the load.
+
+``make wire-caps`` extracts the macro and each block alone with signoff and
+takes each block's own capacitance from the macro's, net by net and
+between pairs of nets (scripts/wire_caps.py), so the figures are those of
+the top-level wires with the blocks' fringes to them. The plan's budgets
+are at most 150 fF on VREF and under 1 fF from a code line or CMP_EN to
+VREF or pgate, and the target fails when one is missed. The figures below
+come from that target, extracted layout.
+
+==============  ========  =================================================
+Net             Wire      Coupling to CODE0 to CODE6 and CMP_EN
+==============  ========  =================================================
+VREF            34.31 fF  0.00 fF each
+pgate           28.46 fF  0.00 fF each
+ngate           9.43 fF
+VTRIM           7.46 fF
+VREF_BUF        3.03 fF
+VREF_BUF_SENSE  10.12 fF
+CODE0 to CODE6  3.14 fF to 4.17 fF
+CMP_EN          2.98 fF
+==============  ========  =================================================
+
+Magic extracts no coupling between VREF or pgate and any code line or
+CMP_EN, because the closest of them lie tens of micrometres apart. The
+estimated wire loads that spice/maavr_top.spice carried before the macro
+was drawn were 80 fF on VREF and 60 fF on pgate.
+
+signoff/maavr_macro.toml signs the macro off with the kit's KLayout deck
+and Magic's full rules, LVS against spice/maavr_macro.spice with the
+blocks' schematics, extraction, its LEF and one row on the whole block,
+macro_startup: VREF_BUF within 1 % of the steady VREF after a 10 us supply
+ramp with BUF_EN high, at the five corners, at most 500 us. The start-up
+crosses every block and every wire between them. A planted fault in the top
+script lands VREF and VTRIM on each other's comparator input, which LVS
+catches.
 
 18 Crossings
 ============
@@ -1644,10 +1762,11 @@ below.
   extracted core, over the plan's budget of 10 pF (stretch row
   node_a_budget). The searches, the range settling and start-up hold with
   it at every corner.
-- The four analog blocks are drawn and signed off one by one, but no
-  layout joins them: the wires between them are estimated capacitors in
-  spice/maavr_top.spice, the chip team places the blocks and routes VREF,
-  pgate and ngate, and the routed trim logic is not joined to them.
+- The trim logic is soft IP outside the hard block. The chip team places
+  and routes maavr_trim with its always-on logic and routes CODE[6:0],
+  CMP_EN and CMP_OUT to the macro's top edge.
+- The macro's VDD and VSS ring is met5, so the chip's met5 straps must
+  connect to it or keep clear of it.
 - The start-up device draws 0.76 nA once running at the crossing ff_high
   (section 18), against the 1 nA of startup_device, because it was widened
   to 0.63 um for the start of the drawn bias at ff_hot.

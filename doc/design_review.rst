@@ -12,8 +12,8 @@ it. Cases R1 and R2 came from a second reading of the plan, RV1 to RV8
 from a review of the first landing and of the plan for the layout, the model
 and the flow, RV9 to RV14 from a review of the plan for the output
 buffer and the drawn blocks, RV15 to RV18 from a review of the plan for the
-trim range over the kit's process spread, and RV19 from a review of the
-buffer's landing.
+trim range over the kit's process spread, RV19 from a review of the
+buffer's landing, and RV17 from a review of the plan for the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,24 @@ buffer's landing.
        and the yield with the tempco judged under both slope models.
      - ``make trim-yield`` (datasheet section 7.1), the tempco rows at sf
        and fs.
+   * - RV17
+     - Once the top is drawn, a planted fault that rebuilds only its
+       block's GDS never reaches the macro's flat extraction, which holds
+       copies of the blocks from the last run of the top script, and an
+       LVS schematic of the top with ideal wire capacitors cannot match.
+     - high
+     - Every fault that edits a block's layout script builds
+       build/gds/maavr_macro.gds with ``make --always-make``, whose rule
+       depends on every block's script and GDS. The drawn block,
+       maavr_macro, has VDD_BUF and VREF_BUF_SENSE as pins, its schematic
+       holds no capacitor, and maavr_top ties the two pairs. Every bench
+       reads the one extraction, the loop bench opening the loop between
+       VREF_BUF and VREF_BUF_SENSE outside the macro.
+     - The planted faults of signoff/maavr.toml and of the block
+       configurations, each run once on the drawn macro before the
+       configuration was committed (faults checks of ``signoff run
+       --only faults``), and signoff/maavr_macro.toml with its own fault
+       on the top script (section 4).
    * - RV18
      - Range 1 at code 0 counted as a trim failure would reject about 5 %
        of parts that are trimmed within one step.
@@ -337,3 +355,28 @@ copy, extracted core). The slips below were run in the same way.
      - -33 deg (ff_hot, 50 pF, no load)
      - yes
 
+
+4 Netlists that the benches simulate
+====================================
+
+Before signoff/maavr.toml listed the drawn macro, one bench was run on a
+copy of the configuration that listed maavr_macro with its layout key
+beside the four blocks with theirs (``signoff sim`` of the start-up bench
+at tt). signoff then configured two netlists, the macro's and the bias's.
+Every instance of maavr_macro, reached through maavr_top or placed by the
+deck, simulated the macro's one flat extraction, in which the blocks and
+the wires between them are all extracted together, and the blocks' own
+extractions were used only where a deck places a block by itself (the
+start-up bench's copy of maavr_bias). A listed parent therefore hides its
+children's layouts inside it and leaves them to the decks that place them
+alone. In the flat extraction an inner net of a block is named with its
+instance, as xbias_nsrc, and signoff rewrites a probe written as in the
+schematic, v(xm.xbias.nsrc), only on an instance of a listed cell that the
+deck places itself. Through maavr_top's xm the same probe is left as
+written and finds nothing (failure note 43), so every bench that reads an
+inner net places maavr_macro itself.
+
+The planted top-script fault, tests/faults/top_cmp_inputs_swapped.patch,
+lands VREF on the comparator's inp line and VTRIM on its inn line, the two
+adjacent lines of the block swapped at its pins, and LVS of
+signoff/maavr_macro.toml refuses it.

@@ -494,3 +494,39 @@ at sf. The logic therefore decides the range trial and the first code trial
 four edges after setting them (80 us at the tester's 20 us clock), and the
 error there is at most 0.4 uV at every corner (``signoff sim`` of the
 range_settle bench, extracted blocks).
+
+42 Macro's VDD drop found only the ring's label
+===============================================
+
+The first run of layout/maavr_top.py stopped with "no via to met4 fits on
+maavr_core.vdd within 12 um of x = 80". The core's only vdd label sat on a
+5.3 um piece of met1 at the corner of its n+ ring, where the bias covers the
+core and pgate's run passes overhead. The core now labels vdd on its met2
+line beside pgate and ngate as well, the top script takes the highest
+layer on which a port is labelled, and the drop lands on that line left of
+the bias (core LVS and the macro's DRC and LVS pass).
+
+43 Inner probes through maavr_top read nothing
+==============================================
+
+With the macro listed in signoff/maavr.toml, the start-up bench stopped on
+"no such vector bias_branch_na" at tt. The macro's extraction is flat and
+names the bias's nsrc xbias_nsrc. signoff rewrites a probe such as
+v(xm.xbias.nsrc) for an instance of a listed cell that the deck places
+itself, but the deck placed maavr_top, whose xm holds the macro, and the
+probe v(xtop.xm.xbias.nsrc) was left as written. The benches that read inner
+nets (startup, buf_startup, noise, buf_noise, cmp and nodecap) now place
+maavr_macro themselves with the chip's two ties, and the start-up, node-a
+and comparator benches read their figures again at tt (``signoff sim`` at
+tt, extracted macro).
+
+44 Macro's own row on a bench that places a block alone
+=======================================================
+
+The macro's configuration first took its row from the start-up bench,
+which also places a bare maavr_bias held at the end-of-run levels. That
+configuration lists only the macro, so ngspice stopped on "unknown subckt
+maavr_bias". The row macro_startup now reads the buffered start-up bench,
+which places two macros and nothing else and crosses every block, and reads
+124.25 us at tt (``signoff sim`` of buf_startup on the macro's
+configuration).

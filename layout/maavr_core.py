@@ -295,6 +295,8 @@ def build(name="maavr_core"):
         line(canvas, x_bank - 1.0, x_bank_end + 0.5, y)
     canvas.label("met2", "pgate", x_bank + 1.0, bank_line_y["pgate"])
     canvas.label("met2", "ngate", x_bank + 1.0, bank_line_y["ngate"])
+    # the macro's VDD drop lands here, away from the ring's single met1 label
+    canvas.label("met2", "vdd", x_bank + 1.0, bank_line_y["vdd"])
 
     # trunks between the channels
     x_trunk = x_native - 4.0

@@ -116,13 +116,13 @@ The macro ships the views below. GDS and LEF are build output of `make build`, w
 
 | View | Files |
 |---|---|
-| SPICE | spice/maavr_bias.spice, maavr_core.spice, maavr_cmp.spice and maavr_buf.spice, hand-written, and spice/maavr_top.spice, which joins them (maavr_macro with the buffer's supply and fb as ports, and maavr_top) |
-| GDS | build/gds/CELL.gds of each of the four analog blocks, drawn by layout/CELL.py with the shared module layout/sky130_draw.py |
-| LEF | build/lef/CELL.lef of each of the four analog blocks, written by Magic from its GDS (scripts/write_lef.sh) |
+| SPICE | spice/maavr_bias.spice, maavr_core.spice, maavr_cmp.spice and maavr_buf.spice of the blocks, hand-written; spice/maavr_macro.spice, the hard block, whose buffer supply and feedback are the pins VDD_BUF and VREF_BUF_SENSE; spice/maavr_top.spice, the macro with the chip's two ties |
+| GDS | build/gds/CELL.gds of each of the four analog blocks, drawn by layout/CELL.py with the shared module layout/sky130_draw.py, and build/gds/maavr_macro.gds of the hard block, placed and wired by layout/maavr_top.py |
+| LEF | build/lef/CELL.lef of each of the four analog blocks and build/lef/maavr_macro.lef of the hard block, written by Magic from the GDS (scripts/write_lef.sh) |
 | Logic | rtl/maavr_trim.sv (synthesisable SystemVerilog) and its routed result from the stock OpenROAD flow (`make flow`) |
 | Model | model/maavr_model.sv with the fitted parameters of model/maavr_corners.svh |
 
-The blocks are placed and joined by the chip team; the wires between them are estimated capacitors in spice/maavr_top.spice.
+The analog part is one hard block, maavr_macro, with one LEF. The chip ties VDD_BUF to VDD and VREF_BUF_SENSE to VREF_BUF at the load. The trim logic is soft IP: the chip team places maavr_trim with its always-on logic, from its SystemVerilog, and routes CODE[6:0], CMP_EN and CMP_OUT to the macro's top edge.
 
 ## Use
 
@@ -131,9 +131,10 @@ The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means t
 | Command | What it does |
 |---|---|
 | `make sim` | Trims the whole circuit at tt with its logic, BUF_EN high, and prints the code, VREF and VREF_BUF |
-| `make layout` | Draws every analog block into build/gds/CELL.gds and writes doc/CELL.png (maavr_core, maavr_bias, maavr_cmp, maavr_buf) |
-| `make lef` | Writes the LEF view of every drawn block into build/lef/CELL.lef with Magic |
-| `make test` | Builds the logic, the drawn blocks and their LEF views, runs the project's tests, `signoff run signoff/maavr.toml` and the own configuration of every drawn block (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml, maavr_buf.toml) |
+| `make layout` | Draws every analog block into build/gds/CELL.gds and writes doc/CELL.png (maavr_core, maavr_bias, maavr_cmp, maavr_buf), then places them in build/gds/maavr_macro.gds and writes doc/maavr_macro.png |
+| `make lef` | Writes the LEF view of every drawn block and of the macro into build/lef/CELL.lef with Magic |
+| `make wire-caps` | Extracts the macro and each block with signoff, prints the capacitance of the wires between the blocks and their coupling from the code lines and CMP_EN to VREF and pgate, and fails when the plan's budgets (150 fF on VREF, under 1 fF of coupling) are missed |
+| `make test` | Builds the logic, the drawn blocks, the macro and their LEF views, runs the project's tests and `make wire-caps`, then `signoff run signoff/maavr.toml` and the own configuration of every drawn block and of the macro (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml, maavr_buf.toml, maavr_macro.toml) |
 | `make crossings` | Runs the shortest benches at the crossings of passives against transistors and at the kit's skew corners at 1.6 V and 27 C (sf_mid, fs_mid), outside CI |
 | `make level-sweep` | Sweeps the tempco against the output level for several M2 geometries at the reset code |
 | `make plots` | Writes the datasheet's curves (doc/vref_temperature.png, vref_supply.png, vref_code.png with both ranges, startup.png) from bench runs at the five corners, and the buffer's loop gain and load step at tt (doc/buf_loop.png, buf_step.png) (needs matplotlib) |
