@@ -38,7 +38,7 @@ The trim code has 7 bits. CODE[5:0] trims the native width. A fixed base of
 33 units are switched in. Each segment's gate is connected to node a
 through a transmission gate, or held at VSS, so no segment current passes
 through a switch. VREF rises with the code, by 1.37 mV at code 0 and
-0.29 mV at code 62 (dac bench at tt and 27 C, extracted blocks, no
+0.29 mV at code 62 (dac bench at tt and 27 C, extracted macro, no
 mismatch).
 
 CODE[6] is the range bit. M2 is drawn as 48 fingers of 50/1.5 um, and 30 of
@@ -151,12 +151,10 @@ maavr_trim  Range decision, 6-bit successive-approximation search and
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing
-(``.ci/run`` on a clean clone of 12cd4e5, 1152 s on 8 cores; earlier
-clean-clone runs of b32cd48, 20c8a77 and 7348cdb gave the same figure on
-every row that they shared). "Extracted" means the extracted layouts
-of maavr_core, maavr_bias, maavr_cmp and maavr_buf joined by maavr_top,
-"model" the real-number model against that netlist, and "Icarus" and
-"flow" the trim logic alone. Every row holds at the five corners tt,
+(``.ci/run`` on a clean clone of 3c8819a, 1338 s on 8 cores).
+"Extracted" means the flat extraction of the drawn macro maavr_macro
+(section 17.6), tied as maavr_top ties it, "model" the real-number model
+against that netlist, and "Icarus" and "flow" the trim logic alone. Every row holds at the five corners tt,
 ss_cold, ff_hot, sf and fs unless it names fewer. sf is process sf at
 1.4 V and 0 C with high passives, fs process fs at 1.8 V and 70 C with low
 passives. Rows with samples use 20 fixed-seed mismatch samples at 27 C at
@@ -185,8 +183,8 @@ own, and stretch rows gate nothing.
      - extracted, logic in d_cosim
    * - trim_error, 27 C, tt, ss_cold and ff_hot
      - at most 2 %
-     - 0.624 %
-     - ff_hot, sample 6
+     - 0.748 %
+     - ss_cold, sample 3
      - extracted, logic in d_cosim
    * - trim_search, tt, ss_cold and ff_hot
      - 0 codes
@@ -195,22 +193,22 @@ own, and stretch rows gate nothing.
      - extracted, logic in d_cosim
    * - trim_step, tt, ss_cold and ff_hot
      - at most 2 mV
-     - 1.588 mV
-     - ss_cold, sample 18
+     - 1.537 mV
+     - ss_cold, sample 7
      - extracted
    * - trim_monotone, tt, ss_cold and ff_hot
      - at least 0 mV
-     - 0.108 mV
-     - ff_hot, sample 12
+     - 0.194 mV
+     - ff_hot, sample 13
      - extracted
    * - trim_range (cover of the union), tt, ss_cold and ff_hot
      - at least 0 mV
-     - 18.03 mV
-     - ss_cold, sample 6
+     - 17.99 mV
+     - ss_cold, sample 8
      - extracted
    * - comparator_offset, sigma
      - at most 2 mV
-     - 1.420 mV
+     - 1.359 mV
      - tt, 30 samples
      - extracted
    * - tempco, 0 C to 70 C at 1.6 V
@@ -240,7 +238,7 @@ own, and stretch rows gate nothing.
      - extracted, logic in d_cosim
    * - startup, 10 us ramp into 2 pF
      - at most 500 us
-     - 100.6 us
+     - 83.4 us
      - ss_cold
      - extracted
    * - model_agreement, 128 codes at three points
@@ -285,7 +283,7 @@ own, and stretch rows gate nothing.
      - extracted, logic in d_cosim
    * - startup_zero (project)
      - at most 500 us
-     - 60.1 us
+     - 58.9 us
      - ss_cold
      - extracted
    * - startup_bias (project)
@@ -300,7 +298,7 @@ own, and stretch rows gate nothing.
      - extracted
    * - startup_overshoot (project)
      - at most 1 mV
-     - 2.4e-7 mV
+     - 5.3e-7 mV
      - fs
      - extracted
    * - model_sweep (project)
@@ -330,8 +328,8 @@ own, and stretch rows gate nothing.
      - extracted
    * - trim_error_skew, 27 C, sf and fs (project)
      - at most 2 %
-     - 0.732 %
-     - sf, sample 13
+     - 0.779 %
+     - fs, sample 3
      - extracted, logic in d_cosim
    * - trim_search_skew, sf and fs (project)
      - 0 codes
@@ -340,45 +338,45 @@ own, and stretch rows gate nothing.
      - extracted, logic in d_cosim
    * - trim_step_skew, sf and fs (project)
      - at most 2 mV
-     - 1.595 mV
-     - fs, sample 18
+     - 1.544 mV
+     - fs, sample 7
      - extracted
    * - trim_monotone_skew, sf and fs (project)
      - at least 0 mV
-     - 0.107 mV
-     - sf, sample 12
+     - 0.194 mV
+     - sf, sample 13
      - extracted
    * - trim_range_skew (cover of the union), sf and fs (project)
      - at least 0 mV
-     - 5.84 mV
-     - fs, sample 6
+     - 5.77 mV
+     - fs, sample 8
      - extracted
    * - comparator_offset_fs, sigma of 30 samples (project)
      - at most 2 mV
-     - 1.430 mV
+     - 1.375 mV
      - fs, 30 samples
      - extracted
    * - trim_overlap, range 0 at code 63 over range 1 at code 0, 27 C
        (project)
      - at least 4 mV
-     - 6.68 mV
-     - ss_cold, sample 5
+     - 6.97 mV
+     - sf, sample 19
      - extracted
    * - range_settle, VREF at the decision after a range change (project)
      - at most 0.1 mV
-     - 0.0004 mV
+     - 0.0003 mV
      - ss_cold
      - extracted
    * - buf_trim_error, VREF_BUF after trim, 27 C, tt, ss_cold and ff_hot
        (project)
      - at most 2 %
-     - 0.705 %
-     - tt, sample 12
+     - 0.791 %
+     - ss_cold, sample 3
      - extracted, logic in d_cosim
    * - buf_trim_error_skew, VREF_BUF after trim, 27 C, sf and fs (project)
      - at most 2 %
-     - 0.834 %
-     - fs, sample 12
+     - 0.830 %
+     - fs, sample 3
      - extracted, logic in d_cosim
    * - buf_tempco, VREF_BUF (project)
      - at most 180 ppm/C
@@ -397,12 +395,12 @@ own, and stretch rows gate nothing.
      - extracted
    * - buf_gain_margin
      - at least 10 dB
-     - 28.2 dB
+     - 28.6 dB
      - ff_hot, 2 pF, no load
      - extracted
    * - buf_offset, sigma, tt, ss_cold and ff_hot (project)
      - at most 1.2 mV
-     - 0.80 mV
+     - 0.78 mV
      - ss_cold, 30 samples
      - extracted
    * - buf_load_regulation, 0 to 1 uA (project)
@@ -417,12 +415,12 @@ own, and stretch rows gate nothing.
      - extracted
    * - buf_enable, 50 pF (project)
      - at most 500 us
-     - 131 us
+     - 132 us
      - sf
      - extracted
    * - buf_startup, 2 pF (project)
      - at most 500 us
-     - 235 us
+     - 215 us
      - ss_cold
      - extracted
    * - buf_off_current (project)
@@ -437,7 +435,7 @@ own, and stretch rows gate nothing.
      - extracted, .noise
    * - buf_psrr, 1 kHz (project)
      - at most -40 dB
-     - -50.1 dB
+     - -50.3 dB
      - ss_cold
      - extracted
    * - power_buffered, 1.8 V, 27 C, tt (project)
@@ -450,26 +448,48 @@ The project row range_shift holds the rise of range 1 over range 0 at
 code 0 to 20 mV to 33 mV at 27 C at the five corners, without samples, and
 reads 29.41 mV (sf) to 29.69 mV (fs) in the same run.
 
-In the same run the own configurations of the four drawn blocks (section
-17) passed with their rows, and every planted fault was caught. Five faults
+In the same run the own configurations of the four drawn blocks and of
+the macro (section 17) passed with their rows, and every planted fault was
+caught. Five faults
 sit in signoff/maavr.toml. The start-up device's gate on ngate leaves the
 bias under 0.3 nA at tt, ss_cold, sf and fs (startup_bias), while at ff_hot
 leakage alone starts it within the 2 ms run. The power-on reset missing
 cmp_en leaves 1 bit unknown (logic_reset). Code bits 4 and 5 driving each
 other's gate lines move model_agreement to 11.04 mV to 11.38 mV. The
 buffer's Rz and Cc run from VREF_BUF instead of from its second stage
-bring buf_phase_margin to -38.9 deg to -50.5 deg at 50 pF and no load where
+bring buf_phase_margin to -40.4 deg to -51.6 deg at 50 pF and no load where
 it is measured, and the runs at 2 pF with no load print no margin, because
 the open loop then has a pole in the right half plane. The range share's
 gates on segment 5's gate line g5 instead of gr make the share follow
 code5, which range_shift catches (range 1 sits 0.0003 mV below range 0 at
 every corner). The earlier run of 7348cdb caught the same fault by
-trim_monotone (-28.96 mV at ss_cold), at the cost of 60 dac runs in series. The four that touch a drawn
-block are made in its schematic and its layout script alike and rebuild its
-GDS. The blocks' own configurations catch a native unit on its neighbour's
-gate line (LVS of the core), a resistor leg bypassed at its heads (LVS of
-the bias), the start-up gate on ngate again (bias_current) and the
-compensation fault again (buf_block_phase_margin).
+trim_monotone (-28.96 mV at ss_cold), at the cost of 60 dac runs in
+series. The four that touch a drawn block are made in its schematic and its
+layout script alike, and their build remakes every block's GDS and the
+macro's, so each reaches the macro's extraction. The blocks' own
+configurations catch a native unit on its neighbour's gate line (LVS of the
+core), a resistor leg bypassed at its heads (LVS of the bias), the start-up
+gate on ngate again (bias_current) and the compensation fault again
+(buf_block_phase_margin), and the macro's configuration catches VREF and
+VTRIM swapped at the comparator's inputs by the top script (LVS of the
+macro).
+
+The figures without mismatch that moved from the previous landing's
+clean-clone run of 12cd4e5, whose benches read the four blocks' extractions
+joined by estimated wires, moved because the drawn wires carry less than
+the estimates (34.3 fF on VREF against 80 fF, 28.5 fF on pgate against
+60 fF, 9.4 fF on ngate against 20 fF). The start-up at ss_cold fell from
+100.6 us to 83.4 us, start-up from zero current from 60.1 us to 58.9 us,
+buf_startup from 235 us to 215 us, buf_gain_margin rose from 28.2 dB to
+28.6 dB, buf_enable rose from 131 us to 132 us at sf, and buf_psrr moved from
+-50.1 dB to -50.3 dB. Node a at code 63 reads 11.664 pF against 11.659 pF
+at fs. Every DC figure (the code map, tempco, line, power, output
+resistance and noise) reads as before to the printed digit. The rows with
+mismatch samples moved by more, because the flat extraction orders the
+devices differently, so each sample draws another mismatch for each
+device. Their worst figures moved by up to 0.13 points of error after
+trim (trim_error from 0.624 % to 0.748 %) and 0.06 mV of offset sigma
+(comparator_offset from 1.420 mV to 1.359 mV).
 
 5 Operation
 ===========
@@ -478,7 +498,7 @@ At power-up RST_N is held low by the chip's power-on reset. It clears the
 search state and cmp_en and sets the code to the reset code, range 0 at
 code 57 (CODE = 7'd57, 0111001), with or without CLK. The reset code gives
 0.44707 V at tt, the code nearest the target of 0.447 V (dac bench at 27 C,
-extracted blocks). In mission mode the chip strobes CODE_LOAD once to take
+extracted macro). In mission mode the chip strobes CODE_LOAD once to take
 the fused code from CODE_IN. CLK is not needed for either, and the
 comparator stays off.
 
@@ -492,10 +512,10 @@ decided on edge 8, whether or not the range changed. Switching the M2 share
 moves its gate charge onto node a, and VREF read 40 us after a range
 change, as a code trial is read, would still be 0.43 mV from its final
 value at ss_cold and 0.23 mV at sf. Read at the decision, 80 us after the
-change, it lies within 0.4 uV of its final value at every corner
-(range_settle bench, extracted blocks, CI run). The range trial also waits
-out the kick that enabling the comparator puts on VREF (27.6 mV to
-30.3 mV over the 30 samples at tt, cmp bench of the CI run).
+change, it lies within 0.3 uV of its final value at every corner
+(range_settle bench, extracted macro, CI run). The range trial also waits
+out the kick that enabling the comparator puts on VREF (28.4 mV to
+32.2 mV over the 30 samples at tt, cmp bench of the CI run).
 
 The five later code trials are each held for one edge and decided on the
 next, because switching a segment gate onto node a draws charge that node
@@ -528,7 +548,7 @@ fs       0.38746 V to 0.42476 V  0.41716 V to 0.45442 V  29.69 mV  7.61 mV   7.4
 At tt the union runs from 35.2 mV below to 31.4 mV above the target, and
 the shift of range 1 matches the hand figure of 29.5 mV. The overlap is the
 height of range 0 at code 63 over range 1 at code 0, and the CI run reads
-6.68 mV to 8.06 mV over 20 samples at each of the five corners (row
+6.97 mV to 8.11 mV over 20 samples at each of the five corners (row
 trim_overlap). A target in the overlap is reached by both ranges. The range
 trial compares VTRIM with range 1 at code 0, so such a target ends in
 range 1 when it lies above that output by more than the comparator's
@@ -553,8 +573,8 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    decision.
 4. Drive TRIM_START high across a rising CLK edge. It may stay high until
    the part is released. BUF_EN must be held at one level from here until
-   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.72 mV for about
-   2 us (buf_enable bench, CI run), which is more than the overdrive of a
+   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.86 mV for about
+   3 us (buf_enable bench, CI run), which is more than the overdrive of a
    marginal decision, so an edge just before a decision can change the
    range or the code.
 5. Give at least eighteen more clocks (360 us) and wait for TRIM_DONE,
@@ -573,7 +593,7 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
 Before trim the code is the reset code, range 0 at code 57. The table below
 gives the output at 27 C before and after the search, over the 20 mismatch
 samples of the system bench at each corner of the clean-clone CI run
-(extracted blocks, logic in d_cosim, target 0.447 V). Each corner runs at
+(extracted macro, logic in d_cosim, target 0.447 V). Each corner runs at
 its own supply, 1.6 V at tt, 1.4 V at ss_cold and sf and 1.8 V at ff_hot
 and fs.
 
@@ -581,17 +601,17 @@ and fs.
 Corner   Range and code after      VREF at the reset     Error before trim   Error after trim
          trim                      code
 =======  ========================  ====================  ==================  ================
-tt       range 1, codes 2 to 8     0.4455 V to 0.4482 V  -0.34 % to +0.27 %  0.59 % at most
-ss_cold  range 1, codes 14 to 25   0.4338 V to 0.4365 V  -2.96 % to -2.35 %  0.61 % at most
-ff_hot   range 0, codes 23 to 36   0.4576 V to 0.4603 V  +2.37 % to +2.97 %  0.62 % at most
-sf       range 0, codes 5 to 13    0.4708 V to 0.4736 V  +5.33 % to +5.95 %  0.73 % at most
-fs       range 1, codes 35 to 53   0.4215 V to 0.4241 V  -5.71 % to -5.13 %  0.59 % at most
+tt       range 1, codes 2 to 8     0.4454 V to 0.4482 V  -0.36 % to +0.27 %  0.71 % at most
+ss_cold  range 1, codes 15 to 24   0.4337 V to 0.4365 V  -2.98 % to -2.35 %  0.75 % at most
+ff_hot   range 0, codes 24 to 34   0.4575 V to 0.4603 V  +2.35 % to +2.98 %  0.72 % at most
+sf       range 0, codes 6 to 13    0.4707 V to 0.4736 V  +5.31 % to +5.96 %  0.72 % at most
+fs       range 1, codes 36 to 51   0.4213 V to 0.4240 V  -5.74 % to -5.14 %  0.78 % at most
 =======  ========================  ====================  ==================  ================
 
 Every search of that run landed on its reference range and code, and no
 sample is a trim failure. The error after trim comes from the step of the
-code (up to 1.60 mV, 0.36 %) and the comparator's offset (1.38 mV to
-1.39 mV sigma over these samples). The rows trim_error and trim_error_skew
+code (up to 1.54 mV, 0.34 %) and the comparator's offset (1.36 mV to
+1.37 mV sigma over these samples). The rows trim_error and trim_error_skew
 are given in section 4.
 
 7.1 Long record on the model
@@ -696,7 +716,8 @@ and it takes up some of the margin that VREF leaves.
 
 The curves below are written by ``make plots`` (scripts/plot_curves.py)
 from ``signoff sim`` runs of the mission, startup and model benches at the
-five corners, on the extracted blocks without mismatch. The trimmed output
+five corners, on the extracted macro without mismatch (run on 3c8819a).
+The trimmed output
 over temperature is swept at 1.6 V after the search has run at 27 C and
 1.6 V, and it ends in range 1 at code 4 (CODE 68) at tt, range 1 at code 18
 (CODE 82) at ss_cold, range 0 at code 29 at ff_hot, range 0 at code 8 at sf
@@ -733,11 +754,14 @@ comes from the startup bench.
 .. image:: startup.png
 
 VREF follows the supply during the ramp and then rises without ringing to
-its final value, which it reaches within 1 % after 47 us at tt, 101 us at
-ss_cold, 27 us at ff_hot, 63 us at sf and 34 us at fs. The bias current
-overshoots to 108 nA at tt, 158 nA at ff_hot and 148 nA at fs near the end
-of the ramp, and at ss_cold and sf it ends at 78.5 nA and 75.9 nA without
-rising above its final value.
+its final value, which it reaches within 1 % after 45 us at tt, 83 us at
+ss_cold, 26 us at ff_hot, 59 us at sf and 33 us at fs. The bias current
+overshoots near the end of the ramp to 130 nA at tt, 165 nA at ff_hot and
+fs and 92 nA at sf, against final values of 95 nA, 121 nA, 125 nA and
+76 nA, and at ss_cold it ends at 78.5 nA without rising above it. The
+drawn wires on pgate and ngate carry less than the estimates that stood
+before, so the bias runs ahead of the output further than it did (108 nA
+at tt).
 
 9 Output level and temperature coefficient
 ==========================================
@@ -874,7 +898,8 @@ VREF.
 12.3 Loop and load steps
 ------------------------
 
-The buf_loop bench opens the loop between VREF_BUF and fb with a voltage
+The buf_loop bench opens the loop between VREF_BUF and VREF_BUF_SENSE,
+outside the macro, with a voltage
 and then a current injection and combines the two by Middlebrook's general
 formula, at 2 pF and 50 pF and at 0 and 1 uA. The loop gain and phase at
 tt and no load are shown below.
@@ -882,7 +907,7 @@ tt and no load are shown below.
 .. image:: buf_loop.png
 
 The phase margin is least at 50 pF and no load, 62.1 deg at fs, and the
-gain margin least at 2 pF and no load, 28.2 dB at ff_hot (CI run). The loop
+gain margin least at 2 pF and no load, 28.6 dB at ff_hot (CI run). The loop
 gain at DC is 80.7 dB to 82.2 dB. On the schematic buffer an earlier
 landing read 66.0 deg and 22.5 dB (at 2 pF and 1 uA). The drawn buffer
 adds about 4 % of wiring beside its 5.6 pF capacitor, which lowers the
@@ -904,7 +929,7 @@ sink, which grows only as far as n1 rises.
 --------------------
 
 Every figure of the buffer at each corner is given below, from the
-clean-clone CI run on the extracted blocks. The loop figures are the least
+clean-clone CI run on the extracted macro. The loop figures are the least
 over the four loads, the load-step and start-up figures the larger of the
 two loads. The buffer's offset over 30 samples is a row at tt, ss_cold and
 ff_hot only.
@@ -912,22 +937,22 @@ ff_hot only.
 =====================================  =============  ===========  ===========  ===========  ===========  ===========
 Figure (bench)                         Row limit      tt           ss_cold      ff_hot       sf           fs
 =====================================  =============  ===========  ===========  ===========  ===========  ===========
-Phase margin (buf_loop)                at least 45    67.2 deg     67.6 deg     66.5 deg     72.5 deg     62.1 deg
-Gain margin (buf_loop)                 at least 10    31.2 dB      34.2 dB      28.2 dB      29.6 dB      32.2 dB
-Unity-gain frequency, 50 pF, no load   printed        3.66 kHz     2.51 kHz     5.39 kHz     3.20 kHz     4.37 kHz
+Phase margin (buf_loop)                at least 45    67.3 deg     67.6 deg     66.5 deg     72.5 deg     62.1 deg
+Gain margin (buf_loop)                 at least 10    31.6 dB      34.7 dB      28.6 dB      30.0 dB      32.8 dB
+Unity-gain frequency, 50 pF, no load   printed        3.66 kHz     2.51 kHz     5.40 kHz     3.20 kHz     4.37 kHz
 Load regulation, 0 to 1 uA (buf_step)  at most 0.22   0.008 mV     0.008 mV     0.008 mV     0.008 mV     0.009 mV
 Load-step recovery to 0.45 mV          at most 500    264 us       376 us       183 us       300 us       283 us
 Offset at no mismatch (buf_step)       printed        0.23 mV      0.24 mV      0.20 mV      0.24 mV      0.19 mV
-Offset sigma, 30 samples (buf_offset)  at most 1.2    0.79 mV      0.80 mV      0.77 mV      not run      not run
-Error after trim, 20 samples (system)  at most 2 %    0.71 %       0.69 %       0.69 %       0.69 %       0.83 %
+Offset sigma, 30 samples (buf_offset)  at most 1.2    0.77 mV      0.78 mV      0.76 mV      not run      not run
+Error after trim, 20 samples (system)  at most 2 %    0.78 %       0.79 %       0.78 %       0.76 %       0.83 %
 Tempco after trim (mission)            at most 180    11.4 ppm/C   46.6 ppm/C   49.6 ppm/C   127.2 ppm/C  125.6 ppm/C
 Line sensitivity after trim (mission)  at most 6      0.36 %/V     0.35 %/V     0.34 %/V     0.34 %/V     0.38 %/V
-Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        88 us        131 us       111 us
-Start-up, 2 pF (buf_startup)           at most 500    125 us       235 us       69 us        134 us       102 us
-Start-up, 50 pF (buf_startup)          printed        82 us        174 us       90 us        107 us       58 us
+Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        89 us        132 us       111 us
+Start-up, 2 pF (buf_startup)           at most 500    124 us       215 us       69 us        131 us       102 us
+Start-up, 50 pF (buf_startup)          printed        84 us        159 us       87 us        105 us       59 us
 Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.58 uV      6.55 uV      6.68 uV      6.52 uV      6.70 uV
-Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  629 nV/rtHz  554 nV/rtHz  581 nV/rtHz  598 nV/rtHz
-Supply rejection at 1 kHz (buf_noise)  at most -40    -52.4 dB     -50.1 dB     -56.3 dB     -50.3 dB     -54.4 dB
+Spot noise at 1 kHz (buf_noise)        printed        590 nV/rtHz  629 nV/rtHz  554 nV/rtHz  581 nV/rtHz  597 nV/rtHz
+Supply rejection at 1 kHz (buf_noise)  at most -40    -52.5 dB     -50.3 dB     -56.5 dB     -50.4 dB     -54.6 dB
 Current with BUF_EN low (buf_enable)   at most 1      0.048 nA     0.039 nA     0.069 nA     0.039 nA     0.065 nA
 Quiescent current (buf_enable)         printed        103 nA       74 nA        149 nA       90 nA        126 nA
 =====================================  =============  ===========  ===========  ===========  ===========  ===========
@@ -945,8 +970,8 @@ Once drawn, the buffer's start-up into 2 pF at ss_cold went from 198 us to
 puts 41 fF on cs, 77 fF on mir and 60 fF on n2 that the schematic did not
 hold, and the enable at 50 pF waits on those nodes at the start. The drawn
 pair's first order, with its end dummies on mir, read -45.0 dB of supply
-rejection at ss_cold, and the order of section 17.4 reads -50.1 dB there in
-the CI run (failure note 34).
+rejection at ss_cold, and the order of section 17.4 reads -50.3 dB there in
+the CI run of the drawn macro (failure note 34).
 
 12.5 Disturbance of VREF
 ------------------------
@@ -958,10 +983,10 @@ the datasheet and hold no row. They are given below, from the CI run.
 =========================================  ========  ========  ========  ========  ========
 VREF's largest excursion                   tt        ss_cold   ff_hot    sf        fs
 =========================================  ========  ========  ========  ========  ========
-BUF_EN rising, 50 pF (buf_enable)          0.31 mV   0.24 mV   0.50 mV   0.31 mV   0.34 mV
-BUF_EN falling, 50 pF (buf_enable)         1.29 mV   1.03 mV   1.72 mV   1.22 mV   1.46 mV
-Load step, 2 pF on VREF_BUF (buf_step)     0.39 mV   0.30 mV   0.54 mV   0.33 mV   0.51 mV
-Load step, 50 pF on VREF_BUF (buf_step)    0.12 mV   0.10 mV   0.14 mV   0.11 mV   0.14 mV
+BUF_EN rising, 50 pF (buf_enable)          0.37 mV   0.27 mV   0.53 mV   0.37 mV   0.36 mV
+BUF_EN falling, 50 pF (buf_enable)         1.43 mV   1.13 mV   1.86 mV   1.37 mV   1.58 mV
+Load step, 2 pF on VREF_BUF (buf_step)     0.42 mV   0.34 mV   0.57 mV   0.36 mV   0.54 mV
+Load step, 50 pF on VREF_BUF (buf_step)    0.12 mV   0.11 mV   0.15 mV   0.12 mV   0.15 mV
 VREF_BUF shorted to VSS (buf_step)         0 mV      0 mV      0 mV      0 mV      0 mV
 =========================================  ========  ========  ========  ========  ========
 
@@ -972,12 +997,14 @@ of fb and cs, which swing at an edge. The inp line now runs nearest the pair
 beside the vdd line, and the extraction holds 4.1 fF from inp to cs,
 3.5 fF to fb and 3.7 fF to n1 (failure note 36). The previous landing read
 1.35 mV at BUF_EN falling at ff_hot with the 6-bit core at code 20, and
-this landing reads 1.72 mV there at the reset code. VREF recovers within
-0.1 mV in 1.9 us to 2.4 us after BUF_EN falls.
+the range bit's landing 1.72 mV there at the reset code. The drawn macro
+reads 1.86 mV, because VREF's drawn wires carry 34 fF where the estimate
+held 80 fF, so the same charge moves VREF further. VREF recovers within
+0.1 mV in 2.1 us to 2.7 us after BUF_EN falls.
 
 The wells on VDD put the pair's gate capacitance between VREF and the
-supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.1 dB
-at tt, -52.9 dB at ss_cold and -52.6 dB at sf (buf_noise bench, CI run),
+supply. With BUF_EN high, VREF then takes the supply at 1 kHz at -54.2 dB
+at tt, -53.0 dB at ss_cold and -52.6 dB at sf (buf_noise bench, CI run),
 against about -56 dB with the wells on the common source.
 
 12.6 Model
@@ -1035,7 +1062,7 @@ switched segments in drawn units (17, 1, 2, 4, 8, 16 and 33), Wall is all
 81 units, and 48 and 18 are the fingers of M2 that carry the current in
 range 0 and in range 1. The counts are never fitted. The model bench
 simulates the macro at its corner through signoff's header and netlist
-(extracted blocks). At 27 C and 1.6 V, codes 0, 1, 2, 4, 8, 16, 32 and 63
+(extracted macro). At 27 C and 1.6 V, codes 0, 1, 2, 4, 8, 16, 32 and 63
 of range 0 with the reset code give m and e, and the same codes in range 1
 give mr. The reset code at 0 C, 27 C and 70 C gives V0, a1 and a2, the
 range 0 codes at 0 C and 70 C give km, the range 1 codes at 0 C and 70 C
@@ -1046,14 +1073,18 @@ and at 1.6 V at 0 C and at 70 C (row model_agreement), and at the reset
 code over 0 C to 70 C at 1.6 V and over 1.4 V to 1.8 V at the corner's
 temperature (project row model_sweep). The fitted parameters, written to
 model/maavr_corners.svh by ``make model-params`` from the model bench's
-runs at the five corners, are given below. The CI run's model bench
-printed the same figures.
+runs at the five corners on the extracted macro, are given below. The
+CI run's model bench printed the same figures. The fit on the four blocks'
+extractions before the macro was drawn differed by at most 0.4 ppm/C in
+km, km1 and kr and by 0.0025 mV/V in s. The flat extraction gives the
+nfet_01v8 devices 30 um2 and the pfet_01v8 devices 40 um2 more drain and
+source area than the four blocks' own extractions do.
 
 =======  =========  =====  =====  ===========  ===========  ===========  ===  ===========  =========  ==========
 Corner   V0         m      mr     km           km1          kr           e    a1           a2         s
 =======  =========  =====  =====  ===========  ===========  ===========  ===  ===========  =========  ==========
-tt       0.44707 V  0.919  1.165  -436 ppm/C   -248 ppm/C   -418 ppm/C   0    -2.0 uV/C    282 nV/C2  1.618 mV/V
-ss_cold  0.43570 V  0.920  1.166  -366 ppm/C   -233 ppm/C   -366 ppm/C   0    -15.5 uV/C   347 nV/C2  1.593 mV/V
+tt       0.44707 V  0.919  1.165  -436 ppm/C   -249 ppm/C   -418 ppm/C   0    -2.0 uV/C    282 nV/C2  1.615 mV/V
+ss_cold  0.43570 V  0.920  1.166  -365 ppm/C   -233 ppm/C   -366 ppm/C   0    -15.5 uV/C   347 nV/C2  1.593 mV/V
 ff_hot   0.45885 V  0.918  1.164  -524 ppm/C   -273 ppm/C   -483 ppm/C   0    9.3 uV/C     234 nV/C2  1.645 mV/V
 sf       0.47280 V  0.916  1.160  -871 ppm/C   -372 ppm/C   -742 ppm/C   0    8.3 uV/C     224 nV/C2  1.645 mV/V
 fs       0.42264 V  0.923  1.170  -289 ppm/C   -228 ppm/C   -296 ppm/C   0    -23.2 uV/C   351 nV/C2  1.595 mV/V
@@ -1162,18 +1193,20 @@ given below.
 Corner   Settling after  Settling from   Overshoot     Start-up
          the ramp        zero current    after ramp    device current
 =======  ==============  ==============  ============  =============
-tt       47.2 us         38.2 us         0 mV          0.0016 nA
-ss_cold  100.6 us        60.1 us         0 mV          0.0014 nA
-ff_hot   26.8 us         18.3 us         0 mV          0.313 nA
-sf       62.8 us         50.3 us         0 mV          0.0014 nA
-fs       33.7 us         26.2 us         2.4e-7 mV     0.044 nA
+tt       45.3 us         37.8 us         0 mV          0.0016 nA
+ss_cold  83.4 us         58.9 us         0 mV          0.0014 nA
+ff_hot   26.3 us         17.8 us         2.7e-7 mV     0.313 nA
+sf       59.3 us         49.3 us         0 mV          0.0014 nA
+fs       33.2 us         25.7 us         5.3e-7 mV     0.044 nA
 =======  ==============  ==============  ============  =============
 
 The output settles without ringing at every corner (section 8). The
 settling after the ramp at ss_cold took 78.3 us before the buffer joined
 the macro, 85.8 us with the buffer's gates and wires on VREF and pgate, and
-takes 100.6 us with the drawn blocks, whose extraction adds capacitance on
-pgate and ngate and 13 fF between them (failure note 27). The start-up
+took 100.6 us with the drawn blocks, whose extraction adds capacitance on
+pgate and ngate and 13 fF between them (failure note 27). It takes 83.4 us
+on the drawn macro, whose wires carry less than the estimates that stood
+between the blocks (section 17.6). The start-up
 device is 0.63 um wide for the start at ff_hot and draws 0.31 nA there once
 running.
 
@@ -1181,7 +1214,7 @@ The output buffer is the macro's one feedback amplifier. Its stability is
 shown by the buf_loop bench at every corner, at 2 pF and 50 pF and at 0 and
 1 uA (section 12.3, rows buf_phase_margin and buf_gain_margin), and in time
 by the buf_step bench. Its start-up is the macro's: with BUF_EN high from
-power-up, VREF_BUF follows VREF within 1 % of the steady VREF 235 us after
+power-up, VREF_BUF follows VREF within 1 % of the steady VREF 215 us after
 the 10 us ramp into 2 pF at ss_cold (row buf_startup), judged only while
 the bias branch carries at least 45 nA. The comparator is an open-loop
 two-stage circuit.
@@ -1314,7 +1347,7 @@ segment 3 to the gate line of segment 5, which LVS catches.
 
 Node a carries the gates of M2 and of every switched native unit, and only
 the current I charges it after each trial code. The nodecap bench measures
-it on the extracted core from the admittance at 1 MHz, where its imaginary
+it on the extracted macro from the admittance at 1 MHz, where its imaginary
 part is 7.6 to 10.1 times its real part, and withholds the figure below a
 ratio of 5 (failure note 37). The figures from the clean-clone CI run are
 given below, at the reset code and at code 63 of range 0, with the system
@@ -1324,11 +1357,11 @@ bench's smallest DC comparator overdrive over the 21 runs at each corner.
 Corner   Node a,       Node a,       Smallest overdrive
          reset code    code 63       at a decision
 =======  ============  ============  ==================
-tt       11.23 pF      11.30 pF      0.020 mV
-ss_cold  11.08 pF      11.16 pF      0.009 mV
-ff_hot   11.28 pF      11.36 pF      0.006 mV
-sf       10.89 pF      10.96 pF      0.011 mV
-fs       11.58 pF      11.66 pF      0.002 mV
+tt       11.23 pF      11.31 pF      0.007 mV
+ss_cold  11.09 pF      11.17 pF      0.040 mV
+ff_hot   11.29 pF      11.36 pF      0.000 mV
+sf       10.89 pF      10.96 pF      0.015 mV
+fs       11.58 pF      11.66 pF      0.011 mV
 =======  ============  ============  ==================
 
 Node a exceeds the plan's budget of 10 pF, which the stretch row
@@ -1390,9 +1423,9 @@ block alone on a bench bias by operating points and then a dc sweep of
 1 uV steps, and withholds the figure if any point came from ngspice's
 transient fallback. It reads 1.32 mV to 1.33 mV at tt, ss_cold and ff_hot
 (CI run, extracted block), and comparator_offset in the macro reads
-1.42 mV at tt, the only corner at which signoff runs that row's samples.
+1.36 mV at tt, the only corner at which signoff runs that row's samples.
 At fs, where the first design failed, the project row comparator_offset_fs
-reads 1.43 mV in the same run. The extraction of the same run puts 188 fF on cs, mostly
+reads 1.38 mV in the same run. The extraction of the same run puts 188 fF on cs, mostly
 the pair's own well, against the 20 fF that the schematic estimated.
 
 17.4 Buffer
@@ -1410,7 +1443,8 @@ mirror load is one row in the order D A B B A D in 10 um fingers. The 32 res_hig
 the left with a dummy leg at each end, and the 53 by 53 um MIM capacitor
 sits between them and the second stage, so n1 and n2 stay short. n1 is on
 the capacitor's met3 plate and the string's end on its met4 plate. out and
-fb are separate pins, which maavr_top joins. The natives of the follower
+fb are separate pins of the block. In the macro they are the pins
+VREF_BUF and VREF_BUF_SENSE, which maavr_top joins. The natives of the follower
 carry the core's native layers and HVI cover.
 
 The buffer's own row, buf_block_phase_margin, opens the loop of the drawn
@@ -1561,9 +1595,10 @@ for each bench and corner and writes build/crossings/summary.txt. The dac
 bench runs once without mismatch and once with 20 mismatch samples, both at
 27 C, where the trim rows are judged. The startup and cmp benches run
 without mismatch at the corner's own temperature. The figures below come
-from one run of ``make crossings`` on 20c8a77, whose design the clean-clone
-CI run of 12cd4e5 carries unchanged, on the extracted blocks with the
-target at 0.447 V (about 10 minutes on 4 cores).
+from one run of ``make crossings`` on 20c8a77, on the extracted blocks
+joined by the estimated wires that stood before the macro was drawn, with
+the target at 0.447 V (about 10 minutes on 4 cores). It was not run again
+on the drawn macro.
 
 ===================================  ==========  ==========
 Figure                               ss_low      ff_high
@@ -1636,7 +1671,7 @@ ff_hot only, so project rows repeat them at sf and fs with the same
 figures, limits, samples and temperature (design review RV15). Parts at
 these process points are trimmed like any other, sf in range 0 and fs in
 range 1. The figures at both corners are given below, on the extracted
-blocks (dac bench at 27 C without mismatch, the other figures from the
+macro (dac bench at 27 C without mismatch, the other figures from the
 clean-clone CI run).
 
 =======================================  =======================  =======================
@@ -1645,10 +1680,10 @@ Figure                                   sf                       fs
 Range 0, 27 C (dac)                      0.43729 V to 0.47426 V   0.38746 V to 0.42476 V
 Range 1, 27 C (dac)                      0.46670 V to 0.50364 V   0.41716 V to 0.45442 V
 Cover of the union, no mismatch (dac)    9.71 mV                  7.42 mV
-Cover, 20 samples (trim_range_skew)      8.42 mV to 11.15 mV      5.84 mV to 8.50 mV
-Range and code after trim, 20 samples    range 0, codes 5 to 13   range 1, codes 35 to 53
-Error after trim (trim_error_skew)       0.73 % at most           0.59 % at most
-Largest step (trim_step_skew)            1.58 mV                  1.60 mV
+Cover, 20 samples (trim_range_skew)      8.10 mV to 11.53 mV      5.77 mV to 8.50 mV
+Range and code after trim, 20 samples    range 0, codes 6 to 13   range 1, codes 36 to 51
+Error after trim (trim_error_skew)       0.72 % at most           0.78 % at most
+Largest step (trim_step_skew)            1.53 mV                  1.54 mV
 Tempco after trim (mission, tempco)      126.1 ppm/C              127.8 ppm/C
 Line after trim (mission, line)          0.34 %/V                 0.39 %/V
 =======================================  =======================  =======================
@@ -1698,7 +1733,7 @@ the M2 share, in place of a wider single range.
 Two ranges give a union from 35.2 mV below to 31.4 mV above the target at
 tt (section 5.1), which holds the 26 mV of the skew corners with the
 mismatch and a margin on each side, and the CI run's cover is at least
-5.84 mV at every corner and sample. A second range bit would widen the
+5.77 mV at every corner and sample. A second range bit would widen the
 union further, but the parts that it would add could not meet the tempco.
 A threshold shift that leaves the slopes alone is trimmed by a PTAT term of
 7.45 ppm/C for each millivolt of trim on 0.447 V, and with the bowl of tt
@@ -1740,8 +1775,8 @@ below.
 - A step of 1 uA on VREF_BUF with 100 ns edges dips it by 73 mV to 111 mV
   for tens of microseconds, because the loop cannot follow the edge. It
   returns within 0.45 mV in 376 us at worst (ss_cold, 50 pF).
-- Each BUF_EN edge moves VREF by up to 1.72 mV (BUF_EN falling at ff_hot)
-  for about 2 us, through the drawn pair's contacts and wiring to cs, fb
+- Each BUF_EN edge moves VREF by up to 1.86 mV (BUF_EN falling at ff_hot)
+  for about 3 us, through the drawn pair's contacts and wiring to cs, fb
   and n1, so BUF_EN must be held at one level during the trim (section 6)
   and should not change while the slow ADC converts on VREF.
 - With BUF_EN high, VREF takes the supply at 1 kHz at -52.6 dB at sf,

@@ -36,7 +36,7 @@ STEP_EDGES_US = (100.0, 1100.0)
 FIGURE_INCHES = (4.5, 3.0)
 LOOP_INCHES = (4.5, 4.0)
 DPI = 100
-RUN_NOTE = "extracted blocks, no mismatch"
+RUN_NOTE = "extracted macro, no mismatch"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 

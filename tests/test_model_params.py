@@ -73,8 +73,8 @@ def test_header_keeps_each_corner_apart(tmp_path):
 def test_header_names_what_the_runs_simulated(tmp_path):
     found = model_params.corner_parameters(write(tmp_path, LOG))
     corners = {corner: found for corner in model_params.CORNERS}
-    assert "on the extracted blocks." in model_params.header(corners)
-    assert "on the schematic blocks." in model_params.header(corners, "schematic")
+    assert "on the extracted macro." in model_params.header(corners)
+    assert "on the schematic macro." in model_params.header(corners, "schematic")
 
 
 def test_header_needs_every_corner(tmp_path):

@@ -1,6 +1,6 @@
 # Maavr
 
-Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of a sensor chip. It gives about 0.447 V from the difference between the thresholds of the kit's native nfet_03v3_nvt and a standard nfet_01v8, draws 0.74 uW at 1.8 V, and works from 1.4 V to 1.8 V and from 0 C to 70 C. Loads that draw current take the reference from VREF_BUF, the output of a buffer that BUF_EN enables, which sources up to 1 uA into 2 pF to 50 pF and raises the macro's power to 0.93 uW. The trim code has 7 bits: a 6-bit code of the native width, and a range bit that switches 30 of the 48 fingers of M2 off and moves the whole curve up by about 29.5 mV at tt (hand figure). The code is found in one tester insertion by a search against a target that the tester forces on VTRIM, which decides the range first and then the 6-bit code. The datasheet is doc/datasheet.rst.
+Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of a sensor chip. It gives about 0.447 V from the difference between the thresholds of the kit's native nfet_03v3_nvt and a standard nfet_01v8, draws 0.74 uW at 1.8 V, and works from 1.4 V to 1.8 V and from 0 C to 70 C. Loads that draw current take the reference from VREF_BUF, the output of a buffer that BUF_EN enables, which sources up to 1 uA into 2 pF to 50 pF and raises the macro's power to 0.93 uW. The trim code has 7 bits: a 6-bit code of the native width, and a range bit that switches 30 of the 48 fingers of M2 off and moves the whole curve up by about 29.5 mV at tt (hand figure). The code is found in one tester insertion by a search against a target that the tester forces on VTRIM, which decides the range first and then the 6-bit code. The four analog blocks are drawn and placed in one hard block, maavr_macro, with one LEF, and the trim logic is soft IP that the chip team places with its always-on logic. The datasheet is doc/datasheet.rst.
 
 ```
  VDD ──┬──────────────────────┬──────────────────┐
@@ -22,25 +22,25 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from the clean-clone CI run of this landing: `.ci/run` on a clean clone of 12cd4e5 with the locked files beside it and an empty HOME (1152 s on 8 cores; earlier clean-clone runs of b32cd48 in 1204 s, 20c8a77 in 1177 s and 7348cdb in 1558 s, before the range fault was moved to the cheaper row range_shift and before the row comparator_offset_fs was added, gave the same figure on every row they shared), with the worst corner in parentheses. All five configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. Every analog block is drawn, and every transistor bench of signoff/maavr.toml simulates the extracted layouts of maavr_core, maavr_bias, maavr_cmp and maavr_buf (capacitance only), joined by the estimated wires between the blocks in spice/maavr_top.spice. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds all four blocks as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
+The figures below come from the clean-clone CI run of this landing: `.ci/run` on a clean clone of 3c8819a with the locked files beside it and an empty HOME (1338 s on 8 cores), with the worst corner in parentheses. All six configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. The four analog blocks are drawn and placed in one hard block, maavr_macro, by layout/maavr_top.py, and every transistor bench of signoff/maavr.toml simulates the macro's flat extraction (capacitance only), wires between the blocks included. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds the macro as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
 | function_tt, error after trim | at most 2 % | 0.147 % (tt) | tt | extracted, logic in d_cosim |
 | function, error after trim | at most 2 % | 0.147 % (tt) | all five | extracted, logic in d_cosim |
-| trim_error, 20 samples at 27 C | at most 2 % | 0.624 % (ff_hot) | tt, ss_cold, ff_hot | extracted, logic in d_cosim |
+| trim_error, 20 samples at 27 C | at most 2 % | 0.748 % (ss_cold) | tt, ss_cold, ff_hot | extracted, logic in d_cosim |
 | trim_search, 20 samples at 27 C | 0 codes | 0 codes | tt, ss_cold, ff_hot | extracted, logic in d_cosim |
-| trim_step | at most 2 mV | 1.59 mV (ss_cold) | tt, ss_cold, ff_hot | extracted |
-| trim_monotone | at least 0 mV | 0.108 mV (ff_hot) | tt, ss_cold, ff_hot | extracted |
+| trim_step | at most 2 mV | 1.54 mV (ss_cold) | tt, ss_cold, ff_hot | extracted |
+| trim_monotone | at least 0 mV | 0.194 mV (ff_hot) | tt, ss_cold, ff_hot | extracted |
 | trim_range, cover of the union of the ranges | at least 0 mV | 18.0 mV (ss_cold) | tt, ss_cold, ff_hot | extracted |
-| comparator_offset, sigma of 30 samples | at most 2 mV | 1.42 mV | tt | extracted |
+| comparator_offset, sigma of 30 samples | at most 2 mV | 1.36 mV | tt | extracted |
 | tempco, 0 C to 70 C at 1.6 V | at most 180 ppm/C | 127.8 ppm/C (fs) | all five | extracted |
 | tempco_stretch | at most 100 ppm/C | 10.7 ppm/C | tt | extracted |
 | line, 1.4 V to 1.8 V | at most 6 %/V | 0.388 %/V (fs) | all five | extracted |
 | line_stretch | at most 2 %/V | 0.388 %/V (fs) | all five | extracted |
 | power at 1.8 V, 27 C | at most 2 uW | 0.737 uW | tt | extracted, logic in d_cosim |
 | power_typical | at most 1 uW | 0.737 uW | tt | extracted, logic in d_cosim |
-| startup, 10 us ramp into 2 pF | at most 500 us | 101 us (ss_cold) | all five | extracted |
+| startup, 10 us ramp into 2 pF | at most 500 us | 83 us (ss_cold) | all five | extracted |
 | model_agreement, 128 codes at the corner's point and at 0 C and 70 C | at most 2 mV | 0.534 mV (sf) | all five | model |
 | logic_bench | 0 failures | 0 of 8453 checks | once | Icarus, model |
 | logic_reset | 0 bits | 0 bits | once | Icarus |
@@ -49,17 +49,17 @@ The figures below come from the clean-clone CI run of this landing: `.ci/run` on
 | logic_hold_slow | at least 0 ns | 1.227 ns | slow Liberty | flow |
 | logic_hold_fast | at least 0 ns | 0.240 ns | fast Liberty | flow |
 | buf_phase_margin, 2 pF and 50 pF, 0 and 1 uA | at least 45 deg | 62.1 deg (fs, 50 pF, no load) | all five | extracted |
-| buf_gain_margin, the same loads | at least 10 dB | 28.2 dB (ff_hot, 2 pF, no load) | all five | extracted |
+| buf_gain_margin, the same loads | at least 10 dB | 28.6 dB (ff_hot, 2 pF, no load) | all five | extracted |
 
 The project's own rows were met in the same run:
 
 | Row | Limit | Worst |
 |---|---|---|
 | random_start, random_start_code | at most 2 %, 0 codes | 0.147 %, 0 codes (tt) |
-| startup_zero, start from the zero-current state | at most 500 us | 60 us (ss_cold) |
+| startup_zero, start from the zero-current state | at most 500 us | 59 us (ss_cold) |
 | startup_bias, bias current at 2 ms | at least 45 nA | 75.9 nA (sf) |
 | startup_device, start-up device once started | at most 1 nA | 0.31 nA (ff_hot) |
-| startup_overshoot | at most 1 mV | 2.4e-7 mV (fs) |
+| startup_overshoot | at most 1 mV | 5.3e-7 mV (fs) |
 | model_sweep, model at the reset code over both sweeps | at most 2 mV | 0.064 mV (ff_hot, model) |
 | output_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 4.53 uV (fs) |
 | output_resistance | at most 450 kOhm | 322 kOhm (sf) |
@@ -68,16 +68,16 @@ The range bit's project rows were met in the same run. The first five repeat the
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| trim_error_skew, 20 samples at 27 C, sf and fs | at most 2 % | 0.732 % (sf) | extracted, logic in d_cosim |
+| trim_error_skew, 20 samples at 27 C, sf and fs | at most 2 % | 0.779 % (fs) | extracted, logic in d_cosim |
 | trim_search_skew, 20 samples at 27 C, sf and fs | 0 codes | 0 codes | extracted, logic in d_cosim |
-| trim_step_skew, sf and fs | at most 2 mV | 1.60 mV (fs) | extracted |
-| trim_monotone_skew, sf and fs | at least 0 mV | 0.107 mV (sf) | extracted |
-| trim_range_skew, cover of the union, sf and fs | at least 0 mV | 5.84 mV (fs) | extracted |
-| comparator_offset_fs, sigma of 30 samples at fs | at most 2 mV | 1.43 mV (fs) | extracted |
-| trim_overlap, range 0 at code 63 over range 1 at code 0, 20 samples at 27 C at all five corners | at least 4 mV | 6.68 mV (ss_cold) | extracted |
-| range_settle, VREF at the decision after a range change | at most 0.1 mV | 0.0004 mV (ss_cold) | extracted |
+| trim_step_skew, sf and fs | at most 2 mV | 1.54 mV (fs) | extracted |
+| trim_monotone_skew, sf and fs | at least 0 mV | 0.194 mV (sf) | extracted |
+| trim_range_skew, cover of the union, sf and fs | at least 0 mV | 5.77 mV (fs) | extracted |
+| comparator_offset_fs, sigma of 30 samples at fs | at most 2 mV | 1.38 mV (fs) | extracted |
+| trim_overlap, range 0 at code 63 over range 1 at code 0, 20 samples at 27 C at all five corners | at least 4 mV | 6.97 mV (sf) | extracted |
+| range_settle, VREF at the decision after a range change | at most 0.1 mV | 0.0003 mV (ss_cold) | extracted |
 | node_a_range, node a at code 63 of range 0 | at most 12.9 pF | 11.66 pF (fs) | extracted |
-| buf_trim_error_skew, VREF_BUF, 20 samples at 27 C, sf and fs | at most 2 % | 0.834 % (fs) | extracted, logic in d_cosim |
+| buf_trim_error_skew, VREF_BUF, 20 samples at 27 C, sf and fs | at most 2 % | 0.830 % (fs) | extracted, logic in d_cosim |
 | range_shift, rise of range 1 over range 0 at code 0, 27 C, all five corners | 20 mV to 33 mV | 29.41 mV (sf) to 29.69 mV (fs) | extracted |
 
 The buffered mode's project rows, each at all five corners unless stated, were met in the same run. Their figures at each corner are in the datasheet, section 12.
@@ -86,16 +86,16 @@ The buffered mode's project rows, each at all five corners unless stated, were m
 |---|---|---|---|
 | buf_load_regulation, 0 to 1 uA | at most 0.22 mV | 0.009 mV (fs) | extracted |
 | buf_settle, 1 uA step and back to 0.45 mV | at most 500 us | 376 us (ss_cold, 50 pF) | extracted |
-| buf_offset, sigma of 30 samples, tt, ss_cold and ff_hot | at most 1.2 mV | 0.80 mV (ss_cold) | extracted |
-| buf_trim_error, 20 samples at 27 C, tt, ss_cold and ff_hot | at most 2 % | 0.705 % (tt) | extracted, logic in d_cosim |
+| buf_offset, sigma of 30 samples, tt, ss_cold and ff_hot | at most 1.2 mV | 0.78 mV (ss_cold) | extracted |
+| buf_trim_error, 20 samples at 27 C, tt, ss_cold and ff_hot | at most 2 % | 0.791 % (ss_cold) | extracted, logic in d_cosim |
 | buf_tempco, 0 C to 70 C at 1.6 V | at most 180 ppm/C | 127.2 ppm/C (sf) | extracted |
 | buf_line, 1.4 V to 1.8 V | at most 6 %/V | 0.383 %/V (fs) | extracted |
 | power_buffered, 1.8 V, 27 C, no load, tt | at most 1 uW | 0.929 uW (tt) | extracted, logic in d_cosim |
 | buf_off_current, BUF_EN low | at most 1 nA | 0.069 nA (ff_hot) | extracted |
-| buf_startup, 10 us ramp into 2 pF | at most 500 us | 235 us (ss_cold) | extracted |
-| buf_enable, 50 pF | at most 500 us | 131 us (sf) | extracted |
+| buf_startup, 10 us ramp into 2 pF | at most 500 us | 215 us (ss_cold) | extracted |
+| buf_enable, 50 pF | at most 500 us | 132 us (sf) | extracted |
 | buf_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 6.70 uV (fs) | extracted |
-| buf_psrr, 1 kHz | at most -40 dB | -50.1 dB (ss_cold) | extracted |
+| buf_psrr, 1 kHz | at most -40 dB | -50.3 dB (ss_cold) | extracted |
 
 Each drawn block is signed off on its own in the same run by its configuration of kind analog: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, its LEF view (written by `make lef`) and one row on the block alone, with every planted fault caught. The block configurations judge tt, ss_cold and ff_hot.
 
@@ -106,9 +106,11 @@ Each drawn block is signed off on its own in the same run by its configuration o
 | signoff/maavr_cmp.toml | 67.75 um by 88.53 um (was 67.8 by 86.0) | cmp_offset, sigma of 30 samples, at most 2 mV | 1.33 mV (ff_hot) |
 | signoff/maavr_buf.toml | 207.13 um by 100.25 um | buf_block_phase_margin at 50 pF, at least 45 deg | 82.8 deg (ff_hot) |
 
-The core's native units are now 26 um wide and its M2 holds the 30-finger range share with its switch, and the comparator's load mirror and second stage are nfet_01v8_lvt (xgain 5/10 um). The stretch row node_a_budget is missed: node a carries 11.66 pF at code 63 of range 0 (fs) against the plan's budget of 10 pF, and the searches, the range settling and start-up above hold with it. The routed trim logic leaks 0.61 nW at tt (flow bench), a bound beside power_uw, because the logic in d_cosim draws no current. All planted faults were caught: five in signoff/maavr.toml (the start-up device's gate on ngate, the reset missing cmp_en, code bits 4 and 5 swapped, the buffer's compensation run from its output pin instead of its second stage, and the M2 range share on segment 5's gate line, caught by range_shift; the four that touch a drawn block are made in its schematic and its layout script alike), two in signoff/maavr_bias.toml (the start-up fault again and a resistor leg bypassed at its heads, caught by LVS), one in signoff/maavr_buf.toml and one in signoff/maavr_core.toml.
+The macro has its own configuration of kind analog, signoff/maavr_macro.toml, with the same checks and one row on the whole block at all five corners, macro_startup: VREF_BUF within 1 % of the steady VREF after a 10 us supply ramp with BUF_EN high, at most 500 us, which reads 215 us (ss_cold). The macro measures 517.64 um by 111.67 um (57,805 um2, 18.0 % over the four blocks' 48,985 um2, within the plan's 20 %). `make wire-caps` in the same run gives 34.3 fF of wire on VREF (budget 150 fF) and 28.5 fF on pgate, and no coupling from a code line or CMP_EN to either (budget under 1 fF). VREF and pgate cross no code line or CMP_EN, so no shield is drawn. The datasheet, section 17.6, has the floorplan, the pins with their layers and edges, and every wire's capacitance.
 
-Records too long for CI are make targets whose last runs are given in the datasheet. `make trim-yield` runs 10,000 seeded draws of the model at each of the five corners and once more at tt under the kit's global threshold spread. Its record, run by `python3 benches/trim_yield.py` on the 20 system samples at each corner of the run of 7348cdb (the same design), gives 99.90 % on the trim under the global spread (10 trim failures, target 99.7 %, against 91.71 % with one 6-bit range), 99.90 % with the tempco judged and the slopes interpolated towards the sf and fs fits, and 99.37 % with the tempco judged under pure threshold shifts, which falls short of the target because 63 draws exceed 180 ppm/C. Every corner's own record gives 100 %, on VREF and on VREF_BUF alike. `make crossings` ran on the tree of the CI run, and every row that its runs judged was met except the stretch tempco_stretch at the mid-point skew corners (130.6 ppm/C and 129.7 ppm/C).
+The core's native units are now 26 um wide and its M2 holds the 30-finger range share with its switch, and the comparator's load mirror and second stage are nfet_01v8_lvt (xgain 5/10 um). The stretch row node_a_budget is missed: node a carries 11.66 pF at code 63 of range 0 (fs) against the plan's budget of 10 pF, and the searches, the range settling and start-up above hold with it. The routed trim logic leaks 0.61 nW at tt (flow bench), a bound beside power_uw, because the logic in d_cosim draws no current. All planted faults were caught: five in signoff/maavr.toml (the start-up device's gate on ngate, the reset missing cmp_en, code bits 4 and 5 swapped, the buffer's compensation run from its output pin instead of its second stage, and the M2 range share on segment 5's gate line, caught by range_shift; the four that touch a drawn block are made in its schematic and its layout script alike, and their build remakes every block's GDS and the macro's, so each reaches the macro's extraction), two in signoff/maavr_bias.toml (the start-up fault again and a resistor leg bypassed at its heads, caught by LVS), one in signoff/maavr_buf.toml, one in signoff/maavr_core.toml, and one in signoff/maavr_macro.toml (VREF and VTRIM swapped at the comparator's inputs by the top script, caught by LVS).
+
+Records too long for CI are make targets whose last runs are given in the datasheet. `make trim-yield` runs 10,000 seeded draws of the model at each of the five corners and once more at tt under the kit's global threshold spread. Its record, run by `python3 benches/trim_yield.py` on the 20 system samples at each corner of the run of 7348cdb (the same circuit, before the macro was drawn), gives 99.90 % on the trim under the global spread (10 trim failures, target 99.7 %, against 91.71 % with one 6-bit range), 99.90 % with the tempco judged and the slopes interpolated towards the sf and fs fits, and 99.37 % with the tempco judged under pure threshold shifts, which falls short of the target because 63 draws exceed 180 ppm/C. Every corner's own record gives 100 %, on VREF and on VREF_BUF alike. `make crossings` ran on 20c8a77, before the macro was drawn, and was not run again on it; every row that its runs judged was met except the stretch tempco_stretch at the mid-point skew corners (130.6 ppm/C and 129.7 ppm/C).
 
 ## Views
 
