@@ -151,7 +151,9 @@ maavr_trim  Range decision, 6-bit successive-approximation search and
 
 The table below gives the worst figure of every row over its corners and
 mismatch samples, from the clean-clone CI run of this landing
-(``.ci/run`` on a clean clone of 3c8819a, 1338 s on 8 cores).
+(``.ci/run`` on a clean clone of 7838f8c, 1388 s on 8 cores; the earlier
+clean-clone run of 3c8819a, before the model was refitted on the macro,
+gave the same figure on every row).
 "Extracted" means the flat extraction of the drawn macro maavr_macro
 (section 17.6), tied as maavr_top ties it, "model" the real-number model
 against that netlist, and "Icarus" and "flow" the trim logic alone. Every row holds at the five corners tt,
@@ -716,7 +718,8 @@ and it takes up some of the margin that VREF leaves.
 
 The curves below are written by ``make plots`` (scripts/plot_curves.py)
 from ``signoff sim`` runs of the mission, startup and model benches at the
-five corners, on the extracted macro without mismatch (run on 3c8819a).
+five corners, on the extracted macro without mismatch (run on 3c8819a,
+whose netlists 7838f8c keeps).
 The trimmed output
 over temperature is swept at 1.6 V after the search has run at 27 C and
 1.6 V, and it ends in range 1 at code 4 (CODE 68) at tt, range 1 at code 18
@@ -1542,7 +1545,7 @@ between pairs of nets (scripts/wire_caps.py), so the figures are those of
 the top-level wires with the blocks' fringes to them. The plan's budgets
 are at most 150 fF on VREF and under 1 fF from a code line or CMP_EN to
 VREF or pgate, and the target fails when one is missed. The figures below
-come from that target, extracted layout.
+come from that target in the clean-clone CI run, on the extracted layouts.
 
 ==============  ========  =================================================
 Net             Wire      Coupling to CODE0 to CODE6 and CMP_EN
