@@ -9,6 +9,8 @@ import re
 import subprocess
 import sys
 
+import trimrun
+
 CONFIG = "benches/crossings.toml"
 OUTPUT = "build/crossings"
 CORES = 4
@@ -43,8 +45,6 @@ ITEM = re.compile(rf"([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER})(?:\(sigma {NUMBE
 MORE = re.compile(r"\s+and \d+ more$")
 LOG_VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 ROW = re.compile(r"^row (\w+), (met|missed)(?: on the (\w+))?: (.*)$")
-SPICE_VALUE = re.compile(rf"({NUMBER})(meg|[fpnumkg])?")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class CrossingError(Exception):
@@ -56,10 +56,10 @@ class CrossingError(Exception):
 # ----------------------------------------------------------------------------
 
 def spice_value(text):
-    match = SPICE_VALUE.fullmatch(text.strip().lower())
-    if not match:
-        raise CrossingError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return trimrun.spice_number(text)
+    except trimrun.BenchError as problem:
+        raise CrossingError(str(problem)) from None
 
 
 def check_conditions(conditions, at, where):

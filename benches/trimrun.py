@@ -34,6 +34,8 @@ CENTRE_CODE = 57
 SAME_SAMPLE_V = 0.5e-3
 BUFFER_LIMIT_V = 20e-3
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+\w+=\s*[-+0-9.eE]+)*\s*$")
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?([a-z]*)")
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class BenchError(Exception):
@@ -88,6 +90,15 @@ def parse_values(lines):
             raise BenchError(f"{name} printed twice")
         values[name] = number
     return values
+
+
+def spice_number(text, unit=""):
+    """A number as SPICE writes it, with its scale suffix, followed by nothing
+    or by the unit given (f for farads, say)."""
+    match = SPICE_NUMBER.fullmatch(text.strip().lower())
+    if not match or match.group(3) not in ("", unit):
+        raise BenchError(f"unreadable number {text!r}")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2) or "", 1.0)
 
 
 def need(values, *names):

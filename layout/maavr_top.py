@@ -74,24 +74,31 @@ STACK = ["met1", "met2", "met3", "met4", "met5"]
 class Block:
     """A drawn block read from its GDS and placed as a subcell."""
 
-    def __init__(self, canvas, name, x0, y0, mirror=False):
+    def __init__(self, canvas, name, x0, y0, mirror=False, right=False):
+        """Placed with its lower left corner at (x0, y0), or its lower right
+        corner there when right is set."""
         layout = canvas.layout
         layout.read(os.path.join(GDS_DIR, f"{name}.gds"))
         self.cell = layout.cell(name)
         self.layout = layout
+        self.regions = {}
         base = db.Trans(db.Trans.M90) if mirror else db.Trans()
         box = self.cell.bbox().transformed(base)
-        self.trans = db.Trans(nm(x0) - box.left, nm(y0) - box.bottom) * base
+        anchor = box.right if right else box.left
+        self.trans = db.Trans(nm(x0) - anchor, nm(y0) - box.bottom) * base
         canvas.cell.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
         box = self.cell.bbox().transformed(self.trans)
         self.box = (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
         self.name = name
 
     def shapes(self, layer):
-        index = self.layout.find_layer(db.LayerInfo(*LAYERS[layer]))
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index)).transformed(self.trans).merged()
+        """The block's merged shapes on a layer in the macro's frame, built
+        once, because every via placement asks for them."""
+        if layer not in self.regions:
+            index = self.layout.find_layer(db.LayerInfo(*LAYERS[layer]))
+            self.regions[layer] = db.Region() if index is None else \
+                db.Region(self.cell.begin_shapes_rec(index)).transformed(self.trans).merged()
+        return self.regions[layer]
 
     def pin(self, port):
         """The layer and the merged metal under the port's label, the highest
@@ -202,7 +209,7 @@ def build(name="maavr_macro"):
 
     # placement
     core = Block(canvas, "maavr_core", 0, 0, mirror=True)
-    bias = Block(canvas, "maavr_bias", core.box[2] - block_width("maavr_bias"), core.box[3] + GAP)
+    bias = Block(canvas, "maavr_bias", core.box[2], core.box[3] + GAP, right=True)
     buf = Block(canvas, "maavr_buf", core.box[2] + GAP, 0)
     cmp = Block(canvas, "maavr_cmp", buf.box[2] + GAP, 0)
     blocks = [core, bias, buf, cmp]
@@ -292,12 +299,6 @@ def build(name="maavr_macro"):
 
     check(blocks, nets)
     return canvas
-
-
-def block_width(name):
-    probe = db.Layout()
-    probe.read(os.path.join(GDS_DIR, f"{name}.gds"))
-    return probe.cell(name).bbox().width() / 1000
 
 
 def label_spot(block, port):

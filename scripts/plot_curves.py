@@ -37,7 +37,6 @@ FIGURE_INCHES = (4.5, 3.0)
 LOOP_INCHES = (4.5, 4.0)
 DPI = 100
 RUN_NOTE = "extracted macro, no mismatch"
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class PlotError(Exception):
@@ -103,14 +102,10 @@ def series(values, prefix, count):
 # ----------------------------------------------------------------------------
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not match:
-        raise PlotError(f"unreadable number {text!r}")
     try:
-        number = float(match.group(1))
-    except ValueError:
-        raise PlotError(f"unreadable number {text!r}")
-    return number * SUFFIXES.get(match.group(2), 1.0)
+        return trimrun.spice_number(text)
+    except trimrun.BenchError as problem:
+        raise PlotError(str(problem)) from None
 
 
 def sweep_temperature(deck, variable):

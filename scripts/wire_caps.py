@@ -12,13 +12,14 @@ import sys
 from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import trimrun  # noqa: E402
+
 ANALOG_NETS = ("vref", "pgate")
 DIGITAL_NETS = ("code0", "code1", "code2", "code3", "code4", "code5", "code6", "cmp_en")
 WIRE_BUDGET_FF = 150.0
 COUPLING_BUDGET_FF = 1.0
 NEGATIVE_LIMIT_FF = -0.5
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?f?", re.IGNORECASE)
 
 
 class WireError(Exception):
@@ -30,10 +31,10 @@ class WireError(Exception):
 # ----------------------------------------------------------------------------
 
 def parse_value(text):
-    match = VALUE.fullmatch(text)
-    if not match:
-        raise WireError(f"capacitor value {text!r} does not parse")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return trimrun.spice_number(text, unit="f")
+    except trimrun.BenchError:
+        raise WireError(f"capacitor value {text!r} does not parse") from None
 
 
 def read_lines(path):
