@@ -110,21 +110,10 @@ test: build test-python test-logic wire-caps signoff
 test-python:
 	python3 -m pytest -q tests
 
-# Every drawn block and the macro are signed off alone too. Their
-# configurations run beside signoff/maavr.toml, whose serial fault runs leave
-# most cores idle at its end, and their reports follow its own.
+# every drawn block is signed off alone too
 signoff: build
-	mkdir -p build/signoff-logs
-	for cell in $(DRAWN); do \
-	  signoff run signoff/$$cell.toml > build/signoff-logs/$$cell.log 2>&1 & \
-	  echo $$! > build/signoff-logs/$$cell.pid; \
-	done; \
-	signoff run signoff/maavr.toml; status=$$?; \
-	for cell in $(DRAWN); do \
-	  wait $$(cat build/signoff-logs/$$cell.pid) || status=1; \
-	  cat build/signoff-logs/$$cell.log; \
-	done; \
-	exit $$status
+	signoff run signoff/maavr.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 sim: build
 	signoff sim signoff/maavr.toml system --corner tt --samples 0
