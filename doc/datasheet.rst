@@ -1547,18 +1547,18 @@ are at most 150 fF on VREF and under 1 fF from a code line or CMP_EN to
 VREF or pgate, and the target fails when one is missed. The figures below
 come from that target in the clean-clone CI run, on the extracted layouts.
 
-==============  ========  =================================================
-Net             Wire      Coupling to CODE0 to CODE6 and CMP_EN
-==============  ========  =================================================
-VREF            34.31 fF  0.00 fF each
-pgate           28.46 fF  0.00 fF each
+==============  ==================  =================================================
+Net             Wire                Coupling to CODE0 to CODE6 and CMP_EN
+==============  ==================  =================================================
+VREF            34.31 fF            0.00 fF each
+pgate           28.46 fF            0.00 fF each
 ngate           9.43 fF
 VTRIM           7.46 fF
 VREF_BUF        3.03 fF
 VREF_BUF_SENSE  10.12 fF
 CODE0 to CODE6  3.14 fF to 4.17 fF
 CMP_EN          2.98 fF
-==============  ========  =================================================
+==============  ==================  =================================================
 
 Magic extracts no coupling between VREF or pgate and any code line or
 CMP_EN, because the closest of them lie tens of micrometres apart. The
