@@ -114,7 +114,10 @@ TRIM_START    input      Starts one search on its rising edge, sampled by a
 TRIM_DONE     output     Search finished
 CODE[6:0]     output     Code to program into fuses, bit 6 the range bit
 CODE_IN[6:0]  input      Fused code, bit 6 the range bit
-CODE_LOAD     input      Loads CODE_IN on its rising edge, without CLK
+CODE_LOAD     input      Loads CODE_IN on its rising edge, without CLK.
+                         After a search, CODE shows the search result
+                         until RST_N, so a fused code reaches CODE only
+                         after a reset
 ============  =========  ====================================================
 
 3 Blocks
@@ -415,7 +418,8 @@ own, and stretch rows gate nothing.
      - 376 us
      - ss_cold, 50 pF
      - extracted
-   * - buf_enable, 50 pF (project)
+   * - buf_enable, 50 pF, BUF_EN raised 600 us after the supply ramp
+       (project)
      - at most 500 us
      - 132 us
      - sf
@@ -502,7 +506,9 @@ code 57 (CODE = 7'd57, 0111001), with or without CLK. The reset code gives
 0.44707 V at tt, the code nearest the target of 0.447 V (dac bench at 27 C,
 extracted macro). In mission mode the chip strobes CODE_LOAD once to take
 the fused code from CODE_IN. CLK is not needed for either, and the
-comparator stays off.
+comparator stays off. Once a search has run, CODE shows the search result
+until the next RST_N. A CODE_LOAD strobe after a search still loads the
+fused register, but its code reaches CODE only after a reset.
 
 A search starts on the first rising CLK edge that sees TRIM_START high
 after an edge that saw it low. That start edge enables the comparator and
@@ -575,10 +581,10 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    decision.
 4. Drive TRIM_START high across a rising CLK edge. It may stay high until
    the part is released. BUF_EN must be held at one level from here until
-   TRIM_DONE rises. Each BUF_EN edge moves VREF by up to 1.86 mV for about
-   3 us (buf_enable bench, CI run), which is more than the overdrive of a
-   marginal decision, so an edge just before a decision can change the
-   range or the code.
+   TRIM_DONE rises. Each BUF_EN edge moves VREF for about 3 us, by up to
+   1.86 mV with 50 pF on VREF_BUF (buf_enable bench, CI run) and more with
+   a lighter load. That is more than the overdrive of a marginal decision,
+   so an edge just before a decision can change the range or the code.
 5. Give at least eighteen more clocks (360 us) and wait for TRIM_DONE,
    which rises on the 18th edge after the start edge.
 6. Read CODE[6:0], whose bit 6 is the range. CODE 0 (range 0 at code 0)
@@ -588,6 +594,9 @@ The part is trimmed in one insertion at 1.6 V and 27 C, as follows.
    Range 1 at code 0 (CODE 64) and range 0 at code 63 (CODE 63) are good
    parts, trimmed within one step.
 7. Program the seven bits of CODE into the fuses and release VTRIM.
+8. To check the fuses in the same insertion, pulse RST_N low, then strobe
+   CODE_LOAD and read CODE. Without the reset CODE still shows the search
+   result, whatever the fuses hold.
 
 7 Output error before and after trim
 ====================================
@@ -884,8 +893,10 @@ The buffer draws 103 nA at tt, 74 nA at ss_cold, 149 nA at ff_hot, 90 nA
 at sf and 126 nA at fs (buf_enable bench, CI run), of which the follower
 and the sink carry 42 nA at tt. The loop's speed is set by the follower's
 pole at 50 pF and no load, near 4 kHz, and its unity-gain frequency sits
-at about that pole. While BUF_EN is low the buffer draws under 0.07 nA,
-every internal node is held at a rail, and VREF_BUF is pulled to VSS.
+at about that pole. While BUF_EN is low the buffer draws under 0.07 nA.
+BUF_EN low holds n1, n2 and nb at VSS and pb at VDD, and pulls VREF_BUF
+to VSS. The mirror node mir and the common source cs are not held and
+float.
 
 12.2 Use
 --------
@@ -950,7 +961,7 @@ Offset sigma, 30 samples (buf_offset)  at most 1.2    0.77 mV      0.78 mV      
 Error after trim, 20 samples (system)  at most 2 %    0.78 %       0.79 %       0.78 %       0.76 %       0.83 %
 Tempco after trim (mission)            at most 180    11.4 ppm/C   46.6 ppm/C   49.6 ppm/C   127.2 ppm/C  125.6 ppm/C
 Line sensitivity after trim (mission)  at most 6      0.36 %/V     0.35 %/V     0.34 %/V     0.34 %/V     0.38 %/V
-Enable, 50 pF (buf_enable)             at most 500    128 us       61 us        89 us        132 us       111 us
+Enable at 600 us, 50 pF (buf_enable)   at most 500    128 us       61 us        89 us        132 us       111 us
 Start-up, 2 pF (buf_startup)           at most 500    124 us       215 us       69 us        131 us       102 us
 Start-up, 50 pF (buf_startup)          printed        84 us        159 us       87 us        105 us       59 us
 Noise, 0.1 Hz to 10 Hz (buf_noise)     at most 33     6.58 uV      6.55 uV      6.68 uV      6.52 uV      6.70 uV
@@ -959,6 +970,11 @@ Supply rejection at 1 kHz (buf_noise)  at most -40    -52.5 dB     -50.3 dB     
 Current with BUF_EN low (buf_enable)   at most 1      0.048 nA     0.039 nA     0.069 nA     0.039 nA     0.065 nA
 Quiescent current (buf_enable)         printed        103 nA       74 nA        149 nA       90 nA        126 nA
 =====================================  =============  ===========  ===========  ===========  ===========  ===========
+
+The buf_enable bench raises BUF_EN 600 us after the supply ramp, and the
+enable times above hold for that condition only. A buffer held off for
+longer starts from another level of mir, which floats while BUF_EN is low,
+and can take several times longer to enable at the slow corner.
 
 The noise figures are estimates from .noise, because ngspice's devices are
 silent in a transient run, and the buffer's noise is led by its input pair
@@ -1778,10 +1794,14 @@ below.
 - A step of 1 uA on VREF_BUF with 100 ns edges dips it by 73 mV to 111 mV
   for tens of microseconds, because the loop cannot follow the edge. It
   returns within 0.45 mV in 376 us at worst (ss_cold, 50 pF).
-- Each BUF_EN edge moves VREF by up to 1.86 mV (BUF_EN falling at ff_hot)
-  for about 3 us, through the drawn pair's contacts and wiring to cs, fb
-  and n1, so BUF_EN must be held at one level during the trim (section 6)
-  and should not change while the slow ADC converts on VREF.
+- Each BUF_EN edge moves VREF for about 3 us, through the drawn pair's
+  contacts and wiring to cs, fb and n1, by up to 1.86 mV with 50 pF on
+  VREF_BUF (BUF_EN falling at ff_hot) and more with a lighter load. BUF_EN
+  must therefore be held at one level during the trim (section 6) and
+  should not change while the slow ADC converts on VREF.
+- The enable times of section 12.4 hold for BUF_EN raised 600 us after the
+  supply ramp. A buffer held off for longer can take several times longer
+  to enable at the slow corner.
 - With BUF_EN high, VREF takes the supply at 1 kHz at -52.6 dB at sf,
   against about -56 dB before the buffer's wells were put on VDD (section
   12.5).

@@ -13,7 +13,8 @@ from a review of the first landing and of the plan for the layout, the model
 and the flow, RV9 to RV14 from a review of the plan for the output
 buffer and the drawn blocks, RV15 to RV18 from a review of the plan for the
 trim range over the kit's process spread, RV19 from a review of the
-buffer's landing, and RV17 from a review of the plan for the drawn macro.
+buffer's landing, RV17 from a review of the plan for the drawn macro, and
+RV20 from a reading of the datasheet against the benches and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +289,13 @@ buffer's landing, and RV17 from a review of the plan for the drawn macro.
        read the same figure before and after the change on the schematic.
      - comparator_offset, output_noise, buf_noise, buf_psrr and
        startup_bias on the extracted blocks.
+   * - RV20
+     - The datasheet gave the BUF_EN kick without its 50 pF load and the
+       enable times without their 600 us delay, and did not describe
+       CODE_LOAD after a search.
+     - low
+     - Statements narrowed.
+     - Not run, read from the buf_enable deck and the trim logic.
 
 2 Known misses of the model bench
 =================================

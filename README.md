@@ -93,7 +93,7 @@ The buffered mode's project rows, each at all five corners unless stated, were m
 | power_buffered, 1.8 V, 27 C, no load, tt | at most 1 uW | 0.929 uW (tt) | extracted, logic in d_cosim |
 | buf_off_current, BUF_EN low | at most 1 nA | 0.069 nA (ff_hot) | extracted |
 | buf_startup, 10 us ramp into 2 pF | at most 500 us | 215 us (ss_cold) | extracted |
-| buf_enable, 50 pF | at most 500 us | 132 us (sf) | extracted |
+| buf_enable, 50 pF, BUF_EN raised 600 us after the supply ramp | at most 500 us | 132 us (sf) | extracted |
 | buf_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 6.70 uV (fs) | extracted |
 | buf_psrr, 1 kHz | at most -40 dB | -50.3 dB (ss_cold) | extracted |
 
