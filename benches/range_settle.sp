@@ -40,9 +40,14 @@ ren   sen cmp_en 1k
 vtt   vtrim_src 0 {vtarget}
 rtt   vtrim_src vtrim 10k
 
+* Its corners put a time point on each read below, so no read is
+* interpolated across the long steps of a settled output.
+vread read 0 pwl(0 0 240u 0 280u 0 1140u 0 1180u 0)
+
 .control
 save vref
-tran 0.1u 2000u
+* The step may grow to 1 us once VREF settles.
+tran 0.1u 2000u 0 1u
 * the value at the next decision against the value long after, for each change
 meas tran first_at find v(vref) at=280u
 meas tran first_final avg v(vref) from=1000u to=1100u

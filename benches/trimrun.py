@@ -343,7 +343,10 @@ rin   in0 0 1k
 
 .control
 option temp={temp}
-tran 0.2u {stop_us}u
+* The step may grow to 1 us between clock edges, where the circuit is
+* quiet, which halves the cost of the wait before the search. Every edge
+* still sets its own breakpoints.
+tran 0.2u {stop_us}u 0 1u
 {measures}
 meas tran vref_end avg v(vref) from={end_from}u to={stop_us}u
 meas tran vref_buf_end avg v(vref_buf) from={end_from}u to={stop_us}u

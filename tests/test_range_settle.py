@@ -30,3 +30,13 @@ def test_deck_reads_at_the_decisions():
     decision = (trimrun.RANGE_HOLD + 1) * trimrun.CLOCK_PERIOD_US
     assert [read_at - change for read_at, change in zip(reads, changes)] == [decision, decision]
     assert [read_at - change for read_at, change in zip(holds, changes)] == [2 * trimrun.CLOCK_PERIOD_US] * 2
+
+
+def test_every_read_is_a_time_point():
+    deck = read("benches/range_settle.sp")
+    reads = {float(value) for value in re.findall(r"meas tran \w+ find v\(vref\) at=(\d+)u", deck)}
+    corners = re.findall(r"^vread\s+read 0 pwl\(([^)]*)\)", deck, re.M)
+    assert len(corners) == 1, "the deck needs one vread source"
+    times = {float(value) for value in re.findall(r"([\d.]+)u", corners[0])}
+    assert len(reads) == 4 and reads == times
+
