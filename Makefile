@@ -14,6 +14,7 @@ RANDOM_BUILD   := build/logic_random
 RANDOM_LIB     := $(RANDOM_BUILD)/maavr_trim_cosim.so
 START_SEED     := 7
 PYTHON_EXE     ?= python3
+CORES          := $(shell nproc)
 CORE_GDS       := build/gds/maavr_core.gds
 # every analog block that has a layout script is drawn, and the macro that
 # layout/maavr_top.py places them in; each gets a LEF view
@@ -31,7 +32,7 @@ YIELD_RUNS     := build/yield
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build layout lef wire-caps test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
+.PHONY: build layout lef wire-caps $(DRAWN:%=extract-%) $(DRAWN:%=signoff-%) test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
 
 build: $(LOGIC_LIB) $(RANDOM_LIB) $(DRAWN_GDS) $(DRAWN_LEF)
 
@@ -98,22 +99,33 @@ layout:
 # the code lines and cmp_en: the macro's extraction less each block's own,
 # held to the plan's budgets.
 wire-caps: build
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(DRAWN)) --output-sync=target $(DRAWN:%=extract-%)
 	python3 scripts/wire_caps.py --budget
+
+$(DRAWN:%=extract-%): extract-%:
+	signoff extract signoff/$*.toml $*
 
 # ----------------------------------------------------------------------------
 # Benches and sign-off
 # ----------------------------------------------------------------------------
 
-test: build test-python test-logic wire-caps signoff
+# The build runs on every core first, so the steps after it find it done.
+test:
+	$(MAKE) --no-print-directory -j $(CORES) build
+	$(MAKE) --no-print-directory test-python test-logic wire-caps signoff
 
 test-python:
 	python3 -m pytest -q tests
 
-# every drawn block is signed off alone too
+# Every drawn block is signed off alone too, all at once after the whole
+# circuit, because each alone leaves most cores idle. Each run's report is
+# printed whole when it ends.
 signoff: build
 	signoff run signoff/maavr.toml
-	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(DRAWN)) --output-sync=target $(DRAWN:%=signoff-%)
+
+$(DRAWN:%=signoff-%): signoff-%:
+	signoff run signoff/$*.toml
 
 sim: build
 	signoff sim signoff/maavr.toml system --corner tt --samples 0

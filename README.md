@@ -136,7 +136,7 @@ The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means t
 | `make layout` | Draws every analog block into build/gds/CELL.gds and writes doc/CELL.png (maavr_core, maavr_bias, maavr_cmp, maavr_buf), then places them in build/gds/maavr_macro.gds and writes doc/maavr_macro.png |
 | `make lef` | Writes the LEF view of every drawn block and of the macro into build/lef/CELL.lef with Magic |
 | `make wire-caps` | Extracts the macro and each block with signoff, prints the capacitance of the wires between the blocks and their coupling from the code lines and CMP_EN to VREF and pgate, and fails when the plan's budgets (150 fF on VREF, under 1 fF of coupling) are missed |
-| `make test` | Builds the logic, the drawn blocks, the macro and their LEF views, runs the project's tests and `make wire-caps`, then `signoff run signoff/maavr.toml` and the own configuration of every drawn block and of the macro (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml, maavr_buf.toml, maavr_macro.toml) |
+| `make test` | Builds the logic, the drawn blocks, the macro and their LEF views on every core, runs the project's tests and `make wire-caps`, then `signoff run signoff/maavr.toml`, and after it the own configurations of every drawn block and of the macro side by side (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml, maavr_buf.toml, maavr_macro.toml), each printing its report when it ends |
 | `make crossings` | Runs the shortest benches at the crossings of passives against transistors and at the kit's skew corners at 1.6 V and 27 C (sf_mid, fs_mid), outside CI |
 | `make level-sweep` | Sweeps the tempco against the output level for several M2 geometries at the reset code |
 | `make plots` | Writes the datasheet's curves (doc/vref_temperature.png, vref_supply.png, vref_code.png with both ranges, startup.png) from bench runs at the five corners, and the buffer's loop gain and load step at tt (doc/buf_loop.png, buf_step.png) (needs matplotlib) |
