@@ -117,11 +117,18 @@ test:
 test-python:
 	python3 -m pytest -q tests
 
+# The faults check divides the cores given among the five faults of
+# signoff/maavr.toml, so at one job a core the model fault runs its five
+# corners one after another. Twice the machine's cores gives each fault
+# three on eight cores, and the rows before the faults then run two
+# simulations a core.
+FAULT_CORES    := $(shell expr 2 \* $(CORES))
+
 # Every drawn block is signed off alone too, all at once after the whole
 # circuit, because each alone leaves most cores idle. Each run's report is
 # printed whole when it ends.
 signoff: build
-	signoff run signoff/maavr.toml
+	signoff run signoff/maavr.toml -j $(FAULT_CORES)
 	$(MAKE) --no-print-directory -j $(words $(DRAWN)) --output-sync=target $(DRAWN:%=signoff-%)
 
 $(DRAWN:%=signoff-%): signoff-%:
