@@ -153,10 +153,13 @@ maavr_trim  Range decision, 6-bit successive-approximation search and
 ============================
 
 The table below gives the worst figure of every row over its corners and
-mismatch samples, from the clean-clone CI run of this landing
+mismatch samples, from a clean-clone CI run
 (``.ci/run`` on a clean clone of 7838f8c, 1388 s on 8 cores; the earlier
 clean-clone run of 3c8819a, before the model was refitted on the macro,
-gave the same figure on every row).
+gave the same figure on every row). The later clean-clone run of 57bac91,
+after the trim and range settling benches let their time step grow, read
+the same worst figure on every row but range_settle, whose figure below is
+from that run.
 "Extracted" means the flat extraction of the drawn macro maavr_macro
 (section 17.6), tied as maavr_top ties it, "model" the real-number model
 against that netlist, and "Icarus" and "flow" the trim logic alone. Every row holds at the five corners tt,
@@ -369,8 +372,8 @@ own, and stretch rows gate nothing.
      - extracted
    * - range_settle, VREF at the decision after a range change (project)
      - at most 0.1 mV
-     - 0.0003 mV
-     - ss_cold
+     - 0.0006 mV (run of 57bac91)
+     - fs
      - extracted
    * - buf_trim_error, VREF_BUF after trim, 27 C, tt, ss_cold and ff_hot
        (project)
@@ -518,12 +521,13 @@ range 1 if VTRIM is above VREF and takes range 0 otherwise, and sets code
 32 of that range. The first code trial is held over edges 5 to 7 and
 decided on edge 8, whether or not the range changed. Switching the M2 share
 moves its gate charge onto node a, and VREF read 40 us after a range
-change, as a code trial is read, would still be 0.43 mV from its final
+change, as a code trial is read, would still be 0.42 mV from its final
 value at ss_cold and 0.23 mV at sf. Read at the decision, 80 us after the
-change, it lies within 0.3 uV of its final value at every corner
-(range_settle bench, extracted macro, CI run). The range trial also waits
-out the kick that enabling the comparator puts on VREF (28.4 mV to
-32.2 mV over the 30 samples at tt, cmp bench of the CI run).
+change, it lies within 0.6 uV of its final value at every corner
+(range_settle bench, extracted macro, clean-clone CI run of 57bac91). The
+range trial also waits out the kick that enabling the comparator puts on
+VREF (28.4 mV to 32.2 mV over the 30 samples at tt, cmp bench of the CI
+run).
 
 The five later code trials are each held for one edge and decided on the
 next, because switching a segment gate onto node a draws charge that node

@@ -22,7 +22,7 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from the clean-clone CI run of this landing: `.ci/run` on a clean clone of 7838f8c with the locked files beside it and an empty HOME (1388 s on 8 cores; the earlier clean-clone run of 3c8819a, before the model was refitted on the macro, gave the same figure on every row), with the worst corner in parentheses. All six configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending holds no row. The four analog blocks are drawn and placed in one hard block, maavr_macro, by layout/maavr_top.py, and every transistor bench of signoff/maavr.toml simulates the macro's flat extraction (capacitance only), wires between the blocks included. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds the macro as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
+The figures below come from a clean-clone CI run: `.ci/run` on a clean clone of 7838f8c with the locked files beside it and an empty HOME (1388 s on 8 cores; the earlier clean-clone run of 3c8819a, before the model was refitted on the macro, gave the same figure on every row), with the worst corner in parentheses. The later clean-clone run of 57bac91, after the trim and range settling benches let their time step grow, read the same worst figure on every row but range_settle, whose figure below is from that run. It took 4275 s on 8 cores of this machine, on which the macro's configuration alone took 121 s against the 46 s of the earlier runs. All six configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending held no row, in both runs. The four analog blocks are drawn and placed in one hard block, maavr_macro, by layout/maavr_top.py, and every transistor bench of signoff/maavr.toml simulates the macro's flat extraction (capacitance only), wires between the blocks included. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds the macro as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The range bit's project rows were met in the same run. The first five repeat the
 | trim_range_skew, cover of the union, sf and fs | at least 0 mV | 5.77 mV (fs) | extracted |
 | comparator_offset_fs, sigma of 30 samples at fs | at most 2 mV | 1.38 mV (fs) | extracted |
 | trim_overlap, range 0 at code 63 over range 1 at code 0, 20 samples at 27 C at all five corners | at least 4 mV | 6.97 mV (sf) | extracted |
-| range_settle, VREF at the decision after a range change | at most 0.1 mV | 0.0003 mV (ss_cold) | extracted |
+| range_settle, VREF at the decision after a range change | at most 0.1 mV | 0.0006 mV (fs, run of 57bac91) | extracted |
 | node_a_range, node a at code 63 of range 0 | at most 12.9 pF | 11.66 pF (fs) | extracted |
 | buf_trim_error_skew, VREF_BUF, 20 samples at 27 C, sf and fs | at most 2 % | 0.830 % (fs) | extracted, logic in d_cosim |
 | range_shift, rise of range 1 over range 0 at code 0, 27 C, all five corners | 20 mV to 33 mV | 29.41 mV (sf) to 29.69 mV (fs) | extracted |
