@@ -122,13 +122,13 @@ test-python:
 # corners one after another. Twice the machine's cores gives each fault
 # three on eight cores, and the rows before the faults then run two
 # simulations a core.
-FAULT_CORES    := $(shell expr 2 \* $(CORES))
+SIGNOFF_CORES    := $(shell expr 2 \* $(CORES))
 
 # Every drawn block is signed off alone too, all at once after the whole
 # circuit, because each alone leaves most cores idle. Each run's report is
 # printed whole when it ends.
 signoff: build
-	signoff run signoff/maavr.toml -j $(FAULT_CORES)
+	signoff run signoff/maavr.toml -j $(SIGNOFF_CORES)
 	$(MAKE) --no-print-directory -j $(words $(DRAWN)) --output-sync=target $(DRAWN:%=signoff-%)
 
 $(DRAWN:%=signoff-%): signoff-%:

@@ -39,4 +39,3 @@ def test_every_read_is_a_time_point():
     assert len(corners) == 1, "the deck needs one vread source"
     times = {float(value) for value in re.findall(r"([\d.]+)u", corners[0])}
     assert len(reads) == 4 and reads == times
-
