@@ -22,7 +22,7 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from a clean-clone CI run: `.ci/run` on a clean clone of 7838f8c with the locked files beside it and an empty HOME (1388 s on 8 cores; the earlier clean-clone run of 3c8819a, before the model was refitted on the macro, gave the same figure on every row), with the worst corner in parentheses. The later clean-clone run of 57bac91, after the trim and range settling benches let their time step grow, read the same worst figure on every row but range_settle, whose figure below is from that run. It took 4275 s on 8 cores of this machine, on which the macro's configuration alone took 121 s against the 46 s of the earlier runs. All six configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending held no row, in both runs. The four analog blocks are drawn and placed in one hard block, maavr_macro, by layout/maavr_top.py, and every transistor bench of signoff/maavr.toml simulates the macro's flat extraction (capacitance only), wires between the blocks included. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds the macro as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
+The figures below come from a clean-clone CI run: `.ci/run` on a clean clone of 7838f8c with the locked files beside it and an empty HOME (1388 s on 8 cores; the earlier clean-clone run of 3c8819a, before the model was refitted on the macro, gave the same figure on every row), with the worst corner in parentheses. The later clean-clone run of 57bac91, after the trim and range settling benches let their time step grow, read the same worst figure on every row but range_settle, whose figure below is from that run. All six configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending held no row, in both runs. The run of 57bac91 took 4275 s on 8 cores, on a machine where the macro's configuration alone took 121 s against the 46 s of the earlier runs, and signoff/pending now holds that CI time as ci_time, against a budget of 18 minutes. The four analog blocks are drawn and placed in one hard block, maavr_macro, by layout/maavr_top.py, and every transistor bench of signoff/maavr.toml simulates the macro's flat extraction (capacitance only), wires between the blocks included. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds the macro as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
