@@ -32,7 +32,7 @@ YIELD_RUNS     := build/yield
 # edge lets the Verilator model see that as a reset.
 VERILATOR_ARGS := --top-module maavr_trim_cosim --x-initial-edge -Wall
 
-.PHONY: build layout lef wire-caps $(DRAWN:%=extract-%) $(DRAWN:%=signoff-%) test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
+.PHONY: build layout lef npc-enclosure wire-caps $(DRAWN:%=extract-%) $(DRAWN:%=signoff-%) test-logic logic-reset logic-bench model-params trim-yield test test-python sim flow signoff level-sweep crossings plots clean
 
 build: $(LOGIC_LIB) $(RANDOM_LIB) $(DRAWN_GDS) $(DRAWN_LEF)
 
@@ -95,6 +95,11 @@ layout:
 	done
 	$(PYTHON_EXE) layout/maavr_top.py --gds $(MACRO_GDS) --png doc/maavr_macro.png
 
+# The kit's licon.15, NPC 0.1 um round every poly contact, which
+# signoff's KLayout deck does not hold, on every drawn cell
+npc-enclosure: $(DRAWN_GDS)
+	$(PYTHON_EXE) scripts/npc_enclosure.py $(DRAWN_GDS)
+
 # Capacitance of the macro's wires between the blocks and their coupling to
 # the code lines and cmp_en: the macro's extraction less each block's own,
 # held to the plan's budgets.
@@ -112,7 +117,7 @@ $(DRAWN:%=extract-%): extract-%:
 # The build runs on every core first, so the steps after it find it done.
 test:
 	$(MAKE) --no-print-directory -j $(CORES) build
-	$(MAKE) --no-print-directory test-python test-logic wire-caps signoff
+	$(MAKE) --no-print-directory test-python test-logic npc-enclosure wire-caps signoff
 
 test-python:
 	python3 -m pytest -q tests

@@ -530,3 +530,20 @@ maavr_bias". The row macro_startup now reads the buffered start-up bench,
 which places two macros and nothing else and crosses every block, and reads
 124.25 us at tt (``signoff sim`` of buf_startup on the macro's
 configuration).
+
+45 Resistor contact slots at the poly's end
+===========================================
+
+The kit's KLayout deck with its front-end rules on (sky130A.lydrc, FEOL
+set true) found 20 licon.15 faults in maavr_bias, 68 in maavr_buf and 88 in
+the macro: NPC enclosed each res_high_po slot by 0.095 um, against 0.1 um.
+res_leg in layout/sky130_draw.py put the 0.08 um gap of each head between
+the body and the slot, so the slot ran out to the end of the poly, where
+the NPC reaches only 0.095 um further. The kit's generator puts the gap at
+the poly's end. The slot now starts at the body, as there, and the NPC
+encloses it by 0.175 um; the li grows 0.08 um into the body as the
+generator's does. signoff's own KLayout deck (sky130A_mr.drc) has no rule
+licon.15 and Magic's full rules passed the old slots, so ``make
+npc-enclosure`` now checks the rule on every drawn cell. The extracted
+bias keeps its legs of 90 um, and its wire capacitances moved by at most
+0.0011 fF (``signoff extract`` of the bias before and after).

@@ -97,7 +97,7 @@ The buffered mode's project rows, each at all five corners unless stated, were m
 | buf_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 6.70 uV (fs) | extracted |
 | buf_psrr, 1 kHz | at most -40 dB | -50.3 dB (ss_cold) | extracted |
 
-Each drawn block is signed off on its own in the same run by its configuration of kind analog: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, its LEF view (written by `make lef`) and one row on the block alone, with every planted fault caught. The block configurations judge tt, ss_cold and ff_hot.
+Each drawn block is signed off on its own in the same run by its configuration of kind analog: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, its LEF view (written by `make lef`) and one row on the block alone, with every planted fault caught. The block configurations judge tt, ss_cold and ff_hot. The KLayout deck that signoff runs (sky130A_mr.drc) has no rule licon.15 of the kit, NPC 0.1 um round every poly contact, so `make npc-enclosure` checks that rule on every drawn block and the macro; no cell has a fault under it.
 
 | Configuration | Size | Row on the block alone | Worst |
 |---|---|---|---|
@@ -135,8 +135,9 @@ The sign-off tool `signoff` is required. Only its last line SIGNOFF PASS means t
 | `make sim` | Trims the whole circuit at tt with its logic, BUF_EN high, and prints the code, VREF and VREF_BUF |
 | `make layout` | Draws every analog block into build/gds/CELL.gds and writes doc/CELL.png (maavr_core, maavr_bias, maavr_cmp, maavr_buf), then places them in build/gds/maavr_macro.gds and writes doc/maavr_macro.png |
 | `make lef` | Writes the LEF view of every drawn block and of the macro into build/lef/CELL.lef with Magic |
+| `make npc-enclosure` | Checks the kit's rule licon.15 (NPC at least 0.1 um round every licon on poly) on every drawn block and the macro, which signoff's KLayout deck does not hold, and fails on a fault, a missing or unreadable GDS or a cell with no poly contact |
 | `make wire-caps` | Extracts the macro and each block with signoff, prints the capacitance of the wires between the blocks and their coupling from the code lines and CMP_EN to VREF and pgate, and fails when the plan's budgets (150 fF on VREF, under 1 fF of coupling) are missed |
-| `make test` | Builds the logic, the drawn blocks, the macro and their LEF views on every core, runs the project's tests and `make wire-caps`, then `signoff run signoff/maavr.toml`, and after it the own configurations of every drawn block and of the macro side by side (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml, maavr_buf.toml, maavr_macro.toml), each printing its report when it ends |
+| `make test` | Builds the logic, the drawn blocks, the macro and their LEF views on every core, runs the project's tests, `make npc-enclosure` and `make wire-caps`, then `signoff run signoff/maavr.toml`, and after it the own configurations of every drawn block and of the macro side by side (signoff/maavr_core.toml, maavr_bias.toml, maavr_cmp.toml, maavr_buf.toml, maavr_macro.toml), each printing its report when it ends |
 | `make crossings` | Runs the shortest benches at the crossings of passives against transistors and at the kit's skew corners at 1.6 V and 27 C (sf_mid, fs_mid), outside CI |
 | `make level-sweep` | Sweeps the tempco against the output level for several M2 geometries at the reset code |
 | `make plots` | Writes the datasheet's curves (doc/vref_temperature.png, vref_supply.png, vref_code.png with both ranges, startup.png) from bench runs at the five corners, and the buffer's loop gain and load step at tt (doc/buf_loop.png, buf_step.png) (needs matplotlib) |
