@@ -353,8 +353,9 @@ def res_leg(canvas, x, y0, length):
     for inner, outer in ((y0 + RES_HEAD, y0), (y1 - RES_HEAD, y1)):
         sign = 1 if outer > inner else -1
         # the slot starts at the body and ends 0.08 um short of the poly's
-        # end, so the NPC 0.095 um past that end encloses it by 0.175 um
-        # (licon.15 asks 0.1 um) and the poly by 0.08 um (licon.8 asks 0.05)
+        # end: the NPC, 0.095 um past that end, encloses it by 0.175 um
+        # (licon.15 asks 0.1 um), and the poly encloses it by 0.08 um
+        # (licon.8 asks 0.05 um)
         slot0, slot1 = inner, inner + sign * RES_SLOT[1]
         canvas.box("licon", x - RES_SLOT[0] / 2, slot0, x + RES_SLOT[0] / 2, slot1)
         canvas.box("li", x - half, inner - sign * 0.08, x + half, outer)
