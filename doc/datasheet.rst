@@ -1264,9 +1264,9 @@ LVS against the block's schematic, extraction, its LEF and one row on the
 block alone. The KLayout deck that signoff runs (sky130A_mr.drc) has no rule
 licon.15 of the kit, NPC at least 0.1 um round every licon on poly, so
 ``make npc-enclosure`` checks that rule on every block and on the macro
-(scripts/npc_enclosure.py); in a run on the drawn cells of this landing no
-cell had a fault under it. The blocks' sizes are given in the following table, from the
-clean-clone CI run. The area is the one that signoff prints, and the pins
+(scripts/npc_enclosure.py); in the clean-clone CI run of 392b7ef no cell had
+a fault under it. The blocks' sizes are given in the following table, from
+the clean-clone CI run. The area is the one that signoff prints, and the pins
 are those of the LEF.
 
 ==========  =====================  =========  ====

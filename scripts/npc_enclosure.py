@@ -78,7 +78,8 @@ def main(argv=None):
             failed = True
             continue
         verdict = "fail" if faults else "pass"
-        print(f"{name}: {count} poly contacts, {len(faults)} under {ENCLOSURE_UM} um of NPC: {verdict}")
+        print(f"{name}: {count} poly contacts, {len(faults)} licon.15 faults "
+              f"(NPC under {ENCLOSURE_UM} um on a side, or missing): {verdict}")
         for x, y, text in faults[:SHOWN]:
             print(f"  at ({x:.3f}, {y:.3f}): {text}")
         if len(faults) > SHOWN:

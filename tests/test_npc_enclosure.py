@@ -100,11 +100,11 @@ def test_command_fails_on_a_fault_and_passes_a_clean_cell(tmp_path):
     bad = contact_gds(tmp_path / "bad.gds", 0.1, 0.1, 0.05, 0.1, name="bad")
     passed = run(good)
     assert passed.returncode == 0
-    assert "good: 1 poly contacts, 0 under 0.1 um of NPC: pass" in passed.stdout
+    assert "good: 1 poly contacts, 0 licon.15 faults (NPC under 0.1 um on a side, or missing): pass" in passed.stdout
     for order in ((good, bad), (bad, good)):
         failed = run(*order)
         assert failed.returncode == 1
-        assert "bad: 1 poly contacts, 1 under 0.1 um of NPC: fail" in failed.stdout
+        assert "bad: 1 poly contacts, 1 licon.15 faults (NPC under 0.1 um on a side, or missing): fail" in failed.stdout
 
 
 def test_missing_file_fails(tmp_path):

@@ -22,7 +22,7 @@ Maavr is a trimmed voltage reference macro on SKY130 for the always-on domain of
 
 ## Results
 
-The figures below come from a clean-clone CI run: `.ci/run` on a clean clone of 7838f8c with the locked files beside it and an empty HOME (1388 s on 8 cores; the earlier clean-clone run of 3c8819a, before the model was refitted on the macro, gave the same figure on every row), with the worst corner in parentheses. The later clean-clone run of 57bac91, after the trim and range settling benches let their time step grow, read the same worst figure on every row but range_settle, whose figure below is from that run. All six configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending held no row, in both runs. The run of 57bac91 took 4275 s on 8 cores, on a machine where the macro's configuration alone took 121 s against the 46 s of the earlier runs, and signoff/pending now holds that CI time as ci_time, against a budget of 18 minutes. The four analog blocks are drawn and placed in one hard block, maavr_macro, by layout/maavr_top.py, and every transistor bench of signoff/maavr.toml simulates the macro's flat extraction (capacitance only), wires between the blocks included. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds the macro as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
+The figures below come from a clean-clone CI run: `.ci/run` on a clean clone of 7838f8c with the locked files beside it and an empty HOME (1388 s on 8 cores; the earlier clean-clone run of 3c8819a, before the model was refitted on the macro, gave the same figure on every row), with the worst corner in parentheses. The later clean-clone run of 57bac91, after the trim and range settling benches let their time step grow, read the same worst figure on every row but range_settle, whose figure below is from that run. All six configurations ended in SIGNOFF PASS, the lock was compared, and signoff/pending held no row, in both runs. The run of 57bac91 took 4275 s on 8 cores, on a machine where the macro's configuration alone took 121 s against the 46 s of the earlier runs, The clean-clone runs of 7c6c6eb and 392b7ef took 1449 s and 1653 s on 8 cores, and signoff/pending holds the CI time as ci_time, against a budget of 18 minutes. The four analog blocks are drawn and placed in one hard block, maavr_macro, by layout/maavr_top.py, and every transistor bench of signoff/maavr.toml simulates the macro's flat extraction (capacitance only), wires between the blocks included. signoff/maavr.toml adds the kit's skew corners sf (1.4 V, 0 C, high passives) and fs (1.8 V, 70 C, low passives) to the specification's tt, ss_cold and ff_hot. In the Run column, "extracted" is that netlist, "model" the real-number model against it, "Icarus" the trim logic in Icarus and "flow" the stock OpenROAD flow. The signoff tool labels the rows of the cmp and power benches "met on the schematic", because those benches also hold standard cells of the kit (a buffer after cmp_out, the logic's output buffers); its netlists folder of the same run holds the macro as extracted by Magic. Rows with samples use fixed-seed mismatch at each of their corners.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The buffered mode's project rows, each at all five corners unless stated, were m
 | buf_noise, 0.1 Hz to 10 Hz, estimate from .noise | at most 33 uV rms | 6.70 uV (fs) | extracted |
 | buf_psrr, 1 kHz | at most -40 dB | -50.3 dB (ss_cold) | extracted |
 
-Each drawn block is signed off on its own in the same run by its configuration of kind analog: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, its LEF view (written by `make lef`) and one row on the block alone, with every planted fault caught. The block configurations judge tt, ss_cold and ff_hot. The KLayout deck that signoff runs (sky130A_mr.drc) has no rule licon.15 of the kit, NPC 0.1 um round every poly contact, so `make npc-enclosure` checks that rule on every drawn block and the macro; no cell has a fault under it.
+Each drawn block is signed off on its own in the same run by its configuration of kind analog: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, its LEF view (written by `make lef`) and one row on the block alone, with every planted fault caught. The block configurations judge tt, ss_cold and ff_hot. The KLayout deck that signoff runs (sky130A_mr.drc) has no rule licon.15 of the kit, NPC 0.1 um round every poly contact, so `make npc-enclosure` checks that rule on every drawn block and the macro; in the clean-clone CI run of 392b7ef no cell had a fault under it.
 
 | Configuration | Size | Row on the block alone | Worst |
 |---|---|---|---|
